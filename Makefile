@@ -1,0 +1,54 @@
+# KNIT: build from source and test.
+#   make            gm/ID tables and the counter (synthesised netlist, SPICE, Icarus image)
+#   make demo       the channel at typical: ToT codes for 6, 25 and 50 fC (chain bench)
+#   make test       pytest, then `signoff run` on every configuration in signoff/
+#   make sim BENCH=inl CORNER=tt    one bench at one corner while designing
+#   make trim-nominal               the code nearest 2 fC at typical, no mismatch (TRIM_TT)
+SHELL := /bin/bash
+PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+export TMPDIR ?= /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean
+
+all: gmid counter
+
+gmid: build/gmid/nmos_tt.csv
+
+build/gmid/nmos_tt.csv: knit/gmid.py knit/spice.py
+	$(PY) -m knit.gmid --out build/gmid
+
+counter: build/counter/knit_counter.spice build/counter/knit_counter.vvp
+
+build/counter/knit_counter.v build/counter/knit_counter.json: rtl/knit_counter.sv flow/synth_counter.tcl
+	mkdir -p build/counter
+	yosys -q -l build/counter/synth.log -c flow/synth_counter.tcl
+
+build/counter/knit_counter.spice: build/counter/knit_counter.json flow/counter_spice.py
+	$(PY) flow/counter_spice.py build/counter/knit_counter.json $@
+
+build/counter/knit_counter.vvp: rtl/knit_counter.sv
+	mkdir -p build/counter
+	iverilog -g2012 -o $@ $<
+
+demo: all
+	@echo "codes for 6, 25 and 50 fC at typical (chain bench):"
+	signoff sim signoff/knit.toml chain --corner tt
+
+sim: all
+	signoff sim signoff/knit.toml $(BENCH) --corner $(CORNER)
+
+trim-nominal: all
+	$(PY) -m knit.trim --nominal
+
+pytest:
+	$(PY) -m pytest -q tests
+
+signoff: all
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,346 @@
+"""Figures of KNIT's benches from the files their decks write (signoff's `post` step).
+
+A deck writes a manifest, manifest.txt, in its run folder ($SIGNOFF_DIR), one record a line:
+
+    vdd   <volts>                      analog supply of the run
+    vddd  <volts>                      digital supply (chain)
+    tclk  <seconds>                    counter clock period (chain)
+    shot  <set> <q_fc> <t0_s> <file>   one charge: q_fc into the strip starting at t0_s;
+                                       <file> is a wrdata file with v(hit) and v(out)
+                                       (chain: also v(tot0)..v(tot7) and v(valid))
+    noise <file>                       `print all` of ngspice's noise2 plot (enc)
+    ac    <file1> <file2>              Tian's two ac runs (loop), see knit.loop
+    margin <name> <mV>                 a saturation margin Vds - Vdsat (loop, DR-1)
+    settle <file> <t90_s>              power-up record with v(out) and v(hit) (powerup)
+
+and `python3 -m knit.post BENCH` prints the bench's figures as `name = value`. Every line
+of the manifest must parse and every file named must exist; otherwise this exits non-zero.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from knit import loop, tot, waves
+
+E = tot.E_CHARGE
+
+
+class PostError(RuntimeError):
+    pass
+
+
+@dataclass
+class Manifest:
+    folder: Path
+    vdd: float | None = None
+    vddd: float | None = None
+    tclk: float | None = None
+    shots: list[tuple[str, float, float, Path]] = None
+    noise: Path | None = None
+    ac: tuple[Path, Path] | None = None
+    settle: tuple[Path, float] | None = None
+    margins: list[tuple[str, float]] = None
+
+    def need(self, name: str):
+        val = getattr(self, name)
+        if val is None or val == []:
+            raise PostError(f"manifest.txt in {self.folder} has no '{name}' record")
+        return val
+
+
+def read_manifest(folder: Path) -> Manifest:
+    path = folder / "manifest.txt"
+    if not path.is_file():
+        raise PostError(f"{path} is missing: the deck did not write its results")
+    m = Manifest(folder=folder, shots=[], margins=[])
+
+    def num(tok: str, k: int) -> float:
+        try:
+            v = float(tok)
+        except ValueError:
+            raise PostError(f"{path} line {k}: {tok!r} is not a number") from None
+        if not math.isfinite(v):
+            raise PostError(f"{path} line {k}: {tok!r} is not finite")
+        return v
+
+    def file(tok: str, k: int) -> Path:
+        p = folder / tok
+        if not p.is_file():
+            raise PostError(f"{path} line {k}: file {tok} is missing")
+        return p
+
+    for k, raw in enumerate(path.read_text().splitlines(), start=1):
+        f = raw.split()
+        if not f:
+            continue
+        key = f[0].lower()
+        if key in ("vdd", "vddd", "tclk") and len(f) == 2:
+            setattr(m, key, num(f[1], k))
+        elif key == "shot" and len(f) == 5:
+            m.shots.append((f[1], num(f[2], k), num(f[3], k), file(f[4], k)))
+        elif key == "noise" and len(f) == 2:
+            m.noise = file(f[1], k)
+        elif key == "ac" and len(f) == 3:
+            m.ac = (file(f[1], k), file(f[2], k))
+        elif key == "margin" and len(f) == 3:
+            m.margins.append((f[1], num(f[2], k)))
+        elif key == "settle" and len(f) == 3:
+            m.settle = (file(f[1], k), num(f[2], k))
+        else:
+            raise PostError(f"{path} line {k}: cannot parse {raw!r}")
+    return m
+
+
+@dataclass
+class ShotResult:
+    set: str
+    q_fc: float
+    pulses: int
+    tot_ns: float | None
+    lead_ns: float | None
+    peak_mv: float
+    rest_v: float
+    cols: dict
+
+
+def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float) -> ShotResult:
+    cols = waves.read_wrdata(path)
+    t = cols[next(iter(cols))]
+    hit = waves.column_any(cols, "v(hit)", "hit")
+    out = waves.column_any(cols, "v(out)", "out")
+    ps = waves.pulses(t, hit, 0.3 * vdd, 0.7 * vdd)
+    rest = waves.value_at(t, out, t0)
+    _, low = waves.extreme(t, out, t0, t[-1], "min")
+    tot_ns = lead_ns = None
+    if len(ps) == 1 and ps[0][1] is not None:
+        tot_ns = (ps[0][1] - ps[0][0]) * 1e9
+        lead_ns = (ps[0][0] - t0) * 1e9
+    return ShotResult(set_, q_fc, len(ps), tot_ns, lead_ns, (rest - low) * 1e3, rest, cols)
+
+
+def shots(m: Manifest) -> list[ShotResult]:
+    vdd = m.need("vdd")
+    return [analyse_shot(s, q, t0, p, vdd) for s, q, t0, p in m.need("shots")]
+
+
+def fmt(x: float | None, spec: str = ".3f") -> str:
+    return "none" if x is None else format(x, spec)
+
+
+def report_shots(rs: list[ShotResult]) -> None:
+    for r in rs:
+        print(f"  shot {r.set} {r.q_fc:7.3f} fC: pulses {r.pulses}, tot {fmt(r.tot_ns, '.2f')} ns, "
+              f"lead {fmt(r.lead_ns, '.2f')} ns, peak {r.peak_mv:.2f} mV, rest {r.rest_v:.4f} V")
+
+
+def inl_of(rs: list[ShotResult], set_: str) -> float:
+    pts = [r for r in rs if r.set == set_]
+    if len(pts) < 3:
+        raise PostError(f"INL set {set_!r} has {len(pts)} charges")
+    bad = [r.q_fc for r in pts if r.tot_ns is None]
+    if bad:
+        raise PostError(f"charges {bad} fC did not give exactly one complete pulse")
+    return tot.inl_pct([r.q_fc for r in pts], [r.tot_ns for r in pts])
+
+
+def post_inl(m: Manifest) -> dict[str, float]:
+    rs = shots(m)
+    report_shots(rs)
+    return {"inl_pct": inl_of(rs, "main"), "inl_10_40_pct": inl_of(rs, "stretch")}
+
+
+def post_fire(m: Manifest) -> dict[str, float]:
+    rs = shots(m)
+    report_shots(rs)
+    return tot.fire_figures([tot.Shot(r.q_fc, r.pulses, r.tot_ns, r.peak_mv) for r in rs])
+
+
+def read_code(cols: dict, vddd: float) -> tuple[int | None, float]:
+    """Counter output at the end of the record: (code, or None unless valid; valid level)."""
+    half = 0.5 * vddd
+    valid = waves.column(cols, "v(valid)")[-1]
+    bits = [waves.column(cols, f"v(tot{i})")[-1] for i in range(8)]
+    for b in bits + [valid]:
+        if half * 0.6 < b < half * 1.4:   # between 0.3 and 0.7 of vddd: not a logic level
+            raise PostError(f"counter output at {b:.3f} V is not a logic level")
+    code = sum((1 << i) for i, b in enumerate(bits) if b > half)
+    return (code if valid > half else None), valid
+
+
+def post_chain(m: Manifest) -> dict[str, float]:
+    rs = shots(m)
+    vddd, tclk = m.need("vddd"), m.need("tclk")
+    pts = []
+    for r in rs:
+        code, _ = read_code(r.cols, vddd)
+        print(f"  chain {r.q_fc:6.2f} fC: pulses {r.pulses}, analog ToT {fmt(r.tot_ns, '.2f')} ns "
+              f"= {fmt(None if r.tot_ns is None else r.tot_ns * 1e-9 / tclk, '.2f')} periods, code {code}")
+        pts.append((r.q_fc, r.pulses, None if r.tot_ns is None else r.tot_ns * 1e-9, code))
+    figs = {"code_error_lsb": tot.code_error_lsb(pts, tclk)}
+    for q, _, _, code in pts:
+        if code is not None:          # a charge with no valid code is reported by the lines above
+            figs[f"code_{q:g}fc"] = code
+    return figs
+
+
+def post_baseline(m: Manifest) -> dict[str, float]:
+    rs = shots(m)
+    if len(rs) != 1:
+        raise PostError("baseline takes one charge")
+    (s_set, q, t0, path), r = m.shots[0], rs[0]
+    t = r.cols[next(iter(r.cols))]
+    out = waves.column_any(r.cols, "v(out)", "out")
+    later = waves.value_at(t, out, t0 + 2e-6)
+    low = r.rest_v - r.peak_mv * 1e-3
+    report_shots(rs)
+    return {"residual_pct": tot.residual_pct(r.rest_v, low, later), "peak_mv": r.peak_mv}
+
+
+NOISE_LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
+
+
+def read_noise(path: Path) -> dict[str, float]:
+    vals = {}
+    for k, ln in enumerate(path.read_text().splitlines(), start=1):
+        if not ln.strip():
+            continue
+        mt = NOISE_LINE.match(ln)
+        if not mt:
+            raise PostError(f"{path} line {k}: cannot parse {ln!r}")
+        try:
+            vals[mt.group(1).lower()] = float(mt.group(2))
+        except ValueError:
+            raise PostError(f"{path} line {k}: {mt.group(2)!r} is not a number") from None
+    if "onoise_total" not in vals:
+        raise PostError(f"{path} has no onoise_total")
+    return vals
+
+
+def top_contributors(vals: dict[str, float], n: int = 8) -> list[tuple[str, float]]:
+    """Devices by integrated output noise, largest first. ngspice names a device's total
+    onoise_total_<device> and its parts onoise_total_<device>_<part> (or '<device> <part>' for
+    some compiled models): a name that extends another by '_' or ' ' is a part, not a device."""
+    pre = "onoise_total_"
+    names = [k for k in vals if k.startswith(pre)]
+    keys = set(names)
+
+    def is_part(name: str) -> bool:
+        for i, ch in enumerate(name):
+            if ch in "_ " and i > len(pre) and name[:i] in keys:
+                return True
+        return False
+
+    devs = {k[len(pre):]: vals[k] for k in names if not is_part(k)}
+    return sorted(devs.items(), key=lambda kv: -kv[1])[:n]
+
+
+def post_enc(m: Manifest) -> dict[str, float]:
+    vals = read_noise(m.need("noise"))
+    rs = shots(m)
+    if len(rs) != 1:
+        raise PostError("enc takes one transient charge")
+    r = rs[0]
+    vn = vals["onoise_total"]
+    total_sq = vn * vn
+    print(f"  output noise 1 kHz-1 GHz: {vn * 1e3:.4f} mV rms; transient peak at {r.q_fc:g} fC: {r.peak_mv:.2f} mV")
+    for name, v in top_contributors(vals):
+        print(f"  noise contributor {name}: {v * 1e6:.1f} uV rms ({100 * v * v / total_sq:.1f}% of power)")
+    return {"enc_e": tot.enc_electrons(vn, r.peak_mv * 1e-3, r.q_fc * 1e-15),
+            "onoise_mv": vn * 1e3, "gain_mv_per_fc": r.peak_mv / r.q_fc}
+
+
+def post_powerup(m: Manifest) -> dict[str, float]:
+    path, t90 = m.need("settle")
+    vdd = m.need("vdd")
+    cols = waves.read_wrdata(path)
+    t = cols[next(iter(cols))]
+    out = waves.column_any(cols, "v(out)", "out")
+    hit = waves.column_any(cols, "v(hit)", "hit")
+    final = out[-1]
+    t_out = waves_settle(t, out, final, 1e-3, t90)
+    # the discriminator must be low from some time on, and at the end
+    if hit[-1] > 0.3 * vdd:
+        raise PostError("HIT is not low at the end of the power-up record")
+    t_hit = t90
+    for i in range(len(t)):
+        if t[i] > t90 and hit[i] > 0.3 * vdd:
+            t_hit = t[i]
+    t_hit -= t90
+    return {"settle_us": max(t_out, t_hit) * 1e6, "out_rest_v": final}
+
+
+def waves_settle(t, y, final, tol, t_start) -> float:
+    try:
+        return tot.settle_time(t, y, final, tol, t_start)
+    except ValueError as exc:
+        raise PostError(str(exc)) from None
+
+
+def read_ac(path: Path, names: list[str]) -> tuple[list[float], list[list[complex]]]:
+    cols = waves.read_wrdata(path)
+    f = cols[next(iter(cols))]
+    out = []
+    for n in names:
+        re_, im = waves.column(cols, f"re_{n}"), waves.column(cols, f"im_{n}")
+        out.append([complex(a, b) for a, b in zip(re_, im)])
+    return f, out
+
+
+def post_loop(m: Manifest) -> dict[str, float]:
+    f1, f2 = m.need("ac")
+    fa, (vx1, vy1, vo1) = read_ac(f1, ["x", "y", "out"])
+    fb, (il2,) = read_ac(f2, ["il"])
+    if len(fa) != len(fb) or any(abs(a - b) > 1e-6 * a for a, b in zip(fa, fb)):
+        raise PostError("the two ac runs have different frequency points")
+    t = [loop.tian(a, b, c) for a, b, c in zip(vx1, vy1, il2)]
+    pm, fc = loop.phase_margin(fa, t)
+    gain = abs(vo1[0] / vy1[0])
+    figs = {"pm_deg": pm, "ugf_mhz": fc * 1e-6, "gain_db": 20 * math.log10(gain),
+            "loop_gain_lf_db": 20 * math.log10(abs(t[0]))}
+    for name, mv in m.need("margins"):
+        figs[f"margin_{name}_mv"] = mv
+    figs["margin_min_mv"] = least_margin(m.margins)
+    return figs
+
+
+def least_margin(margins: list[tuple[str, float]]) -> float:
+    """The least saturation margin (DR-1); every device must have one."""
+    if not margins:
+        raise PostError("no saturation margins")
+    names = [n for n, _ in margins]
+    if len(set(names)) != len(names):
+        raise PostError(f"a margin is given twice: {names}")
+    return min(v for _, v in margins)
+
+
+BENCHES = {"inl": post_inl, "fire": post_fire, "chain": post_chain, "baseline": post_baseline,
+           "enc": post_enc, "powerup": post_powerup, "loop": post_loop}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="figures of a KNIT bench from its deck's files")
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("knit.post: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figs = BENCHES[args.bench](read_manifest(Path(folder)))
+    except (PostError, waves.WaveError, ValueError) as exc:
+        print(f"knit.post {args.bench}: {exc}", file=sys.stderr)
+        return 1
+    for name, val in figs.items():
+        print(f"{name} = {val:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

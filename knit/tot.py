@@ -1,0 +1,123 @@
+"""Figures of the ToT transfer: INL, firing, the chain's code error, ENC, baseline, settling.
+
+Each function takes measured numbers (from knit.waves on a bench's waveforms) and returns
+the figure a specification row names. Missing or inconsistent input raises ValueError.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+E_CHARGE = 1.602176634e-19
+
+
+def line_fit(x: list[float], y: list[float]) -> tuple[float, float]:
+    """Least-squares line y = a + b x; returns (a, b)."""
+    if len(x) != len(y) or len(x) < 2:
+        raise ValueError("a line fit needs two equal-length lists of at least two points")
+    n = len(x)
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((xi - mx) ** 2 for xi in x)
+    if sxx == 0:
+        raise ValueError("a line fit needs at least two distinct x values")
+    b = sum((xi - mx) * (yi - my) for xi, yi in zip(x, y)) / sxx
+    return my - b * mx, b
+
+
+def inl_pct(charges: list[float], tots: list[float]) -> float:
+    """Largest residual of the least-squares line through (charge, ToT), in % of the ToT at
+    the largest charge (the specification's INL: eight points 6..50 fC over ToT(50 fC))."""
+    for v in list(charges) + list(tots):
+        if v is None or not math.isfinite(v):
+            raise ValueError("INL input holds a missing or non-finite value")
+    a, b = line_fit(charges, tots)
+    top = tots[max(range(len(charges)), key=lambda i: charges[i])]
+    if top <= 0:
+        raise ValueError("ToT at the largest charge must be positive")
+    worst = max(abs(t - (a + b * q)) for q, t in zip(charges, tots))
+    return 100.0 * worst / top
+
+
+@dataclass
+class Shot:
+    """One charge through the channel: the discriminator pulses it gave and the CSA peak."""
+    q_fc: float
+    pulses: int          # complete HIT pulses seen
+    tot_ns: float | None  # width of the single pulse, None unless pulses == 1
+    peak_mv: float       # CSA excursion below rest, mV
+
+
+def fire_figures(shots: list[Shot]) -> dict[str, float]:
+    """missed: charges without exactly one pulse; nonmonotonic: steps (in rising charge) where
+    ToT does not rise, a step with a missed charge on either side counting as one;
+    top_slope_ratio: CSA peak rise per fC from 40 to 50 fC over that from 15 to 25 fC."""
+    if not shots:
+        raise ValueError("no charges given")
+    s = sorted(shots, key=lambda x: x.q_fc)
+    if len({x.q_fc for x in s}) != len(s):
+        raise ValueError("a charge appears twice")
+    missed = sum(1 for x in s if x.pulses != 1)
+    nonmono = 0
+    for a, b in zip(s, s[1:]):
+        if a.pulses != 1 or b.pulses != 1 or a.tot_ns is None or b.tot_ns is None:
+            nonmono += 1
+        elif not b.tot_ns > a.tot_ns:
+            nonmono += 1
+    peak = {x.q_fc: x.peak_mv for x in s}
+    for q in (15.0, 25.0, 40.0, 50.0):
+        if q not in peak:
+            raise ValueError(f"top_slope_ratio needs the {q:g} fC point")
+    low = (peak[25.0] - peak[15.0]) / 10.0
+    high = (peak[50.0] - peak[40.0]) / 10.0
+    if low <= 0:
+        raise ValueError("the CSA peak does not rise from 15 to 25 fC")
+    return {"missed": missed, "nonmonotonic": nonmono, "top_slope_ratio": high / low}
+
+
+def code_error_lsb(points: list[tuple[float, int, float | None, int | None]], t_clk_ns: float) -> float:
+    """The chain's figure: largest |code - analog ToT / clock period| over the charges, each
+    point (q_fc, pulses, tot_ns, code). 255 if a charge does not give exactly one pulse and a
+    valid code, or if the codes do not rise with charge."""
+    if t_clk_ns <= 0:
+        raise ValueError("clock period must be positive")
+    if not points:
+        raise ValueError("no charges given")
+    pts = sorted(points, key=lambda p: p[0])
+    for q, n, tot, code in pts:
+        if n != 1 or tot is None or code is None:
+            return 255.0
+    codes = [p[3] for p in pts]
+    if any(not b > a for a, b in zip(codes, codes[1:])):
+        return 255.0
+    return max(abs(code - tot / t_clk_ns) for _, _, tot, code in pts)
+
+
+def enc_electrons(vnoise_rms: float, peak_v: float, q_c: float) -> float:
+    """ENC in electrons: output rms noise over the transient charge gain (peak / charge)."""
+    if not (vnoise_rms > 0 and math.isfinite(vnoise_rms)):
+        raise ValueError(f"output noise must be positive and finite, got {vnoise_rms}")
+    if not peak_v > 0:
+        raise ValueError(f"the transient peak must be positive, got {peak_v}")
+    if not q_c > 0:
+        raise ValueError("charge must be positive")
+    return vnoise_rms / (peak_v / q_c) / E_CHARGE
+
+
+def residual_pct(rest: float, extreme: float, later: float) -> float:
+    """Distance of the output from its rest at a later time, in % of the peak excursion."""
+    exc = abs(extreme - rest)
+    if exc == 0:
+        raise ValueError("no excursion: the charge did not reach the output")
+    return 100.0 * abs(later - rest) / exc
+
+
+def settle_time(t: list[float], y: list[float], final: float, tol: float, t_start: float) -> float:
+    """Time from T_START until Y last leaves final +/- tol (0 if it never does after T_START).
+    The record must end inside the band, else it has not settled and this raises."""
+    if abs(y[-1] - final) > tol:
+        raise ValueError("the record ends outside the band: not settled")
+    last = t_start
+    for i in range(1, len(t)):
+        if t[i] > t_start and abs(y[i - 1] - final) > tol:
+            last = max(last, t[i])
+    return last - t_start

@@ -1,0 +1,271 @@
+"""The trim bench: threshold before and after trim for one mismatch sample (signoff command).
+
+signoff runs this once for each sample at typical, with $SIGNOFF_HEADER (models with mismatch,
+the seed, corner) and $SIGNOFF_NETLIST (the listed leaf cells). One ngspice process holds the
+sample's mismatch for the whole search (alterparam and reset keep it); this module drives it
+through ngspice's pipe mode and keeps the books:
+
+  * threshold(code): bisection on the charge (0 to QMAX fC) for the smallest charge that gives
+    a HIT pulse; a channel that fires with no charge is a bracket at 0 ('fires at rest'), one
+    that does not fire at QMAX a bracket at QMAX;
+  * untrimmed_fc = threshold(TRIM_TT) (benches/trim_tt.spice);
+  * half_span_fc = min(threshold(TRIM_TT) - threshold(0), threshold(63) - threshold(TRIM_TT));
+  * the code search: binary search over 0..63 for the last code that fires at the target 2 fC,
+    then thresholds at it and the next code, the nearer to 2 fC chosen;
+  * dev_fc = |threshold(chosen) - 2 fC|.
+
+    python3 -m knit.trim               (as signoff's command: prints the figures)
+    python3 -m knit.trim --nominal     (typical, no mismatch: prints the code nearest 2 fC)
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET_FC = 2.0
+QMAX_FC = 8.0
+STEPS = 9          # bisection steps: 8 fC / 2^9 = 0.016 fC
+CODES = 64
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- bookkeeping (pure)
+
+@dataclass
+class Threshold:
+    fc: float             # the threshold charge (midpoint of the last bracket)
+    low: float            # largest charge seen not to fire
+    high: float           # smallest charge seen to fire
+    bracket: str = ""     # 'fires at rest' or 'no fire at qmax' when the search hit an end
+
+
+def bisect_threshold(fires: Callable[[float], bool], qmax: float = QMAX_FC, steps: int = STEPS) -> Threshold:
+    """Smallest charge that fires, by bisection; FIRES(q) runs the channel at q fC."""
+    if steps < 1 or qmax <= 0:
+        raise ValueError("bisection needs steps >= 1 and qmax > 0")
+    if fires(0.0):
+        return Threshold(0.0, 0.0, 0.0, "fires at rest")
+    if not fires(qmax):
+        return Threshold(qmax, qmax, qmax, "no fire at qmax")
+    lo, hi = 0.0, qmax
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if fires(mid):
+            hi = mid
+        else:
+            lo = mid
+    return Threshold(0.5 * (lo + hi), lo, hi)
+
+
+def last_code_below(fires_at_target: Callable[[int], bool], codes: int = CODES) -> int:
+    """The largest code whose threshold is below the target (FIRES_AT_TARGET(code) true), by
+    binary search over a threshold that rises with the code; -1 if no code fires."""
+    lo, hi = -1, codes  # invariant: fires(lo) (or lo = -1), not fires(hi) (or hi = codes)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if fires_at_target(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def choose_code(thresholds: dict[int, float], target: float = TARGET_FC) -> int:
+    """The code whose threshold is nearest the target; on a tie, the lower code."""
+    if not thresholds:
+        raise ValueError("no thresholds to choose from")
+    return min(sorted(thresholds), key=lambda c: abs(thresholds[c] - target))
+
+
+def half_span(t0: float, t_nominal: float, t63: float) -> float:
+    """The trim's least reach on either side of the nominal code."""
+    return min(t_nominal - t0, t63 - t_nominal)
+
+
+# ---------------------------------------------------------------- the ngspice session
+
+def trim_tt() -> int:
+    text = (ROOT / "benches" / "trim_tt.spice").read_text()
+    m = re.search(r"^\.param\s+trim_tt\s*=\s*(\d+)\s*$", text, re.M)
+    if not m:
+        raise TrimError("benches/trim_tt.spice has no '.param trim_tt=<code>' line")
+    code = int(m.group(1))
+    if not 0 <= code < CODES:
+        raise TrimError(f"TRIM_TT {code} is not a 6-bit code")
+    return code
+
+
+def deck(header: Path, netlist: Path, code: int) -> str:
+    """The bench: knit_frontend on the strip, a charge at 20 ns, HIT loaded by a kit buffer."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise TrimError("PDK_ROOT is not set")
+    cells = Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    inc = [header, netlist, ROOT / "benches" / "strip.spice", ROOT / "benches" / "parts.spice",
+           cells, ROOT / "cells" / "knit_core.spice", ROOT / "cells" / "knit_frontend.spice"]
+    for p in inc:
+        if not Path(p).is_file():
+            raise TrimError(f"{p} is missing")
+    lines = ["KNIT trim bench: threshold search on one mismatch sample"]
+    lines += [f".include {p}" for p in inc]
+    lines += [
+        f".param qin=0 code={code}",
+        "XSA vdda 0 knit_supply v={vdd}",
+        "XS in mid 0 knit_strip",
+        "XQ mid 0 knit_charge q={qin*1e-15} t0=20n",
+        "XI iref 0 knit_iref",
+        "XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={code}",
+        "XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
+        "XL hit vdda 0 knit_hitload",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Session:
+    """One ngspice process in pipe mode: one mismatch sample for the whole search."""
+
+    def __init__(self, folder: Path, deck_text: str, vdd: float, log_name: str = "trim"):
+        self.vdd = vdd
+        self.runs = 0
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{log_name}.sp").write_text(deck_text)
+        self.log = open(folder / f"{log_name}.log", "w")
+        self.proc = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", f"{log_name}.sp"], cwd=folder,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            bufsize=1)
+        self.command("set num_threads=1")
+
+    def command(self, *cmds: str) -> list[str]:
+        tag = f"@@knit_done_{self.runs}"
+        self.runs += 1
+        for c in cmds + (f"echo {tag}",):
+            self.proc.stdin.write(c + "\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if line == "":
+                raise TrimError("ngspice ended during the search; see the log")
+            self.log.write(line)
+            if line.strip() == tag:
+                break
+            out.append(line.rstrip("\n"))
+        bad = [ln for ln in out if re.search(r"\b(Error|error:|Timestep too small|aborted)", ln)]
+        if bad:
+            raise TrimError(f"ngspice failed: {bad[:3]}")
+        return out
+
+    def fires(self, q_fc: float, code: int) -> bool:
+        out = self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset",
+                           "tran 0.5n 400n 0 1n", "meas tran hmax max v(hit)", "print hmax")
+        vals = [ln for ln in out if re.match(r"^\s*hmax\s*=", ln)]
+        if not vals:
+            raise TrimError(f"no HIT maximum for {q_fc} fC at code {code}: the transient failed")
+        hmax = float(vals[-1].split("=")[1].split()[0])
+        return hmax > 0.5 * self.vdd
+
+    def close(self) -> None:
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=60)
+        finally:
+            self.log.close()
+
+
+def threshold_at(s: Session, code: int, cache: dict[int, Threshold]) -> Threshold:
+    if code not in cache:
+        cache[code] = bisect_threshold(lambda q: s.fires(q, code))
+    return cache[code]
+
+
+def search(s: Session, nominal: int) -> dict[str, float]:
+    cache: dict[int, Threshold] = {}
+    t_nom = threshold_at(s, nominal, cache)
+    t0 = threshold_at(s, 0, cache)
+    t63 = threshold_at(s, CODES - 1, cache)
+    c_lo = last_code_below(lambda c: s.fires(TARGET_FC, c))
+    cands = [c for c in (c_lo, c_lo + 1) if 0 <= c < CODES]
+    thr = {c: threshold_at(s, c, cache).fc for c in cands}
+    chosen = choose_code(thr)
+    for c in sorted(cache):
+        t = cache[c]
+        note = f" ({t.bracket})" if t.bracket else ""
+        print(f"  code {c:2d}: threshold {t.fc:.3f} fC, bracket {t.low:.3f}..{t.high:.3f}{note}")
+    print(f"  nominal code {nominal}, chosen code {chosen}, {s.runs} ngspice commands")
+    return {
+        "dev_fc": abs(thr[chosen] - TARGET_FC),
+        "untrimmed_fc": t_nom.fc,
+        "half_span_fc": half_span(t0.fc, t_nom.fc, t63.fc),
+        "chosen_code": chosen,
+        "nominal_code": nominal,
+        "trimmed_fc": thr[chosen],
+    }
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="KNIT trim search on one mismatch sample")
+    ap.add_argument("--nominal", action="store_true",
+                    help="typical corner, no mismatch: find the code nearest 2 fC (for TRIM_TT)")
+    args = ap.parse_args(argv)
+    try:
+        if args.nominal:
+            folder = ROOT / "build" / "trim_nominal"
+            folder.mkdir(parents=True, exist_ok=True)
+            from knit import spice
+            header = folder / "header.spice"
+            models = spice.models_dir()
+            header.write_text("\n".join([
+                "* typical corner, no mismatch",
+                f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+                f".lib {models / 'cornerRES.lib'} res_typ",
+                f".lib {models / 'cornerCAP.lib'} cap_typ",
+                ".option method=gear reltol=1e-4", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""]))
+            netlist = folder / "cells.spice"
+            netlist.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text() for c in
+                               ("knit_csa", "knit_discharge", "knit_disc", "knit_trimdac", "knit_bias")))
+            (folder / ".spiceinit").write_text(spice.spiceinit_text())
+            vdd = 1.2
+        else:
+            env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
+            missing = [k for k, v in env.items() if not v]
+            if missing:
+                raise TrimError(f"not run by signoff: {', '.join(missing)} unset")
+            folder, header, netlist = Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
+            vdd = float(env["SIGNOFF_VDD"])
+        nominal = trim_tt()
+        s = Session(folder, deck(header, netlist, nominal), vdd)
+        try:
+            if args.nominal:
+                c_lo = last_code_below(lambda c: s.fires(TARGET_FC, c))
+                cache: dict[int, Threshold] = {}
+                thr = {c: threshold_at(s, c, cache).fc for c in (c_lo, c_lo + 1) if 0 <= c < CODES}
+                for c, v in sorted(thr.items()):
+                    print(f"  code {c}: threshold {v:.3f} fC")
+                print(f"trim_tt = {choose_code(thr)}")
+                return 0
+            figs = search(s, nominal)
+        finally:
+            s.close()
+    except (TrimError, OSError, ValueError) as exc:
+        print(f"knit.trim: {exc}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

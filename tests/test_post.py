@@ -1,0 +1,123 @@
+import pytest
+
+from knit import post
+
+
+def shot_file(path, t0=100e-9, width=400e-9, low=0.8 - 0.1, vdd=1.2, extra_pulse=False):
+    """A HIT pulse from t0+20ns lasting WIDTH, OUT dipping to LOW at t0+60ns."""
+    ts = [0, t0, t0 + 20e-9, t0 + 21e-9, t0 + 60e-9, t0 + 20e-9 + width, t0 + 21e-9 + width, 2e-6]
+    hit = [0, 0, 0, vdd, vdd, vdd, 0, 0]
+    out = [0.8, 0.8, 0.79, 0.789, low, 0.79, 0.795, 0.8]
+    if extra_pulse:
+        ts += [2.1e-6, 2.101e-6, 2.2e-6, 2.201e-6]
+        hit += [0, vdd, vdd, 0]
+        out += [0.8, 0.8, 0.8, 0.8]
+    lines = [" time v(hit) v(out)"] + [f" {a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(ts, hit, out)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_fire_and_inl_from_a_manifest(tmp_path):
+    qs = [4, 5, 6, 8, 10, 13, 15, 16, 20, 25, 32, 40, 50]
+    man = ["vdd 1.2"]
+    for q in qs:
+        shot_file(tmp_path / f"s{q}.dat", width=(100 + 20 * q) * 1e-9, low=0.8 - 0.008 * q)
+        man.append(f"shot fire {q} 100e-9 s{q}.dat")
+    (tmp_path / "manifest.txt").write_text("\n".join(man) + "\n")
+    figs = post.post_fire(post.read_manifest(tmp_path))
+    assert figs["missed"] == 0 and figs["nonmonotonic"] == 0
+    assert figs["top_slope_ratio"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_shot_widths_and_lead(tmp_path):
+    shot_file(tmp_path / "a.dat", width=400e-9)
+    r = post.analyse_shot("main", 10, 100e-9, tmp_path / "a.dat", 1.2)
+    assert r.pulses == 1
+    assert r.tot_ns == pytest.approx(400, abs=0.1)
+    assert r.lead_ns == pytest.approx(20.5, abs=0.1)
+    assert r.peak_mv == pytest.approx(100, abs=0.1)
+
+
+def test_second_pulse_is_counted(tmp_path):
+    shot_file(tmp_path / "a.dat", extra_pulse=True)
+    r = post.analyse_shot("fire", 10, 100e-9, tmp_path / "a.dat", 1.2)
+    assert r.pulses == 2 and r.tot_ns is None
+
+
+@pytest.mark.parametrize("text", ["vdd x\n", "shot main 6 100e-9\n", "bogus 1\n", "vdd nan\n"])
+def test_garbled_manifest_fails(tmp_path, text):
+    (tmp_path / "manifest.txt").write_text(text)
+    with pytest.raises(post.PostError):
+        post.read_manifest(tmp_path)
+
+
+def test_missing_manifest_and_file_fail(tmp_path):
+    with pytest.raises(post.PostError):
+        post.read_manifest(tmp_path)
+    (tmp_path / "manifest.txt").write_text("vdd 1.2\nshot main 6 1e-7 none.dat\n")
+    with pytest.raises(post.PostError):
+        post.read_manifest(tmp_path)
+
+
+def test_missing_record_fails(tmp_path):
+    (tmp_path / "manifest.txt").write_text("vdd 1.2\n")
+    with pytest.raises(post.PostError):
+        post.post_inl(post.read_manifest(tmp_path))
+
+
+def test_main_exit_codes(tmp_path, capsys):
+    (tmp_path / "manifest.txt").write_text("vdd 1.2\n")
+    assert post.main(["inl", "--dir", str(tmp_path)]) == 1
+    assert "no 'shots' record" in capsys.readouterr().err
+
+
+NOISE = """inoise_total = 1.0e-03
+onoise_total = 1.0e-03
+onoise_total_n.x1.xmi.nsg13_lv_nmos = 6.0e-04
+onoise_total_n.x1.xmi.nsg13_lv_nmos_idid = 5.0e-04
+onoise_total_n.x1.xmi.nsg13_lv_nmos_flicker = 1.0e-04
+onoise_total_n.x1.xr.nr1 = 7.0e-04
+onoise_total_n.x1.xr.nr1 1/f noise = 1.0e-05
+onoise_total_n.x1.xr.nr1_body thermal noise = 6.9e-04
+onoise_total_r.x2.r3 = 2.0e-04
+"""
+
+
+def test_noise_contributors_devices_only_sorted(tmp_path):
+    p = tmp_path / "noise2.txt"
+    p.write_text(NOISE)
+    vals = post.read_noise(p)
+    top = post.top_contributors(vals)
+    assert [n for n, _ in top] == ["n.x1.xr.nr1", "n.x1.xmi.nsg13_lv_nmos", "r.x2.r3"]
+
+
+def test_noise_without_total_or_garbled_fails(tmp_path):
+    p = tmp_path / "noise2.txt"
+    p.write_text("inoise_total = 1e-3\n")
+    with pytest.raises(post.PostError):
+        post.read_noise(p)
+    p.write_text("onoise_total = abc\n")
+    with pytest.raises(post.PostError):
+        post.read_noise(p)
+
+
+def test_chain_code_read(tmp_path):
+    cols = {"time": [0, 1]}
+    for i in range(8):
+        cols[f"v(tot{i})"] = [0, 1.2 if (37 >> i) & 1 else 0.0]
+    cols["v(valid)"] = [0, 1.2]
+    assert post.read_code(cols, 1.2) == (37, 1.2)
+    cols["v(valid)"] = [0, 0.0]
+    assert post.read_code(cols, 1.2)[0] is None
+    cols["v(tot3)"] = [0, 0.6]
+    with pytest.raises(post.PostError):
+        post.read_code(cols, 1.2)
+
+
+def test_least_margin_in_both_orders_and_empty():
+    assert post.least_margin([("fold_rest", 53.0), ("load_low", 38.0)]) == 38.0
+    assert post.least_margin([("load_low", 38.0), ("fold_rest", 53.0)]) == 38.0
+    assert post.least_margin([("a", 5.0), ("b", -2.0)]) == -2.0
+    with pytest.raises(post.PostError):
+        post.least_margin([])
+    with pytest.raises(post.PostError):
+        post.least_margin([("a", 1.0), ("a", 2.0)])

@@ -1,0 +1,66 @@
+import pytest
+
+from knit import trim
+
+
+def test_bisection_known_threshold():
+    calls = []
+
+    def fires(q):
+        calls.append(q)
+        return q >= 1.7
+
+    t = trim.bisect_threshold(fires, qmax=8.0, steps=9)
+    assert t.low < 1.7 <= t.high
+    assert t.fc == pytest.approx(1.7, abs=8.0 / 2 ** 9)
+    assert t.bracket == ""
+    assert len(calls) == 11
+
+
+def test_bisection_fires_at_rest_is_a_bracket_not_an_error():
+    t = trim.bisect_threshold(lambda q: True)
+    assert (t.fc, t.bracket) == (0.0, "fires at rest")
+
+
+def test_bisection_never_fires_is_a_bracket():
+    t = trim.bisect_threshold(lambda q: False, qmax=8.0)
+    assert (t.fc, t.bracket) == (8.0, "no fire at qmax")
+
+
+def test_last_code_below_known():
+    thr = [0.5 + 0.06 * c for c in range(64)]      # 2 fC between codes 24 and 25
+    assert trim.last_code_below(lambda c: thr[c] < 2.0) == 24
+    assert trim.last_code_below(lambda c: True) == 63
+    assert trim.last_code_below(lambda c: False) == -1
+
+
+def test_choose_code_nearest_in_both_orders():
+    assert trim.choose_code({24: 1.96, 25: 2.02}) == 25
+    assert trim.choose_code({25: 2.02, 24: 1.96}) == 25
+    assert trim.choose_code({24: 1.99, 25: 2.05}) == 24
+    assert trim.choose_code({25: 2.05, 24: 1.99}) == 24
+    with pytest.raises(ValueError):
+        trim.choose_code({})
+
+
+def test_half_span_takes_the_smaller_side():
+    assert trim.half_span(0.2, 2.0, 4.5) == pytest.approx(1.8)
+    assert trim.half_span(0.0, 2.0, 2.5) == pytest.approx(0.5)
+
+
+def test_trim_tt_garbled_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "trim_tt.spice").write_text(".param trim_tt = x\n")
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    with pytest.raises(trim.TrimError):
+        trim.trim_tt()
+    (tmp_path / "benches" / "trim_tt.spice").write_text(".param trim_tt=64\n")
+    with pytest.raises(trim.TrimError):
+        trim.trim_tt()
+
+
+def test_not_run_by_signoff_fails(monkeypatch, capsys):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(k, raising=False)
+    assert trim.main([]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
