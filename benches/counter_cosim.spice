@@ -13,9 +13,12 @@
 *   order, vectors MSB first (tot[7] .. tot[0], valid).
 * - TOT0..TOT7 and VALID come out of dac_bridge at 0 / vddd (vddd/2 while the RTL holds x,
 *   i.e. before reset).
-* - Delays are set, not left at XSPICE's 1 ns: input bridges 10 ps; d_cosim output 200 ps, about
+* - Delays are set, not left at XSPICE's 1 ns: input bridges 1 ps; d_cosim output 200 ps, about
 *   the kit flop's clock-to-Q at tt (sg13g2_dfrbpq_1: 0.16-0.22 ns into 1-20 fF in the typical
-*   Liberty); output edges 100 ps.
+*   Liberty); output edges 100 ps. With 10 ps input bridges, a run with a 10 ps maximum step
+*   stopped on 'Timestep too small' at the output event after a saturating hit (3 of 3 hit
+*   phases) but ran at 20, 50, 100 and 200 ps steps (one phase); with 1 ps it ran at 10 and
+*   100 ps steps (3 phases each). ngspice-45, scratch runs at tt.
 *
 * The deck that includes this file defines .param vddd, includes the kit's MOS models and
 * libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice (for sg13g2_buf_1), and is run by signoff,
@@ -29,7 +32,7 @@ artl [d_clk d_rst_n d_hit] [d_tot7 d_tot6 d_tot5 d_tot4 d_tot3 d_tot2 d_tot1 d_t
 aout [d_tot0 d_tot1 d_tot2 d_tot3 d_tot4 d_tot5 d_tot6 d_tot7 d_valid]
 + [TOT0 TOT1 TOT2 TOT3 TOT4 TOT5 TOT6 TOT7 VALID] knit_counter_out
 .model knit_counter_in adc_bridge (in_low={0.5*vddd} in_high={0.5*vddd}
-+ rise_delay=10p fall_delay=10p)
++ rise_delay=1p fall_delay=1p)
 .model knit_counter_rtl d_cosim (simulation="ivlng"
 + sim_args=["$ROOT/build/counter/knit_counter.vvp"] delay=200p)
 .model knit_counter_out dac_bridge (out_low=0 out_high={vddd} out_undef={0.5*vddd}

@@ -1,7 +1,7 @@
 KNIT power bench: power of the whole channel at typical, counter at 100 MHz included
 * knit_channel with the counter as the kit-cell netlist that `make counter` synthesises from
 * rtl/knit_counter.sv (build/counter/knit_counter.spice), at transistor level. Idle for 1 us, then
-* a 50 fC charge; the mean supply currents over 0.2-3.2 us (idle and a hit, from the transient,
+* a 50 fC charge; the mean supply currents over 0.2-2.6 us (idle and a hit, from the transient,
 * not from .op) times their supplies give total_mw.
 .include $ROOT/benches/strip.spice
 .include $ROOT/benches/parts.spice
@@ -35,9 +35,9 @@ CT7 tot7 0 5f
 CV valid 0 5f
 .control
 save i(VA) i(VD) hit
-tran 0.1n 3.2u 0 0.1n
-meas tran ia avg i(VA) from=0.2u to=3.2u
-meas tran id avg i(VD) from=0.2u to=3.2u
+tran 0.1n 2.6u
+meas tran ia avg i(VA) from=0.2u to=2.6u
+meas tran id avg i(VD) from=0.2u to=2.6u
 meas tran ia_idle avg i(VA) from=0.2u to=1u
 meas tran id_idle avg i(VD) from=0.2u to=1u
 let pa = -ia * {vdd}

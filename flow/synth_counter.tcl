@@ -20,7 +20,6 @@ opt_clean -purge
 # port is driven by a cell pin of its own in the SPICE netlist
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
-
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 check -assert

@@ -5,9 +5,12 @@ A deck writes a manifest, manifest.txt, in its run folder ($SIGNOFF_DIR), one re
     vdd   <volts>                      analog supply of the run
     vddd  <volts>                      digital supply (chain)
     tclk  <seconds>                    counter clock period (chain)
-    shot  <set> <q_fc> <t0_s> <file>   one charge: q_fc into the strip starting at t0_s;
+    shot  <set> <q_fc> <t0_s> <file> [<t_end_s>]
+                                       one charge: q_fc into the strip starting at t0_s;
                                        <file> is a wrdata file with v(hit) and v(out)
-                                       (chain: also v(tot0)..v(tot7) and v(valid))
+                                       (chain: also v(tot0)..v(tot7) and v(valid)); with
+                                       t_end_s, the shot is the record from t0_s - 5 ns to
+                                       t_end_s (several charges in one transient)
     noise <file>                       `print all` of ngspice's noise2 plot (enc)
     ac    <file1> <file2>              Tian's two ac runs (loop), see knit.loop
     margin <name> <mV>                 a saturation margin Vds - Vdsat (loop, DR-1)
@@ -41,7 +44,7 @@ class Manifest:
     vdd: float | None = None
     vddd: float | None = None
     tclk: float | None = None
-    shots: list[tuple[str, float, float, Path]] = None
+    shots: list[tuple[str, float, float, Path, float | None]] = None
     noise: Path | None = None
     ac: tuple[Path, Path] | None = None
     settle: tuple[Path, float] | None = None
@@ -82,8 +85,11 @@ def read_manifest(folder: Path) -> Manifest:
         key = f[0].lower()
         if key in ("vdd", "vddd", "tclk") and len(f) == 2:
             setattr(m, key, num(f[1], k))
-        elif key == "shot" and len(f) == 5:
-            m.shots.append((f[1], num(f[2], k), num(f[3], k), file(f[4], k)))
+        elif key == "shot" and len(f) in (5, 6):
+            t_end = num(f[5], k) if len(f) == 6 else None
+            if t_end is not None and not t_end > num(f[3], k):
+                raise PostError(f"{path} line {k}: the shot ends before it starts")
+            m.shots.append((f[1], num(f[2], k), num(f[3], k), file(f[4], k), t_end))
         elif key == "noise" and len(f) == 2:
             m.noise = file(f[1], k)
         elif key == "ac" and len(f) == 3:
@@ -109,8 +115,20 @@ class ShotResult:
     cols: dict
 
 
-def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float) -> ShotResult:
+def window(cols: dict, t_start: float, t_end: float) -> dict:
+    """The columns cut to t_start..t_end (a shot within a longer record)."""
+    t = cols[next(iter(cols))]
+    keep = [i for i, ti in enumerate(t) if t_start <= ti <= t_end]
+    if len(keep) < 2:
+        raise PostError(f"the record has no points within {t_start}..{t_end}")
+    return {name: [v[i] for i in keep] for name, v in cols.items()}
+
+
+def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float,
+                 t_end: float | None = None) -> ShotResult:
     cols = waves.read_wrdata(path)
+    if t_end is not None:
+        cols = window(cols, t0 - 5e-9, t_end)
     t = cols[next(iter(cols))]
     hit = waves.column_any(cols, "v(hit)", "hit")
     out = waves.column_any(cols, "v(out)", "out")
@@ -126,7 +144,7 @@ def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float) -> S
 
 def shots(m: Manifest) -> list[ShotResult]:
     vdd = m.need("vdd")
-    return [analyse_shot(s, q, t0, p, vdd) for s, q, t0, p in m.need("shots")]
+    return [analyse_shot(s, q, t0, p, vdd, t_end) for s, q, t0, p, t_end in m.need("shots")]
 
 
 def fmt(x: float | None, spec: str = ".3f") -> str:
@@ -193,7 +211,7 @@ def post_baseline(m: Manifest) -> dict[str, float]:
     rs = shots(m)
     if len(rs) != 1:
         raise PostError("baseline takes one charge")
-    (s_set, q, t0, path), r = m.shots[0], rs[0]
+    (s_set, q, t0, path, _), r = m.shots[0], rs[0]
     t = r.cols[next(iter(r.cols))]
     out = waves.column_any(r.cols, "v(out)", "out")
     later = waves.value_at(t, out, t0 + 2e-6)

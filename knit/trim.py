@@ -9,7 +9,9 @@ through ngspice's pipe mode and keeps the books:
     a HIT pulse; a channel that fires with no charge is a bracket at 0 ('fires at rest'), one
     that does not fire at QMAX a bracket at QMAX;
   * untrimmed_fc = threshold(TRIM_TT) (benches/trim_tt.spice);
-  * half_span_fc = min(threshold(TRIM_TT) - threshold(0), threshold(63) - threshold(TRIM_TT));
+  * half_span_fc: the DAC's threshold voltage (VREST - VTHR, at rest) from TRIM_TT down to code 0
+    and up to code 63, the smaller step, over the CSA's transient slope at threshold (the peak
+    per fC between 1.5 and 2.5 fC); in mV it is not cut off where code 0 fires at rest;
   * the code search: binary search over 0..63 for the last code that fires at the target 2 fC,
     then thresholds at it and the next code, the nearer to 2 fC chosen;
   * dev_fc = |threshold(chosen) - 2 fC|.
@@ -87,9 +89,14 @@ def choose_code(thresholds: dict[int, float], target: float = TARGET_FC) -> int:
     return min(sorted(thresholds), key=lambda c: abs(thresholds[c] - target))
 
 
-def half_span(t0: float, t_nominal: float, t63: float) -> float:
-    """The trim's least reach on either side of the nominal code."""
-    return min(t_nominal - t0, t63 - t_nominal)
+def half_span_fc(v0_mv: float, vnom_mv: float, v63_mv: float, slope_mv_per_fc: float) -> float:
+    """The trim's least reach on either side of the nominal code, in fC: the DAC's threshold
+    voltage steps down to code 0 and up to code 63, the smaller, over the CSA's transient slope
+    at threshold (peak mV per fC). Measured in mV, the reach is not cut off where code 0 makes a
+    channel fire at rest (DR-5: mV to fC through the transient slope at threshold)."""
+    if not slope_mv_per_fc > 0:
+        raise ValueError(f"the CSA slope at threshold must be positive, got {slope_mv_per_fc}")
+    return min(vnom_mv - v0_mv, v63_mv - vnom_mv) / slope_mv_per_fc
 
 
 # ---------------------------------------------------------------- the ngspice session
@@ -138,6 +145,7 @@ class Session:
     def __init__(self, folder: Path, deck_text: str, vdd: float, log_name: str = "trim"):
         self.vdd = vdd
         self.runs = 0
+        self.retries = 0
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{log_name}.sp").write_text(deck_text)
         self.log = open(folder / f"{log_name}.log", "w")
@@ -167,14 +175,50 @@ class Session:
             raise TrimError(f"ngspice failed: {bad[:3]}")
         return out
 
-    def fires(self, q_fc: float, code: int) -> bool:
-        out = self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset",
-                           "tran 0.5n 400n 0 1n", "meas tran hmax max v(hit)", "print hmax")
-        vals = [ln for ln in out if re.match(r"^\s*hmax\s*=", ln)]
+    # transient settings, coarsest first: ngspice sometimes stops with 'timestep too small' at
+    # a discriminator edge with the 1 ns step limit, and runs through with a finer one
+    TRAN = ("tran 0.5n 400n 0 1n", "tran 0.5n 400n 0 0.5n", "tran 0.2n 400n 0 0.2n")
+
+    def transient(self, q_fc: float, code: int, measures: list[str]) -> list[str]:
+        last: Exception | None = None
+        for tran in self.TRAN:
+            try:
+                return self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset",
+                                    tran, *measures)
+            except TrimError as exc:
+                if "Timestep too small" not in str(exc):
+                    raise
+                last = exc
+                self.retries += 1
+        raise TrimError(f"{q_fc} fC at code {code}: every transient setting failed ({last})")
+
+    @staticmethod
+    def value(out: list[str], name: str) -> float:
+        vals = [ln for ln in out if re.match(rf"^\s*{name}\s*=", ln)]
         if not vals:
-            raise TrimError(f"no HIT maximum for {q_fc} fC at code {code}: the transient failed")
-        hmax = float(vals[-1].split("=")[1].split()[0])
-        return hmax > 0.5 * self.vdd
+            raise TrimError(f"ngspice printed no {name}")
+        try:
+            return float(vals[-1].split("=")[1].split()[0])
+        except ValueError:
+            raise TrimError(f"ngspice printed a garbled {name}: {vals[-1]!r}") from None
+
+    def fires(self, q_fc: float, code: int) -> bool:
+        """Does q_fc at CODE give a HIT pulse (HIT above half the supply at any time)?"""
+        out = self.transient(q_fc, code, ["meas tran hmax max v(hit)", "print hmax"])
+        return self.value(out, "hmax") > 0.5 * self.vdd
+
+    def peak_mv(self, q_fc: float, code: int) -> float:
+        """The CSA's excursion below its rest (value just before the charge at 20 ns), mV."""
+        out = self.transient(q_fc, code, ["meas tran orest find v(out) at=19n",
+                                          "meas tran olow min v(out) from=20n to=400n",
+                                          "print orest", "print olow"])
+        return (self.value(out, "orest") - self.value(out, "olow")) * 1e3
+
+    def threshold_mv(self, code: int) -> float:
+        """VREST - VTHR at rest (operating point), mV: the DAC's threshold voltage."""
+        out = self.command(f"alterparam code={code}", "reset", "op",
+                           "let vthmv = (v(xfe.vrest) - v(xfe.vthr))*1e3", "print vthmv")
+        return self.value(out, "vthmv")
 
     def close(self) -> None:
         try:
@@ -191,27 +235,37 @@ def threshold_at(s: Session, code: int, cache: dict[int, Threshold]) -> Threshol
     return cache[code]
 
 
+SLOPE_Q = (1.5, 2.5)   # fC: the CSA's slope at threshold from the peaks at these charges
+
+
 def search(s: Session, nominal: int) -> dict[str, float]:
     cache: dict[int, Threshold] = {}
     t_nom = threshold_at(s, nominal, cache)
-    t0 = threshold_at(s, 0, cache)
-    t63 = threshold_at(s, CODES - 1, cache)
     c_lo = last_code_below(lambda c: s.fires(TARGET_FC, c))
     cands = [c for c in (c_lo, c_lo + 1) if 0 <= c < CODES]
     thr = {c: threshold_at(s, c, cache).fc for c in cands}
     chosen = choose_code(thr)
+    vth = {c: s.threshold_mv(c) for c in (0, nominal, CODES - 1)}
+    p_lo, p_hi = (s.peak_mv(q, nominal) for q in SLOPE_Q)
+    slope = (p_hi - p_lo) / (SLOPE_Q[1] - SLOPE_Q[0])
     for c in sorted(cache):
         t = cache[c]
         note = f" ({t.bracket})" if t.bracket else ""
         print(f"  code {c:2d}: threshold {t.fc:.3f} fC, bracket {t.low:.3f}..{t.high:.3f}{note}")
-    print(f"  nominal code {nominal}, chosen code {chosen}, {s.runs} ngspice commands")
+    print(f"  DAC threshold VREST - VTHR: code 0 {vth[0]:.3f} mV, code {nominal} {vth[nominal]:.3f} mV, "
+          f"code 63 {vth[CODES - 1]:.3f} mV; CSA slope at threshold {slope:.3f} mV/fC "
+          f"(peaks {p_lo:.3f} and {p_hi:.3f} mV at {SLOPE_Q[0]} and {SLOPE_Q[1]} fC)")
+    print(f"  nominal code {nominal}, chosen code {chosen}, {s.runs} ngspice commands, "
+          f"{s.retries} transients rerun with a finer step")
     return {
         "dev_fc": abs(thr[chosen] - TARGET_FC),
         "untrimmed_fc": t_nom.fc,
-        "half_span_fc": half_span(t0.fc, t_nom.fc, t63.fc),
+        "half_span_fc": half_span_fc(vth[0], vth[nominal], vth[CODES - 1], slope),
         "chosen_code": chosen,
         "nominal_code": nominal,
+        "code_from_nominal": abs(chosen - nominal),
         "trimmed_fc": thr[chosen],
+        "slope_mv_per_fc": slope,
     }
 
 

@@ -121,3 +121,23 @@ def test_least_margin_in_both_orders_and_empty():
         post.least_margin([])
     with pytest.raises(post.PostError):
         post.least_margin([("a", 1.0), ("a", 2.0)])
+
+
+def test_shots_in_one_record_are_cut_by_window(tmp_path):
+    # two pulses in one record: 400 ns from 120 ns and 200 ns from 1020 ns
+    vdd = 1.2
+    ts = [0, 100e-9, 120e-9, 121e-9, 520e-9, 521e-9, 1000e-9, 1020e-9, 1021e-9, 1220e-9, 1221e-9, 1.9e-6]
+    hit = [0, 0, 0, vdd, vdd, 0, 0, 0, vdd, vdd, 0, 0]
+    out = [0.8] * len(ts)
+    out[3], out[8] = 0.7, 0.75
+    lines = [" time v(hit) v(out)"] + [f" {a:.9e} {b} {c}" for a, b, c in zip(ts, hit, out)]
+    (tmp_path / "r.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "manifest.txt").write_text(
+        "vdd 1.2\nshot s 10 100e-9 r.dat 990e-9\nshot s 5 1000e-9 r.dat 1.9e-6\n")
+    rs = post.shots(post.read_manifest(tmp_path))
+    assert [r.pulses for r in rs] == [1, 1]
+    assert rs[0].tot_ns == pytest.approx(400, abs=0.5)
+    assert rs[1].tot_ns == pytest.approx(200, abs=0.5)
+    (tmp_path / "manifest.txt").write_text("vdd 1.2\nshot s 10 100e-9 r.dat 90e-9\n")
+    with pytest.raises(post.PostError):
+        post.read_manifest(tmp_path)

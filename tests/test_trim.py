@@ -43,9 +43,15 @@ def test_choose_code_nearest_in_both_orders():
         trim.choose_code({})
 
 
-def test_half_span_takes_the_smaller_side():
-    assert trim.half_span(0.2, 2.0, 4.5) == pytest.approx(1.8)
-    assert trim.half_span(0.0, 2.0, 2.5) == pytest.approx(0.5)
+def test_half_span_takes_the_smaller_side_over_the_slope():
+    # 9 mV below and 11 mV above at 5.5 mV/fC: 9 / 5.5 = 1.636 fC
+    assert trim.half_span_fc(1.0, 10.0, 21.0, 5.5) == pytest.approx(9 / 5.5)
+    # the other side smaller
+    assert trim.half_span_fc(0.0, 12.0, 20.0, 5.5) == pytest.approx(8 / 5.5)
+    # a slope twice as steep halves the reach in fC
+    assert trim.half_span_fc(1.0, 10.0, 21.0, 11.0) == pytest.approx(9 / 11.0)
+    with pytest.raises(ValueError):
+        trim.half_span_fc(1.0, 10.0, 21.0, 0.0)
 
 
 def test_trim_tt_garbled_fails(tmp_path, monkeypatch):
@@ -64,3 +70,12 @@ def test_not_run_by_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(k, raising=False)
     assert trim.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_session_value_parsing():
+    out = ["  hmax = 1.207793e+00", "other = 3"]
+    assert trim.Session.value(out, "hmax") == pytest.approx(1.207793)
+    with pytest.raises(trim.TrimError):
+        trim.Session.value(out, "orest")
+    with pytest.raises(trim.TrimError):
+        trim.Session.value(["hmax = abc"], "hmax")

@@ -1,0 +1,116 @@
+# KNIT design notes
+
+Each design failure met while building KNIT: what failed, its cause, its fix. Figures are from
+the schematic, with the bench and corner that showed them (`signoff sim signoff/knit.toml BENCH
+--corner C`); none is from a drawn layout yet.
+
+## Core and bias (knit_csa, knit_discharge, knit_bias)
+
+1. **VREST from a series replica sat in the cascode's triode region.** A replica of fold source
+   and PMOS cascode with a 15% current deficit put VREST at 1.0 V at tt with the replica cascode
+   in triode: the ceiling is only defined from the triode side. Fix: VREST = VBPC + Vsg of a
+   weak-inversion PMOS follower in its own n-well (~0.008 uA/um), ~40-80 mV under the PMOS
+   cascode's edge at every corner (loop bench, margin_pcas_rest_mv 58 / 42 / 83 mV at
+   tt / ss_cold / ff_hot). This departs from the plan's "replica of fold source and cascode less
+   ~40 mV" (architecture, section 1) in how, not in what: VREST still tracks the output ceiling.
+2. **Mirror ratio error: the NMOS load carried 51.8 uA instead of 40 uA.** Cause: 0.6 um diode
+   fingers against 6 um load fingers (narrow-width threshold shift). Fix: the same finger width in
+   every mirror pair of knit_bias and knit_csa.
+3. **Open-loop gain 54.8 dB at tt (limit 60).** Cause: devices held at 40-60 mV of saturation
+   margin have about half the gm/gds of the gm/ID table (taken at |Vds| = 0.6 V), and the fold
+   node saw the input transistor's ~4 kOhm. Fix: an input cascode MIC (same size as MI, its gate
+   from local diode replicas, filtered), fold source at L = 1 um, output branch at ~30 uA, input
+   width 192 um: 62.6 dB at tt (loop bench). The plan had no input cascode; MI's drain sits near
+   0.3 V under a fold node near 1 V, so it fits.
+4. **Phase margin 59 deg with a 240u/2u PMOS cascode.** Cause: its 3.5 pF of gate moved VBPC,
+   which had only 0.34 pF of decoupling, so the cascode lost gm and the fold pole fell. Fix:
+   120u/1u cascode and 2.2 pF on VBPC: 68 deg at tt (loop bench).
+5. **ENC 1080 e- at ff_hot with the first filters.** Cause: the VBP filter resistor (22% of the
+   output noise power) and the unfiltered input-cascode bias (8%). Fix: RC on VCI and 4.4 pF on the
+   VBP filter node.
+6. **Power-up took 25 us (limit 10).** Cause: the VBP filter cap to VDDA held the fold source off
+   for ~4 us, IN then drifted with the 2.6 us filter; separately a 50 nA discharge reference
+   needed ~9 us to charge M2's gate filter cap. Fix: the discharge reference at 0.5 uA (M2 at 1/10
+   of its reference, ten units), and the VBP filter at 150 kOhm / 4.4 pF: powerup 7.8 / 9.0 /
+   6.8 us. The price: ENC at ff_hot rose from 918 e- (600 kOhm filter) to 1088 e-; the 900 e- aim
+   would need a start-up assist across the filter resistor.
+7. **A scratch bench hid the input's gate leakage.** A 1 GOhm DC path at INA in an open-loop
+   scratch run turned ~60 pA of gate leakage at ff_hot into a 60 mV error. The committed benches
+   keep the loop closed (loop breaks it only for ac).
+
+## Discriminator and trim DAC (knit_disc, knit_trimdac)
+
+8. **Slow, slope-dependent discriminator delay.** The first cut (L = 1-2 um loads and mirrors)
+   took 26 ns at 0.1 mV/ns, 18 ns at 0.4 mV/ns and 6.6 ns at 30 mV/ns. Cause: the high-impedance
+   second-stage node charges from near a rail to the trip point on gm1 x overdrive. Fix: small
+   load devices, a 16 uA tail, and a third stage (XMC) that trips where stage 2 balances.
+9. **Discriminator offset 5.2 mV sigma** (30 mismatch samples, scratch run at tt with the kit's
+   mismatch models). Cause: an NMOS mirror of 1.3 x 0.5 um at gm/ID 12, whose current mismatch is
+   only divided by the pair's gm/ID. Fix: 3 x 2 um mirror and 32 x 1 um pair: ~1.9 mV sigma
+   (16 samples, scratch), at the cost of speed (12.2 ns to 4.9 ns over 0.4-10 mV/ns, scratch at
+   tt, against 6.7 to 2.9 ns before). Offset against walk is still open; the inl bench shows what
+   the walk costs (the leading-edge delays in its log).
+10. **trimdac supply shift 4%.** Cause: the discriminator, VTHR's load, was on the measured
+    supply; at code 0 its inputs sit ~1 mV apart, so its state and current follow its offset.
+    Fix: the bench gives the discriminator its own supply branch; the row measures the DAC and
+    the bias (DR-6).
+11. **DAC DNL -0.36 LSB at the 31 to 32 step, without mismatch.** Cause: one 0.5 um switch per
+    bit let the MSB units' drains sit lower than the LSB units'. Fix: switch width in proportion
+    to the bit's weight, and an always-on switch for I0: DNL ~0 (trimdac bench).
+12. **R_TH 5.5 kOhm instead of the plan's 6.2 kOhm.** Each unit carries ~57 nA, not 50 nA,
+    because its drain sits ~0.35 V above the diode's; R_TH was shortened to keep the LSB
+    (~0.31 mV) and the mid code (~10.9 mV, trimdac bench vth32_mv 11.06 mV at tt).
+
+13a. **The trim reach missed three untrimmed sigmas: goal trim_span_sigmas 2.88 (minimum 3).**
+    Trim bench, 20 samples at tt: untrimmed sigma 0.633 fC (the plan expected ~0.45 fC; the
+    discriminator's offset, ~1.9 mV sigma, is most of it), least half span 1.825 fC. Cause: the
+    plan's standing I0 (3 LSB) sat under the 2 fC threshold, so only ~29 of the ~32 LSB between
+    VREST and the threshold were reach below TRIM_TT, and the threshold in charge cannot go below
+    0. Fix: no I0, R_TH 5.5 -> 5.8 kOhm (LSB 0.316 -> 0.332 mV); TRIM_TT 29 -> 31 (trim
+    --nominal), the reach below TRIM_TT is the whole ~10.3 mV. With the 2 fC threshold at ~10 mV
+    and TRIM_TT held within 32 +/- 4, no DAC reaches much more than ~2.1 fC either way: a larger
+    margin needs a smaller untrimmed spread (the discriminator's offset), which costs walk (note 9).
+
+## Counter (rtl/knit_counter.sv, flow/, benches/counter_cosim.spice)
+
+13. **The d_cosim run stopped with 'timestep too small'** at the output event after a
+    saturating hit (t = 3.32 us, 'trouble with node vss#branch', 3 of 3 hit phases), with 10 ps
+    input bridges and a 10 ps step limit. Cause: ngspice-45's event/analog stepping; 20-200 ps
+    steps, gear or trapezoidal, a 2 kOhm series output and 50 ps output edges made no difference.
+    Fix: 1 ps input-bridge delay; it then ran at 10 ps, 100 ps, 500 ps and 1 ns step limits (three
+    hit phases each, scratch runs at tt). Not shown robust for every step and phase.
+14. **A gate-level check read every code one hit late.** Cause: the scratch bench's `$display`
+    at `@(posedge valid)` raced the tot flops in the kit's Verilog cell models. Fix: sample 1 ns
+    later. The design was not at fault; the counter's own bench (issue 3) must sample after
+    valid rises, or on a clock edge.
+15. **A transistor-level counter check timed out** (900 s for 3.6 us with a 10 ps step limit on
+    ~700 PSP devices). Fix for checks: a 100 ps step, gear, default reltol. The power bench takes
+    the counter at transistor level for 2.6 us and lets ngspice choose its steps.
+
+## Benches and measurement code
+
+- **`>` in an ngspice `let` line is output redirection.** Use `gt` / `lt` in control-block
+  comparisons (disc and trimdac decks).
+
+- **ngspice read `shot_$q.dat` as the variable `q.dat`.** Cause: ngspice takes `.` as part of a
+   variable name after `$`. Fix: `{$q}` in file names (inl, fire, chain decks).
+- **The enc post step stopped on `onoise_total_..._body 1/f noise`.** Cause: the kit's compiled
+   resistor model names its noise parts with spaces. Fix: knit.post reads a noise line as
+   `name = value` with any name, and tells a device's total from its parts by name prefix (a name
+   that extends another by `_` or a space is a part); tests/test_post.py has such names.
+- **The chain bench's counter counted nothing after the first charge.** ngspice said 'This VVP
+  simulation has already run and can not be reused': the Icarus image behind d_cosim runs once a
+  process, so `reset` between charges left the counter dead (d_cosim reported 0 inputs and 0
+  outputs). Fix: the three charges in one transient, each code read just before the next charge
+  (tot and valid hold until the next hit); knit.post cuts a shot out of a longer record.
+- **The trim search stopped on one mismatch sample** (sample 15 at tt, 3.25 fC at code 29:
+  'timestep too small' at 125 ns, 'trouble with node vdda'). Cause: a discriminator edge with the
+  1 ns step limit; the same point runs with a 0.5 ns limit. Fix: knit.trim reruns a transient that
+  stops this way with a finer step limit (0.5 ns, then 0.2 ns), counts the reruns in its log, and
+  fails if every setting fails.
+- **half_span_fc was cut off by the charge floor.** With thresholds in fC by bisection, a sample
+  whose code 0 fires at rest gives threshold(0) = 0 as a bracket, so its reach below TRIM_TT read
+  as the untrimmed threshold itself (0.57 fC on one sample). Fix, as the plan asks (DR-5: mV to fC
+  through the transient slope at threshold): the DAC's threshold voltage VREST - VTHR at codes 0,
+  TRIM_TT and 63 (operating point), over the CSA's peak slope between 1.5 and 2.5 fC.
+
