@@ -1,8 +1,9 @@
 KNIT power bench: power of the whole channel at typical, counter at 100 MHz included
 * knit_channel with the counter as the kit-cell netlist that `make counter` synthesises from
-* rtl/knit_counter.sv (build/counter/knit_counter.spice), at transistor level. Idle for 1 us, then
-* a 50 fC charge; the mean supply currents over 0.2-2.6 us (idle and a hit, from the transient,
-* not from .op) times their supplies give total_mw.
+* rtl/knit_counter.sv (build/counter/knit_counter.spice), at transistor level. Idle until 0.6 us,
+* then a 50 fC charge (ToT ~1.1 us at tt); the mean supply currents over 0.2-1.9 us (idle and a
+* hit, from the transient, not from .op) times the supplies give total_mw. The counter at
+* transistor level makes this the longest bench (~15 min at tt).
 .include $ROOT/benches/strip.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/stdcells.spice
@@ -16,7 +17,7 @@ RA va vdda 0.5
 VD vd 0 {vddd}
 RD vd vddd 0.5
 XS in mid 0 knit_strip
-XQ mid 0 knit_charge q=50f t0=1u
+XQ mid 0 knit_charge q=50f t0=0.6u
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
 XK clk 0 knit_clock v={vddd}
@@ -34,14 +35,14 @@ CT6 tot6 0 5f
 CT7 tot7 0 5f
 CV valid 0 5f
 .control
-save i(VA) i(VD) hit
-tran 0.1n 2.6u
-meas tran ia avg i(VA) from=0.2u to=2.6u
-meas tran id avg i(VD) from=0.2u to=2.6u
-meas tran ia_idle avg i(VA) from=0.2u to=1u
-meas tran id_idle avg i(VD) from=0.2u to=1u
-let pa = -ia * {vdd}
-let pd = -id * {vddd}
+save i(VA) i(VD) hit va vd
+tran 0.1n 1.9u
+meas tran ia avg i(VA) from=0.2u to=1.9u
+meas tran id avg i(VD) from=0.2u to=1.9u
+meas tran ia_idle avg i(VA) from=0.2u to=0.6u
+meas tran id_idle avg i(VD) from=0.2u to=0.6u
+let pa = -ia * v(va)[0]
+let pd = -id * v(vd)[0]
 let total = (pa + pd) * 1e3
 let pa_mw = pa * 1e3
 let pd_mw = pd * 1e3

@@ -3,7 +3,9 @@ KNIT trimdac bench: threshold DAC codes, VREST and supply current against the co
 * discriminator (knit_disc, its input at rest: INP at VREST), as in the channel. The D pins are
 * driven from a bench logic supply through 1 kOhm with 1 ns edges; the code steps through four
 * windows of 4 us, each measured over its last 1 us (averages):
-*   0-4 us code 0, 4-8 us code 63, 8-12 us code 32, 12-16 us code 31
+*   0-4 us code 63, 4-8 us code 0, 8-12 us code 32, 12-16 us code 31
+* (code 63 first: at code 0 VTHR sits at VREST, the discriminator's inputs are equal, and the
+* operating point would not converge without ngspice's transient fallback)
 * The supply current is that of knit_bias and knit_trimdac together (VMS); the discriminator has
 * its own branch (at code 0 its inputs sit ~1 mV apart, so its state, and current, depend on its
 * offset); IREF and the D-pin drivers are bench sources outside it.
@@ -25,9 +27,9 @@ CBPC vbpc 0 1p
 CBN vbn 0 1p
 CBNC vbnc 0 1p
 RIDIS idis 0 1Meg
-* D pins: bench logic at {vdd}, 1 kOhm, 1 ns edges. D0..D4 = 0,1,0,1; D5 = 0,1,1,0 by window
-VL0 l04 0 pwl(0 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0 12u 0 12.001u {vdd})
-VL5 l5 0 pwl(0 0 4u 0 4.001u {vdd} 12u {vdd} 12.001u 0)
+* D pins: bench logic at {vdd}, 1 kOhm, 1 ns edges. D0..D4 = 1,0,0,1; D5 = 1,0,1,0 by window
+VL0 l04 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 12u 0 12.001u {vdd})
+VL5 l5 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 12u {vdd} 12.001u 0)
 RD0 l04 d0 1k
 RD1 l04 d1 1k
 RD2 l04 d2 1k
@@ -42,16 +44,16 @@ XWR vrest 0 cparasitic c=25f
 .control
 save vrest vthr i(vms)
 tran 5n 16u 0 10n
-meas tran vr0 avg v(vrest) from=3u to=4u
-meas tran vr63 avg v(vrest) from=7u to=8u
-meas tran vt0 avg v(vthr) from=3u to=4u
-meas tran vt63 avg v(vthr) from=7u to=8u
+meas tran vr63 avg v(vrest) from=3u to=4u
+meas tran vr0 avg v(vrest) from=7u to=8u
+meas tran vt63 avg v(vthr) from=3u to=4u
+meas tran vt0 avg v(vthr) from=7u to=8u
 meas tran vr32 avg v(vrest) from=11u to=12u
 meas tran vt32 avg v(vthr) from=11u to=12u
 meas tran vr31 avg v(vrest) from=15u to=16u
 meas tran vt31 avg v(vthr) from=15u to=16u
-meas tran is0 avg i(vms) from=3u to=4u
-meas tran is63 avg i(vms) from=7u to=8u
+meas tran is63 avg i(vms) from=3u to=4u
+meas tran is0 avg i(vms) from=7u to=8u
 let vrs = abs(vr63 - vr0)*1e3
 let iss = abs(is63 - is0)/abs(is0)*100
 let th0 = (vr0 - vt0)*1e3

@@ -42,7 +42,40 @@ need the channel without its counter.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one whole run,
+`signoff run signoff/knit.toml` of 2026-12-21, at tt / ss_cold / ff_hot (tt: 1.2 V 27 C;
+ss_cold: 1.08 V 0 C; ff_hot: 1.32 V 85 C), except where a row names another run. The bench named
+in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` repeats one.
+
+| row (limit) | bench | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_tt, function: code vs analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.60 | 0.38 | 0.57 | met |
+| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.26 | 0.44 | 0.64 | met (aim 1.0 % at tt: met) |
+| inl_10_40, stretch (<= 0.5 %) | inl | 0.25 | 0.08 | 0.57 | stretch, missed at ff_hot |
+| fire_missed (0) / fire_monotonic (0), 4-50 fC | fire | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.12 | 1.10 | 1.14 | met |
+| enc (<= 1200 e-) | enc | 917 | 839 | 1086 | met (aim 900 e-: missed at ff_hot) |
+| baseline: residual at 2 us (<= 1 %) | baseline | 0.074 | 0.084 | 0.065 | met |
+| loop_phase_margin (>= 60 deg) | loop | 68.6 | 71.1 | 65.6 | met |
+| loop_gain: core open-loop gain (>= 60 dB) | loop | 62.6 | 61.5 | 63.3 | met |
+| powerup: settle from 90 % supply (<= 10 us) | powerup | 7.8 | 9.0 | 6.8 | met |
+| power, tt only (<= 1.2 mW) | power | POWER_MW | - | - | POWER_STATUS |
+| trim: trimmed threshold within 0.25 fC of 2 fC, 20 samples at tt | trim | 0.039 worst | - | - | met |
+| trim_untrimmed: threshold before trim, range over 20 samples (reported) | trim | 0.63-3.20 fC, sigma 0.62 fC | - | - | reported |
+| trim_half_span: least reach about TRIM_TT (reported); goal trim_span_sigmas >= 3 | trim | 2.05 fC; 3.29 sigma | - | - | met |
+| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 38 | 35 | 44 | met |
+| loop_whole (own, review case R2-1): loop gain at 10 Hz through Cf and M1 (>= 60 dB) | loop | 100.6 | 98.4 | 101.0 | met |
+| disc_edges (own, DR-7): HIT edges on slow ramps both ways (= 2) | disc | 2 | 2 | 2 | met |
+| trimdac_vrest / trimdac_supply (own, DR-6): shift code 0 to 63 (<= 1 mV / <= 1 %) | trimdac | 0.03 mV / 0.0001 % | 0.02 mV / 0.00002 % | 0.20 mV / 0.0008 % | met |
+| trim_tt_mid, trim_tt_current (own, DR-5): TRIM_TT in 28..36, equal to the code chosen without mismatch | trim | 31 / 0 | - | - | met |
+| model, counter_bench, counter_reset, counter_route/setup/hold | - | - | - | - | not built yet (signoff/pending) |
+
+Other figures of the same run: codes 27, 63 and 111 for 6, 25 and 50 fC at tt (analog ToT 264,
+626 and 1110 ns; chain), 24/66/120 at ss_cold and 30/60/104 at ff_hot; CSA peak 322 mV for 50 fC
+at tt (baseline; ~0.8 of Q/Cf, see docs/design-notes.md); leading-edge delay from 51 ns at 6 fC to
+21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. That run took 27 minutes on
+8 cores, most of it the power bench (the counter at transistor level), whose window has since
+been shortened.
 
 ## Commands
 

@@ -114,3 +114,11 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
   through the transient slope at threshold): the DAC's threshold voltage VREST - VTHR at codes 0,
   TRIM_TT and 63 (operating point), over the CSA's peak slope between 1.5 and 2.5 fC.
 
+- **The power bench printed nothing after 20 minutes of simulation.** Cause: `{vdd}` in the
+  control block is not a parameter there (`-ia * vdd` is an invalid expression). Fix: the supplies
+  are read from the rail nodes (`v(va)[0]`); the window was cut from 0.2-2.6 us to 0.2-1.9 us (the
+  50 fC hit still lies inside it) to shorten the longest bench. A reltol of 1e-3 would have saved
+  a third more but moved the counter's power by 10% in a 0.3 us trial, so it was not taken.
+- **The trimdac bench's operating point needed ngspice's transient fallback at tt** (signoff's
+  note). Cause: without I0, code 0 puts VTHR exactly at VREST, so the discriminator's inputs were
+  equal at the operating point. Fix: the bench starts at code 63 and steps to 0, 32 and 31.
