@@ -2,7 +2,9 @@
 * Bench parts only, never part of the IP.
 *
 * knit_strip NEAR MID BP
-*   Strip model after the TOT thesis, app. A (detector 2), scaled to 10 pF: 6.3 cm of strip in 20
+*   Strip model after the doctoral thesis "Time-over-Threshold readout of silicon strip detectors
+*   with large capacitance: the TOT01 and TOT02 prototype ASICs", app. A (detector 2, table A.2),
+*   as the plan gives it, scaled to 10 pF: 6.3 cm of strip in 20
 *   sections (0.315 cm each), 21 Ohm/cm of metal (6.6 Ohm a section), 0.19 pF/cm to the
 *   backplane BP (60 fF a section) and 0.70 pF/cm to each neighbour (220 fF a section).
 *   Each neighbour is the same line, its near end at AC ground (BP) through 100 Ohm, and its

@@ -1,4 +1,4 @@
-* knit_channel: the KNIT channel top, ports as in the plan (architecture, section 2).
+* knit_channel: the KNIT channel top, ports as in the plan ("KNIT architecture: blocks, ports and budgets", section 2).
 *
 * The analog front end (knit_frontend) and the ToT counter (knit_counter: CLK RST_N HIT TOT0..TOT7
 * VALID VDDD VSSD). The counter's netlist is not included here: `make counter` synthesises

@@ -35,16 +35,17 @@ strip  IN   |   Cf 125 fF                                                       
 | knit_channel | IN IREF D0..D5 CLK RST_N HIT TOT0..TOT7 VALID VDDA VSSA VDDD VSSD | the top: knit_frontend (INA joined to IN) and knit_counter |
 | knit_counter (rtl/knit_counter.sv) | clk rst_n hit tot[7:0] valid | 2-flop synchroniser, saturating 8-bit ToT counter |
 
-The plan's port table (architecture, section 2) changed in two places: knit_csa and knit_core
+The plan's port table ("KNIT architecture: blocks, ports and budgets", section 2) changed in two places: knit_csa and knit_core
 have the extra port INA, so that the loop bench can measure the whole CSA loop (docs/review.md,
 R2-1); and knit_frontend is a new level that holds the analog blocks once, for the benches that
 need the channel without its counter.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one whole run,
-`signoff run signoff/knit.toml` of 2026-12-21, at tt / ss_cold / ff_hot (tt: 1.2 V 27 C;
-ss_cold: 1.08 V 0 C; ff_hot: 1.32 V 85 C), except where a row names another run. The bench named
+Every figure below is from the schematic (no layout is drawn yet), from one whole run: `bash
+.ci/run` (whose `make test` runs `signoff run signoff/knit.toml`) on a clean clone of commit
+a086552, 2026-12-21, at tt / ss_cold / ff_hot (tt: 1.2 V 27 C; ss_cold: 1.08 V 0 C; ff_hot:
+1.32 V 85 C). Its verdict was SIGNOFF OPEN: 20 of 28 rows met, the 8 others not built yet. The bench named
 in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` repeats one.
 
 | row (limit) | bench | tt | ss_cold | ff_hot | status |
@@ -59,23 +60,23 @@ in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` r
 | loop_phase_margin (>= 60 deg) | loop | 68.6 | 71.1 | 65.6 | met |
 | loop_gain: core open-loop gain (>= 60 dB) | loop | 62.6 | 61.5 | 63.3 | met |
 | powerup: settle from 90 % supply (<= 10 us) | powerup | 7.8 | 9.0 | 6.8 | met |
-| power, tt only (<= 1.2 mW) | power | POWER_MW | - | - | POWER_STATUS |
+| power, tt only (<= 1.2 mW): analog 0.47 + counter 0.046 mW | power | 0.52 | - | - | met (aim 0.85 mW: met) |
 | trim: trimmed threshold within 0.25 fC of 2 fC, 20 samples at tt | trim | 0.039 worst | - | - | met |
 | trim_untrimmed: threshold before trim, range over 20 samples (reported) | trim | 0.63-3.20 fC, sigma 0.62 fC | - | - | reported |
 | trim_half_span: least reach about TRIM_TT (reported); goal trim_span_sigmas >= 3 | trim | 2.05 fC; 3.29 sigma | - | - | met |
 | loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 38 | 35 | 44 | met |
 | loop_whole (own, review case R2-1): loop gain at 10 Hz through Cf and M1 (>= 60 dB) | loop | 100.6 | 98.4 | 101.0 | met |
 | disc_edges (own, DR-7): HIT edges on slow ramps both ways (= 2) | disc | 2 | 2 | 2 | met |
-| trimdac_vrest / trimdac_supply (own, DR-6): shift code 0 to 63 (<= 1 mV / <= 1 %) | trimdac | 0.03 mV / 0.0001 % | 0.02 mV / 0.00002 % | 0.20 mV / 0.0008 % | met |
+| trimdac_vrest / trimdac_supply (own, DR-6): shift code 0 to 63 (<= 1 mV / <= 1 %) | trimdac | 0.03 mV / 6e-5 % | 0.02 mV / 2e-5 % | 0.20 mV / 8e-4 % | met |
 | trim_tt_mid, trim_tt_current (own, DR-5): TRIM_TT in 28..36, equal to the code chosen without mismatch | trim | 31 / 0 | - | - | met |
 | model, counter_bench, counter_reset, counter_route/setup/hold | - | - | - | - | not built yet (signoff/pending) |
 
 Other figures of the same run: codes 27, 63 and 111 for 6, 25 and 50 fC at tt (analog ToT 264,
 626 and 1110 ns; chain), 24/66/120 at ss_cold and 30/60/104 at ff_hot; CSA peak 322 mV for 50 fC
 at tt (baseline; ~0.8 of Q/Cf, see docs/design-notes.md); leading-edge delay from 51 ns at 6 fC to
-21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. That run took 27 minutes on
-8 cores, most of it the power bench (the counter at transistor level), whose window has since
-been shortened.
+21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. The CI run took 32 minutes
+on 8 cores (aim: 25), 31 of them in `signoff run`, paced by the power bench (the counter at
+transistor level, ~20 minutes alone).
 
 ## Commands
 

@@ -12,7 +12,7 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
    weak-inversion PMOS follower in its own n-well (~0.008 uA/um), ~40-80 mV under the PMOS
    cascode's edge at every corner (loop bench, margin_pcas_rest_mv 58 / 42 / 83 mV at
    tt / ss_cold / ff_hot). This departs from the plan's "replica of fold source and cascode less
-   ~40 mV" (architecture, section 1) in how, not in what: VREST still tracks the output ceiling.
+   ~40 mV" ("KNIT architecture: blocks, ports and budgets", section 1) in how, not in what: VREST still tracks the output ceiling.
 2. **Mirror ratio error: the NMOS load carried 51.8 uA instead of 40 uA.** Cause: 0.6 um diode
    fingers against 6 um load fingers (narrow-width threshold shift). Fix: the same finger width in
    every mirror pair of knit_bias and knit_csa.
@@ -122,3 +122,19 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
 - **The trimdac bench's operating point needed ngspice's transient fallback at tt** (signoff's
   note). Cause: without I0, code 0 puts VTHR exactly at VREST, so the discriminator's inputs were
   equal at the operating point. Fix: the bench starts at code 63 and steps to 0, 32 and 31.
+
+## Thin places (met, with little margin; from the same runs)
+
+- **Open-loop gain 61.5 dB at ss_cold** (limit 60): devices held at 35-60 mV of saturation
+  margin have about half the table's gm/gds (loop bench).
+- **M2's self-cascode at ff_hot:** IN sits at 0.21 V and M2C's Vds is ~16 mV over its Vdsat
+  (operating point of the loop bench, scratch read-out); ToT gain would move if IN fell further.
+- **Power-up 9.0 us at ss_cold** (limit 10), set by the VBP filter, which also sets the top
+  noise contributor at ff_hot (design note 6).
+- **The 50 fC step is ~0.32 V at tt, not Q/Cf = 0.40 V:** ~6% is shared with the strip at this
+  loop gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it
+  turns off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
+  divides the ENC is ~0.57 q/Cf at 10 fC (enc bench: 4.5 mV/fC).
+- **Discriminator offset against walk:** ~1.9 mV sigma of offset (the largest part of the 0.62 fC
+  untrimmed sigma) against a leading-edge delay that falls from 51 ns at 6 fC to 21 ns at 50 fC
+  (inl log at tt).
