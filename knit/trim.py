@@ -238,13 +238,18 @@ def threshold_at(s: Session, code: int, cache: dict[int, Threshold]) -> Threshol
 SLOPE_Q = (1.5, 2.5)   # fC: the CSA's slope at threshold from the peaks at these charges
 
 
+def nearest_code(s: Session, cache: dict[int, Threshold]) -> tuple[int, dict[int, float]]:
+    """The code search: the last code that fires at the target and the next one, their
+    thresholds by bisection, and the one nearer the target."""
+    c_lo = last_code_below(lambda c: s.fires(TARGET_FC, c))
+    thr = {c: threshold_at(s, c, cache).fc for c in (c_lo, c_lo + 1) if 0 <= c < CODES}
+    return choose_code(thr), thr
+
+
 def search(s: Session, nominal: int) -> dict[str, float]:
     cache: dict[int, Threshold] = {}
     t_nom = threshold_at(s, nominal, cache)
-    c_lo = last_code_below(lambda c: s.fires(TARGET_FC, c))
-    cands = [c for c in (c_lo, c_lo + 1) if 0 <= c < CODES]
-    thr = {c: threshold_at(s, c, cache).fc for c in cands}
-    chosen = choose_code(thr)
+    chosen, thr = nearest_code(s, cache)
     vth = {c: s.threshold_mv(c) for c in (0, nominal, CODES - 1)}
     p_lo, p_hi = (s.peak_mv(q, nominal) for q in SLOPE_Q)
     slope = (p_hi - p_lo) / (SLOPE_Q[1] - SLOPE_Q[0])
@@ -303,12 +308,10 @@ def main(argv: list[str] | None = None) -> int:
         s = Session(folder, deck(header, netlist, nominal), vdd)
         try:
             if args.nominal:
-                c_lo = last_code_below(lambda c: s.fires(TARGET_FC, c))
-                cache: dict[int, Threshold] = {}
-                thr = {c: threshold_at(s, c, cache).fc for c in (c_lo, c_lo + 1) if 0 <= c < CODES}
+                chosen, thr = nearest_code(s, {})
                 for c, v in sorted(thr.items()):
                     print(f"  code {c}: threshold {v:.3f} fC")
-                print(f"trim_tt = {choose_code(thr)}")
+                print(f"trim_tt = {chosen}")
                 return 0
             figs = search(s, nominal)
         finally:

@@ -59,23 +59,6 @@ def column_any(cols: dict[str, list[float]], *names: str) -> list[float]:
     raise WaveError(f"none of the columns {names} (have {sorted(cols)})")
 
 
-def crossings(t: list[float], y: list[float], level: float, direction: str) -> list[float]:
-    """Times where y crosses LEVEL going 'rise' (up) or 'fall' (down), linearly interpolated."""
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
-    if len(t) != len(y) or len(t) < 2:
-        raise WaveError("crossings needs two equal-length vectors of at least two points")
-    out = []
-    for i in range(1, len(t)):
-        a, b = y[i - 1] - level, y[i] - level
-        up = a < 0 <= b
-        down = a > 0 >= b
-        if (direction == "rise" and up) or (direction == "fall" and down):
-            frac = a / (a - b) if a != b else 0.0
-            out.append(t[i - 1] + frac * (t[i] - t[i - 1]))
-    return out
-
-
 def pulses(t: list[float], y: list[float], low: float, high: float) -> list[tuple[float, float | None]]:
     """High pulses of a logic-like signal, with hysteresis: a pulse starts when y rises
     through HIGH after being below LOW, and ends when it falls through LOW. Returns
@@ -127,13 +110,3 @@ def extreme(t: list[float], y: list[float], t0: float, t1: float, kind: str) -> 
         raise WaveError(f"no points within {t0}..{t1}")
     pick = min if kind == "min" else max
     return pick(pts, key=lambda p: p[1])
-
-
-def mean(t: list[float], y: list[float], t0: float, t1: float) -> float:
-    """Time average of y over [t0, t1] (trapezoidal, interpolated at the ends)."""
-    if not t0 < t1:
-        raise ValueError("mean needs t0 < t1")
-    ts = [t0] + [ti for ti in t if t0 < ti < t1] + [t1]
-    ys = [value_at(t, y, ti) for ti in ts]
-    area = sum(0.5 * (ys[i] + ys[i - 1]) * (ts[i] - ts[i - 1]) for i in range(1, len(ts)))
-    return area / (t1 - t0)

@@ -32,13 +32,6 @@ def test_read_wrdata_missing_fails(tmp_path):
         waves.read_wrdata(tmp_path / "none.dat")
 
 
-def test_crossings_rise_and_fall_are_not_swapped():
-    t = [0.0, 1.0, 2.0, 3.0, 4.0]
-    y = [0.0, 1.0, 1.0, 0.0, 0.0]
-    assert waves.crossings(t, y, 0.25, "rise") == [pytest.approx(0.25)]
-    assert waves.crossings(t, y, 0.25, "fall") == [pytest.approx(2.75)]
-
-
 def test_pulses_hysteresis_ignores_a_glitch():
     # one pulse from 1 to 5 with a dip to mid-rail inside it, then a small bump that never
     # reaches the high level
@@ -56,12 +49,11 @@ def test_pulses_open_pulse_has_no_end():
     assert ps == [(pytest.approx(0.5), None)]
 
 
-def test_value_at_and_extreme_and_mean():
+def test_value_at_and_extreme():
     t = [0.0, 2.0, 4.0]
     y = [0.0, 2.0, 0.0]
     assert waves.value_at(t, y, 1.0) == pytest.approx(1.0)
     assert waves.extreme(t, y, 0, 4, "max") == (2.0, 2.0)
     assert waves.extreme(t, y, 0, 4, "min")[1] == 0.0
-    assert waves.mean(t, y, 0, 4) == pytest.approx(1.0)
     with pytest.raises(waves.WaveError):
         waves.value_at(t, y, 5.0)
