@@ -44,7 +44,7 @@ need the channel without its counter.
 
 Every figure below is from the schematic (no layout is drawn yet), from one whole run: `bash
 .ci/run` (whose `make test` runs `signoff run signoff/knit.toml`) on a clean clone of commit
-a086552, 2026-12-21, at tt / ss_cold / ff_hot (tt: 1.2 V 27 C; ss_cold: 1.08 V 0 C; ff_hot:
+0666848, 2026-12-21 (an earlier run at a086552 gave the same figures), at tt / ss_cold / ff_hot (tt: 1.2 V 27 C; ss_cold: 1.08 V 0 C; ff_hot:
 1.32 V 85 C). Its verdict was SIGNOFF OPEN: 20 of 28 rows met, the 8 others not built yet. The bench named
 in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` repeats one.
 
@@ -74,8 +74,8 @@ in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` r
 Other figures of the same run: codes 27, 63 and 111 for 6, 25 and 50 fC at tt (analog ToT 264,
 626 and 1110 ns; chain), 24/66/120 at ss_cold and 30/60/104 at ff_hot; CSA peak 322 mV for 50 fC
 at tt (baseline; ~0.8 of Q/Cf, see docs/design-notes.md); leading-edge delay from 51 ns at 6 fC to
-21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. The CI run took 32 minutes
-on 8 cores (aim: 25), 31 of them in `signoff run`, paced by the power bench (the counter at
+21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. The CI run took 29 minutes
+on 8 cores (aim: 25), 29 of them in `signoff run`, paced by the power bench (the counter at
 transistor level, ~20 minutes alone).
 
 ## Commands
