@@ -3,7 +3,7 @@ KNIT power bench: power of the whole channel at typical, counter at 100 MHz incl
 * rtl/knit_counter.sv (build/counter/knit_counter.spice), at transistor level. Idle until 0.6 us,
 * then a 50 fC charge (ToT ~1.1 us at tt); the mean supply currents over 0.2-1.9 us (idle and a
 * hit, from the transient, not from .op) times the supplies give total_mw. The counter at
-* transistor level makes this the longest bench (~15 min at tt).
+* transistor level makes this the longest bench (15-20 min at tt on one core).
 .include $ROOT/benches/strip.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/stdcells.spice

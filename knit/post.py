@@ -86,10 +86,11 @@ def read_manifest(folder: Path) -> Manifest:
         if key in ("vdd", "vddd", "tclk") and len(f) == 2:
             setattr(m, key, num(f[1], k))
         elif key == "shot" and len(f) in (5, 6):
+            t0 = num(f[3], k)
             t_end = num(f[5], k) if len(f) == 6 else None
-            if t_end is not None and not t_end > num(f[3], k):
+            if t_end is not None and not t_end > t0:
                 raise PostError(f"{path} line {k}: the shot ends before it starts")
-            m.shots.append((f[1], num(f[2], k), num(f[3], k), file(f[4], k), t_end))
+            m.shots.append((f[1], num(f[2], k), t0, file(f[4], k), t_end))
         elif key == "noise" and len(f) == 2:
             m.noise = file(f[1], k)
         elif key == "ac" and len(f) == 3:
@@ -125,8 +126,10 @@ def window(cols: dict, t_start: float, t_end: float) -> dict:
 
 
 def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float,
-                 t_end: float | None = None) -> ShotResult:
-    cols = waves.read_wrdata(path)
+                 t_end: float | None = None, cols: dict | None = None) -> ShotResult:
+    """One charge's figures from its record (COLS, when the caller has read PATH already)."""
+    if cols is None:
+        cols = waves.read_wrdata(path)
     if t_end is not None:
         cols = window(cols, t0 - 5e-9, t_end)
     t = cols[next(iter(cols))]
@@ -143,8 +146,15 @@ def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float,
 
 
 def shots(m: Manifest) -> list[ShotResult]:
+    """Every shot of the manifest; a record that holds several shots is read once."""
     vdd = m.need("vdd")
-    return [analyse_shot(s, q, t0, p, vdd, t_end) for s, q, t0, p, t_end in m.need("shots")]
+    records: dict[Path, dict] = {}
+    out = []
+    for s, q, t0, p, t_end in m.need("shots"):
+        if p not in records:
+            records[p] = waves.read_wrdata(p)
+        out.append(analyse_shot(s, q, t0, p, vdd, t_end, records[p]))
+    return out
 
 
 def fmt(x: float | None, spec: str = ".3f") -> str:
