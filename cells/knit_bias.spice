@@ -21,7 +21,7 @@
 * 0.900 V, VBPC 0.543 / 0.391 / 0.707 V, VBN 0.351 / 0.410 / 0.279 V, VBNC 0.463 / 0.507 / 0.420 V,
 * VREST 0.798 / 0.725 / 0.843 V; IDIS 0.50 / 0.44 / 0.54 uA, IDISC 5.1 / 5.0 / 5.2 uA, IDAC 1.03 /
 * 1.02 / 1.04 uA; the bias's own supply current (IREF included) ~43 uA.
-.subckt knit_bias IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VDDA VSSA
+.subckt knit_bias IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP VDDA VSSA
 
 * --- reference diode and its PMOS copies (same finger, same L)
 XMPR  IREF IREF VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10
@@ -54,17 +54,20 @@ XMNI  PI1 VBN VSSA VSSA sg13_lv_nmos w=1.25u l=1u
 XMPI1 PI1 PI1 VDDA VDDA sg13_lv_pmos w=1u l=4u m=6
 XMPI  IDIS PI1 VDDA VDDA sg13_lv_pmos w=1u l=4u
 
-* --- VREST (DR-1): VBPC + Vsg(MFOL). The PMOS cascode's edge is VBPC + Vsg(cascode) - vdss
-* (cascode); MFOL, in its own n-well (no body effect) at ~0.008 uA/um (deep weak inversion),
-* has Vsg 0.26 / 0.33 / 0.14 V at tt / ss_cold / ff_hot, which puts VREST 58 / 42 / 83 mV under
-* that edge (margin_pcas_rest_mv, loop bench). MPRS feeds 6 uA: ~1.5-1.9 uA for MFOL, the rest for
-* Mrep (~0.5 uA) and the trim DAC (~3.3 uA). This is a follower on the cascode bias, not a series
-* replica of fold source and cascode: a series replica needs its stack held at the saturation knee
-* by a current deficit, and in a trial (w=5u/8u stack, 15% deficit) its VREST sat 0.2 V under
-* VDDA at tt, with the replica cascode in triode (see design notes).
-XMPRS VREST IREF VDDA VDDA sg13_lv_pmos w=6u l=1u ng=6
-XMFOL VSSA VBPC VREST VREST sg13_lv_pmos w=200u l=0.5u ng=20
+* --- VREST (DR-1): VBR + Vsg(MFOL). VBR is a replica of the VBPC diode on its own NMOS unit, so
+* the CSA's swing on the cascode gate does not reach VREST (FC-4); the PMOS cascode's edge is
+* VBPC + Vsg(cascode) - vdss(cascode), and MFOL, in its own n-well at ~0.008 uA/um (deep weak
+* inversion), puts VREST 40-80 mV under it. MPRS feeds 2 uA: Mrep's 0.5 uA, the rest MFOL.
+XMNR  VBR  VBN  VSSA VSSA sg13_lv_nmos w=1.25u l=1u
+XMPR2 VBR  VBR  VDDA VDDA sg13_lv_pmos w=1u l=1.6u
+XCBR  VBR  VDDA cap_cmim w=54u l=54u
+XMPRS VREST IREF VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4
+XMFOL VSSA VBR VREST VREST sg13_lv_pmos w=480u l=0.5u ng=48
 XCR   VREST VSSA cap_cmim w=20u l=20u
+
+* --- ITOP: 5 uA into the threshold top in knit_discharge, for the DAC's 63 units (~3.6 uA), the
+* top's 0.5 uA and ~0.9 uA for its shunt
+XMPT  ITOP IREF VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5
 
 * --- estimated wire loads (schematic only)
 XWREF IREF VSSA cparasitic c=10f

@@ -54,6 +54,7 @@ XM1B  DB INN TAIL VSSA sg13_lv_nmos w=32u l=1u ng=8
 * DA ~0.89 V over TAIL ~0.64 V. Small gate area keeps DA/DB fast (~40 fF, gm ~95 uS).
 XMDA  DA DA VDDA VDDA sg13_lv_pmos w=5u l=0.5u
 XMDB  DB DB VDDA VDDA sg13_lv_pmos w=5u l=0.5u
+XCN   DA INN cap_cmim w=3.7u l=3.7u
 
 * --- stage 2: copies of the loads (same W/L) and an NMOS mirror at gm/ID ~10
 *     (L = 2 um: 2.6 uA/um -> W = 3 um). Its current mismatch reaches the input divided by

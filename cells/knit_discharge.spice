@@ -1,59 +1,116 @@
-* knit_discharge: KNIT constant-current discharge of the CSA feedback capacitor.
-*
-* Ports: IN OUT VREST IDIS VDDA VSSA
-*   IN    CSA input node (Cf's input side): M2 sinks ID ~50 nA from it at all times; M1 feeds it.
-*   OUT   CSA output: M1's source.
-*   VREST rest level of OUT (from knit_bias): Mrep's source.
-*   IDIS  discharge reference: knit_bias SOURCES ~0.5 uA (10 x ID) into this pin, a PMOS mirror
-*         from VDDA; here it flows into the reference diode MDR/MDRC (10 units of M2) to VSSA.
-*         The pin sits at the diode's Vgs (~0.2-0.3 V).
-*
-* Operation: M2 (with its self-cascode M2C) pulls ID = IDIS/10 from IN at all times. At rest M1
-* (PMOS, drain IN, source OUT, gate VG, well at VDDA) carries the same ID, so M1's Vsg equals that
-* of Mrep (its 10x twin, diode-connected, source at VREST, carrying 10 x ID): OUT rests at VREST.
-* When a charge pulls OUT down, M1's source falls and M1 turns off over ~Ut (source-driven, well
-* fixed: DR-4), so Cf is discharged by ID alone and OUT returns linearly at ID/Cf.
-* ID from the schematic (loop bench operating point): 51 / 46 / 57 nA at tt / ss_cold / ff_hot
-* (IDIS 0.50 / 0.44 / 0.54 uA).
-* Sizes cite build/gmid/{nmos,pmos}_tt.csv.
-.subckt knit_discharge IN OUT VREST IDIS VDDA VSSA
+.subckt knit_discharge IN OUT VREST IDIS VTOP VDDA VSSA
 
-* --- discharge sink M2: ~50 nA, NMOS w=1u l=4u (0.05 uA/um at L = 4 um: weak inversion, gm/ID
-* ~23-27), long for 1/f noise and matching (4 um^2). Its self-cascode M2C (gate on M2's gate,
-* W/L 20 x M2's) holds M2's drain at ~50-65 mV and raises the sink's output resistance; the pair
-* needs IN >= ~0.2 V (IN is 0.21 V at ff_hot, 0.34 V at ss_cold).
-XM2  N2 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
-XM2C IN VGN2 N2 VSSA sg13_lv_nmos w=2.5u l=0.5u
-* --- reference diode: 10 units of the same self-cascode pair, diode-connected at IDIS (m = 10:
-* the layout draws them as 10 units around M2 in common centroid), so ID = IDIS/10. Ten units
-* rather than one: the 0.5 uA reference charges M2's 2.2 pF gate filter 10 x faster at power-up
-* (with a 50 nA reference it took ~9 us to reach 0.2 V: powerup bench) and carries a tenth of the
-* noise into M2's gate.
-XMDR  NDR IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u m=10
-XMDRC IDIS IDIS NDR VSSA sg13_lv_nmos w=2.5u l=0.5u m=10
-* M2's gate low-pass (DR-3): rppd ~300 kOhm + cap_cmim ~2.2 pF to VSSA, ~240 kHz at tt
-* (<= 300 kHz at the bcs corner).
-XRG2 IDIS VGN2 VSSA rppd w=0.5u l=48u b=11
-XCG2 VGN2 VSSA cap_cmim w=38u l=38u
+* DISCHARGE SINK M2
+XM2   N2 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u     ; 0.05 uA/um, weak inversion, long for 1/f and matching
+XM2C  IN VGN2 N2 VSSA sg13_lv_nmos w=5u l=1u     ; self-cascode, 1%/100 mV at its drain, works down to IN = 0.15 V
 
-* --- Mrep's sink: 10 x ID (~0.5 uA), ten copies of the M2 pair on the reference's own node
-* (m = 10: one mismatch draw; their error only moves the rest by Ut ln(ratio)).
-XM3  N3 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u m=10
-XM3C VGR IDIS N3 VSSA sg13_lv_nmos w=2.5u l=0.5u m=10
+* REFERENCE, TEN UNITS OF THE M2 PAIR
+XMR1  NR1 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC1 IDIS IDIS NR1 VSSA sg13_lv_nmos w=5u l=1u
+XMR2  NR2 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC2 IDIS IDIS NR2 VSSA sg13_lv_nmos w=5u l=1u
+XMR3  NR3 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC3 IDIS IDIS NR3 VSSA sg13_lv_nmos w=5u l=1u
+XMR4  NR4 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC4 IDIS IDIS NR4 VSSA sg13_lv_nmos w=5u l=1u
+XMR5  NR5 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC5 IDIS IDIS NR5 VSSA sg13_lv_nmos w=5u l=1u
+XMR6  NR6 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC6 IDIS IDIS NR6 VSSA sg13_lv_nmos w=5u l=1u
+XMR7  NR7 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC7 IDIS IDIS NR7 VSSA sg13_lv_nmos w=5u l=1u
+XMR8  NR8 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC8 IDIS IDIS NR8 VSSA sg13_lv_nmos w=5u l=1u
+XMR9  NR9 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC9 IDIS IDIS NR9 VSSA sg13_lv_nmos w=5u l=1u
+XMR10  NR10 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMRC10 IDIS IDIS NR10 VSSA sg13_lv_nmos w=5u l=1u
 
-* --- M1 and its twin Mrep (PMOS, wells at VDDA).
-* M1: w=2u l=2u at 50 nA (0.025 uA/um at L = 2 um: weak inversion, gm/ID ~27 at tt), so M1's knee
-* is ~Ut (DR-4); W/L = 1 lets IN follow OUT through M1 at power-up.
-XM1   IN VG OUT VDDA sg13_lv_pmos w=2u l=2u
-* Mrep: M1 x 10 (m = 10), diode at VGR, 10 x ID: the same density as M1, so Vsg(M1) = Vsg(Mrep).
-XMREP VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u m=10
-* VG low-pass and decoupling (DR-3): rppd ~300 kOhm + cap_cmim ~2.2 pF to VSSA, ~240 kHz at tt;
-* the cap also holds VG against M1's gate charge when OUT falls.
-XRVG VGR VG VSSA rppd w=0.5u l=48u b=11
-XCVG VG VSSA cap_cmim w=38u l=38u
+* M2 GATE FILTER, 240 KHZ
+XRG2  IDIS VGN2 VSSA rppd w=0.5u l=48u b=11
+XCG2  VGN2 VSSA cap_cmim w=38u l=38u
 
-* --- estimated wire loads (schematic only)
-XWIDIS IDIS VSSA cparasitic c=10f
-XWVG   VG   VSSA cparasitic c=5f
-XWVGR  VGR  VSSA cparasitic c=5f
+* MREP SINK, TEN UNITS ON THE REFERENCE
+XMS1  NS1 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC1 VGR IDIS NS1 VSSA sg13_lv_nmos w=5u l=1u
+XMS2  NS2 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC2 VGR IDIS NS2 VSSA sg13_lv_nmos w=5u l=1u
+XMS3  NS3 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC3 VGR IDIS NS3 VSSA sg13_lv_nmos w=5u l=1u
+XMS4  NS4 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC4 VGR IDIS NS4 VSSA sg13_lv_nmos w=5u l=1u
+XMS5  NS5 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC5 VGR IDIS NS5 VSSA sg13_lv_nmos w=5u l=1u
+XMS6  NS6 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC6 VGR IDIS NS6 VSSA sg13_lv_nmos w=5u l=1u
+XMS7  NS7 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC7 VGR IDIS NS7 VSSA sg13_lv_nmos w=5u l=1u
+XMS8  NS8 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC8 VGR IDIS NS8 VSSA sg13_lv_nmos w=5u l=1u
+XMS9  NS9 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC9 VGR IDIS NS9 VSSA sg13_lv_nmos w=5u l=1u
+XMS10  NS10 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMSC10 VGR IDIS NS10 VSSA sg13_lv_nmos w=5u l=1u
+
+* M1 AND MREP, WELLS AT VDDA
+XM1   IN VG OUT VDDA sg13_lv_pmos w=2u l=2u        ; 0.025 uA/um, weak inversion: knee near Ut
+XMP1  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u    ; Mrep, ten units of M1 at 10 ID
+XMP2  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP3  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP4  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP5  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP6  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP7  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP8  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP9  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+XMP10 VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+
+* VG FILTER, 240 KHZ, TO VSSA LIKE OUT
+XRVG  VGR VG VSSA rppd w=0.5u l=48u b=11
+XCVG  VG VSSA cap_cmim w=38u l=38u
+
+* THRESHOLD TOP: TEN UNITS OF M1 AT 10 ID ON A TWIN OF THE VG FILTER, SO VTOP SITS WHERE OUT RESTS
+* The twin keeps M1's gate kick, when a pulse turns M1 off, away from the threshold.
+XRVT  VGR VGT VSSA rppd w=0.5u l=48u b=11
+XCVT  VGT VSSA cap_cmim w=38u l=38u
+XMT1  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT2  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT3  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT4  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT5  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT6  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT7  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT8  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT9  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT10 X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+
+* THRESHOLD TOP SINK, TEN UNITS OF THE M2 PAIR
+XMK1  NK1 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC1 X VGN2 NK1 VSSA sg13_lv_nmos w=5u l=1u
+XMK2  NK2 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC2 X VGN2 NK2 VSSA sg13_lv_nmos w=5u l=1u
+XMK3  NK3 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC3 X VGN2 NK3 VSSA sg13_lv_nmos w=5u l=1u
+XMK4  NK4 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC4 X VGN2 NK4 VSSA sg13_lv_nmos w=5u l=1u
+XMK5  NK5 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC5 X VGN2 NK5 VSSA sg13_lv_nmos w=5u l=1u
+XMK6  NK6 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC6 X VGN2 NK6 VSSA sg13_lv_nmos w=5u l=1u
+XMK7  NK7 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC7 X VGN2 NK7 VSSA sg13_lv_nmos w=5u l=1u
+XMK8  NK8 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC8 X VGN2 NK8 VSSA sg13_lv_nmos w=5u l=1u
+XMK9  NK9 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC9 X VGN2 NK9 VSSA sg13_lv_nmos w=5u l=1u
+XMK10  NK10 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
+XMKC10 X VGN2 NK10 VSSA sg13_lv_nmos w=5u l=1u
+
+* SHUNT: TAKES WHAT THE DAC AND THE TOP LEAVE OF ITOP
+* At MI's current density, so X sits near IN and the sink units see M2's drain.
+XMSH  VTOP X VSSA VSSA sg13_lv_nmos w=0.6u l=0.5u
+* Loop zero: R and C at X cancel the pole of VTOP, so the loop crosses near 3 MHz with one pole
+XRX   X XZ VSSA rppd w=0.5u l=48u b=11
+XCX   XZ VSSA cap_cmim w=38u l=38u
+XCT   VTOP VSSA cap_cmim w=54u l=54u                ; holds VTOP and VTHR against the discriminator's input kick
 .ends knit_discharge

@@ -12,10 +12,10 @@
 * Wire loads are estimates for a ~150 x 250 um channel (cparasitic, the kit's wire-load
 * element): ~0.1 fF/um of minimum-width Metal2/3 over substrate and neighbours.
 .subckt knit_frontend IN INA IREF D0 D1 D2 D3 D4 D5 OUT HIT VDDA VSSA
-XCORE IN INA OUT VREST IDIS VBP VBPC VBN VBNC VDDA VSSA knit_core
+XCORE IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA knit_core
 XDISC OUT VTHR HIT IDISC VDDA VSSA knit_disc
-XDAC D0 D1 D2 D3 D4 D5 VREST VTHR IDAC VDDA VSSA knit_trimdac
-XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VDDA VSSA knit_bias
+XDAC D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA knit_trimdac
+XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VDDA VSSA knit_bias
 * estimated wire loads on the long nets between blocks
 XW1 IN VSSA cparasitic c=20f      ; IN: core to channel pad, ~150 um
 XW2 OUT VSSA cparasitic c=15f     ; OUT: core to discriminator, ~100 um

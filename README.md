@@ -36,7 +36,7 @@ strip  IN   |   Cf 125 fF                                                       
 | knit_counter (rtl/knit_counter.sv) | clk rst_n hit tot[7:0] valid | 2-flop synchroniser, saturating 8-bit ToT counter |
 
 The plan's port table ("KNIT architecture: blocks, ports and budgets", section 2) changed in two places: knit_csa and knit_core
-have the extra port INA, so that the loop bench can measure the whole CSA loop (docs/review.md,
+have the extra port INA, so that the loop bench can measure the whole CSA loop (doc/design_review.rst,
 R2-1); and knit_frontend is a new level that holds the analog blocks once, for the benches that
 need the channel without its counter.
 
@@ -73,7 +73,7 @@ in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` r
 
 Other figures of the same run: codes 27, 63 and 111 for 6, 25 and 50 fC at tt (analog ToT 264,
 626 and 1110 ns; chain), 24/66/120 at ss_cold and 30/60/104 at ff_hot; CSA peak 322 mV for 50 fC
-at tt (baseline; ~0.8 of Q/Cf, see docs/design-notes.md); leading-edge delay from 51 ns at 6 fC to
+at tt (baseline; ~0.8 of Q/Cf, see doc/design-notes.md); leading-edge delay from 51 ns at 6 fC to
 21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. The CI run took 29 minutes
 on 8 cores (aim: 25), 29 of them in `signoff run`, paced by the power bench (the counter at
 transistor level, ~20 minutes alone).
@@ -118,6 +118,6 @@ cells/ (one block a file, hand-written SPICE), benches/ (plain ngspice decks; th
 the bench's sources are benches/strip.spice and benches/parts.spice), rtl/ (SystemVerilog),
 flow/ (the counter's synthesis and SPICE netlist writer), knit/ (Python: gm/ID tables, the
 measurements that benches run, the trim search) with tests/, signoff/ (knit.toml, the copy of
-the locked limits, pending), docs/ (design-notes.md, review.md), Makefile, .ci/run.
+the locked limits, pending), doc/ (design-notes.md, design_review.rst), Makefile, .ci/run.
 Not built yet, and listed in signoff/pending: the drawn core (layout/), the Verilog-A model
 (model/), the counter's own benches and flow, and the planted faults.

@@ -81,8 +81,8 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
     hit phases each, scratch runs at tt). Not shown robust for every step and phase.
 14. **A gate-level check read every code one hit late.** Cause: the scratch bench's `$display`
     at `@(posedge valid)` raced the tot flops in the kit's Verilog cell models. Fix: sample 1 ns
-    later. The design was not at fault; the counter's own bench (issue 3) must sample after
-    valid rises, or on a clock edge.
+    later. The design was not at fault; the counter's own bench (counter_tb, not built yet) must
+    sample after valid rises, or on a clock edge.
 15. **A transistor-level counter check timed out** (900 s for 3.6 us with a 10 ps step limit on
     ~700 PSP devices). Fix for checks: a 100 ps step, gear, default reltol. The power bench takes
     the counter at transistor level for 2.6 us and lets ngspice choose its steps.
