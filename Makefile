@@ -1,18 +1,20 @@
 # KNIT: build from source and test.
-#   make            gm/ID tables and the counter (synthesised netlist, SPICE, Icarus image)
+#   make            gm/ID tables, the counter (synthesised netlist, SPICE, Icarus image), the drawn core
 #   make demo       the channel at typical: ToT codes for 6, 25 and 50 fC (chain bench)
 #   make test       pytest, then `signoff run` on every configuration in signoff/
 #   make sim BENCH=inl CORNER=tt    one bench at one corner while designing
 #   make trim-nominal               the code nearest 2 fC at typical, no mismatch (TRIM_TT)
+#   make layout                     build/layout/knit_core.gds from layout/knit_core.py
+#   make extract                    build/extracted/knit_core.spice, the drawn core as signoff extracts it
 SHELL := /bin/bash
 PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean
+.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract
 
-all: gmid counter
+all: gmid counter layout
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -32,6 +34,13 @@ build/counter/knit_counter.vvp: rtl/knit_counter.sv
 	mkdir -p build/counter
 	iverilog -g2012 -o $@ $<
 
+layout: build/layout/knit_core.gds
+
+# the kit's PCells run in KLayout's Python (PYTHON_EXE), the assembly in gdstk
+build/layout/knit_core.gds: layout/knit_core.py layout/pcell.py
+	rm -rf build/layout/pcells
+	PYTHON_EXE=$${PYTHON_EXE:-python3} $(PY) layout/knit_core.py
+
 demo: all
 	@echo "codes for 6, 25 and 50 fC at typical (chain bench):"
 	signoff sim signoff/knit.toml chain --corner tt
@@ -39,7 +48,10 @@ demo: all
 sim: all
 	signoff sim signoff/knit.toml $(BENCH) --corner $(CORNER)
 
-trim-nominal: all
+extract: layout
+	signoff extract signoff/knit.toml knit_core
+
+trim-nominal: all extract
 	$(PY) -m knit.trim --nominal
 
 pytest:

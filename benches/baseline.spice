@@ -24,11 +24,11 @@ XL hit vdda 0 knit_hitload
 set wr_singlescale
 set wr_vecnames
 shell rm -f manifest.txt
-save out hit vdda
+save out hit vdda xfe.vthr
 tran 0.5n 2.4u 0 2n
 let vsup = v(vdda)[0]
 echo "vdd $&vsup" > manifest.txt
-wrdata baseline_50.dat v(hit) v(out)
+wrdata baseline_50.dat v(hit) v(out) v(xfe.vthr)
 echo "shot baseline 50 200e-9 baseline_50.dat" >> manifest.txt
 .endc
 .end

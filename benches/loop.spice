@@ -11,8 +11,8 @@ KNIT loop bench: CSA loop gain at rest (Tian's method), open-loop gain, saturati
 * |v(out)/v(ina)| of run 1 at 10 Hz (the core amplifier's open-loop gain at its rest point) and
 * margin_min_mv, the least of the eight margins.
 * Saturation margins (DR-1) Vds - Vdsat of the fold source XMPF, PMOS cascode XMPC, NMOS cascode
-* XMNC and NMOS load XMNL, from the devices' own vds and vdss: at rest (operating point) and at
-* the lowest OUT of a 50 fC charge (transient; the charge enters the strip's middle at 200 ns).
+* XMNC and NMOS load XMNL, from replicas at the core's node voltages: at rest (operating point)
+* and at the lowest OUT of a 50 fC charge (the charge enters the strip's middle at 200 ns).
 .include $ROOT/benches/strip.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/stdcells.spice
@@ -28,24 +28,61 @@ XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 VT ina in dc 0 ac 0
 IT 0 ina dc 0 ac 0
+* SATURATION MARGINS FROM REPLICAS
+* Extraction renumbers the drawn core's devices but keeps its nets, so each device's margin is
+* read from a lone finger of its size whose terminals the control block sets to the core's node
+* voltages (the drawn core's nets, named x1_NET as its extraction names them); these bench
+* sources drive the replicas alone.
+VFS fs 0 dc 0
+VFG fg 0 dc 0
+VFD fd 0 dc 0
+XRF fd fg fs fs sg13_lv_pmos w=5u l=1u
+VPS ps 0 dc 0
+VPG pg 0 dc 0
+VPD pd 0 dc 0
+XRPC pd pg ps fs sg13_lv_pmos w=8u l=1u
+VNS ns 0 dc 0
+VNG ng 0 dc 0
+XRNC pd ng ns 0 sg13_lv_nmos w=5u l=1u
+VLG lg 0 dc 0
+XRNL ns lg 0 0 sg13_lv_nmos w=1.25u l=1u
+
 .control
 * --- margins at rest
 op
-let mfold = (abs(@n.xfe.xcore.x1.xmpf.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.x1.xmpf.nsg13_lv_pmos[vdss]))*1e3
-let mpcas = (abs(@n.xfe.xcore.x1.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.x1.xmpc.nsg13_lv_pmos[vdss]))*1e3
-let mncas = (abs(@n.xfe.xcore.x1.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xfe.xcore.x1.xmnc.nsg13_lv_nmos[vdss]))*1e3
-let mload = (abs(@n.xfe.xcore.x1.xmnl.nsg13_lv_nmos[vds]) - abs(@n.xfe.xcore.x1.xmnl.nsg13_lv_nmos[vdss]))*1e3
 let vrest = v(out)
 let vin = v(in)
 let vref = v(xfe.vrest)
+echo "out_rest_v = $&vrest"
+echo "in_rest_v = $&vin"
+echo "vrest_v = $&vref"
+let n_fs = v(vdda)
+let n_fg = v(xfe.xcore.x1_vbpf)
+let n_fd = v(xfe.xcore.x1_fold)
+let n_pg = v(xfe.vbpc)
+let n_pd = v(out)
+let n_ng = v(xfe.vbnc)
+let n_ns = v(xfe.xcore.x1_nx)
+let n_lg = v(xfe.xcore.x1_vbnf)
+alter VFS dc = $&n_fs
+alter VFG dc = $&n_fg
+alter VFD dc = $&n_fd
+alter VPS dc = $&n_fd
+alter VPG dc = $&n_pg
+alter VPD dc = $&n_pd
+alter VNG dc = $&n_ng
+alter VNS dc = $&n_ns
+alter VLG dc = $&n_lg
+op
+let mfold = (abs(@n.xrf.nsg13_lv_pmos[vds]) - abs(@n.xrf.nsg13_lv_pmos[vdss]))*1e3
+let mpcas = (abs(@n.xrpc.nsg13_lv_pmos[vds]) - abs(@n.xrpc.nsg13_lv_pmos[vdss]))*1e3
+let mncas = (abs(@n.xrnc.nsg13_lv_nmos[vds]) - abs(@n.xrnc.nsg13_lv_nmos[vdss]))*1e3
+let mload = (abs(@n.xrnl.nsg13_lv_nmos[vds]) - abs(@n.xrnl.nsg13_lv_nmos[vdss]))*1e3
 shell rm -f manifest.txt
 echo "margin fold_rest $&mfold" > manifest.txt
 echo "margin pcas_rest $&mpcas" >> manifest.txt
 echo "margin ncas_rest $&mncas" >> manifest.txt
 echo "margin load_rest $&mload" >> manifest.txt
-echo "out_rest_v = $&vrest"
-echo "in_rest_v = $&vin"
-echo "vrest_v = $&vref"
 * --- loop gain: two ac runs, written for knit.post loop
 set wr_singlescale
 set wr_vecnames
@@ -68,22 +105,32 @@ let im_il = imag(il)
 wrdata loop_ac2.dat re_il im_il
 echo "ac loop_ac1.dat loop_ac2.dat" >> manifest.txt
 * --- margins at the lowest OUT of a 50 fC charge
-save out @n.xfe.xcore.x1.xmpf.nsg13_lv_pmos[vds] @n.xfe.xcore.x1.xmpf.nsg13_lv_pmos[vdss]
-+ @n.xfe.xcore.x1.xmpc.nsg13_lv_pmos[vds] @n.xfe.xcore.x1.xmpc.nsg13_lv_pmos[vdss]
-+ @n.xfe.xcore.x1.xmnc.nsg13_lv_nmos[vds] @n.xfe.xcore.x1.xmnc.nsg13_lv_nmos[vdss]
-+ @n.xfe.xcore.x1.xmnl.nsg13_lv_nmos[vds] @n.xfe.xcore.x1.xmnl.nsg13_lv_nmos[vdss]
+save out vdda xfe.xcore.x1_vbpf xfe.xcore.x1_fold xfe.vbpc xfe.vbnc xfe.xcore.x1_nx xfe.xcore.x1_vbnf
 tran 0.5n 1.6u 0 2n
-let tmfold = (abs(@n.xfe.xcore.x1.xmpf.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.x1.xmpf.nsg13_lv_pmos[vdss]))*1e3
-let tmpcas = (abs(@n.xfe.xcore.x1.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.x1.xmpc.nsg13_lv_pmos[vdss]))*1e3
-let tmncas = (abs(@n.xfe.xcore.x1.xmnc.nsg13_lv_nmos[vds]) - abs(@n.xfe.xcore.x1.xmnc.nsg13_lv_nmos[vdss]))*1e3
-let tmload = (abs(@n.xfe.xcore.x1.xmnl.nsg13_lv_nmos[vds]) - abs(@n.xfe.xcore.x1.xmnl.nsg13_lv_nmos[vdss]))*1e3
 meas tran outlow min v(out) from=200n to=1.6u
 meas tran tlow min_at v(out) from=200n to=1.6u
-meas tran mfl find tmfold at=tlow
-meas tran mpl find tmpcas at=tlow
-meas tran mnl find tmncas at=tlow
-meas tran mll find tmload at=tlow
+meas tran n_fs find v(vdda) at=tlow
+meas tran n_fg find v(xfe.xcore.x1_vbpf) at=tlow
+meas tran n_fd find v(xfe.xcore.x1_fold) at=tlow
+meas tran n_pg find v(xfe.vbpc) at=tlow
+meas tran n_ng find v(xfe.vbnc) at=tlow
+meas tran n_ns find v(xfe.xcore.x1_nx) at=tlow
+meas tran n_lg find v(xfe.xcore.x1_vbnf) at=tlow
 echo "out_low_v = $&outlow"
+alter VFS dc = $&n_fs
+alter VFG dc = $&n_fg
+alter VFD dc = $&n_fd
+alter VPS dc = $&n_fd
+alter VPG dc = $&n_pg
+alter VPD dc = $&outlow
+alter VNG dc = $&n_ng
+alter VNS dc = $&n_ns
+alter VLG dc = $&n_lg
+op
+let mfl = (abs(@n.xrf.nsg13_lv_pmos[vds]) - abs(@n.xrf.nsg13_lv_pmos[vdss]))*1e3
+let mpl = (abs(@n.xrpc.nsg13_lv_pmos[vds]) - abs(@n.xrpc.nsg13_lv_pmos[vdss]))*1e3
+let mnl = (abs(@n.xrnc.nsg13_lv_nmos[vds]) - abs(@n.xrnc.nsg13_lv_nmos[vdss]))*1e3
+let mll = (abs(@n.xrnl.nsg13_lv_nmos[vds]) - abs(@n.xrnl.nsg13_lv_nmos[vdss]))*1e3
 echo "margin fold_low $&mfl" >> manifest.txt
 echo "margin pcas_low $&mpl" >> manifest.txt
 echo "margin ncas_low $&mnl" >> manifest.txt

@@ -83,13 +83,4 @@ XCBN VBNF VSSA cap_cmim w=38u l=38u
 XCBPC VBPC VDDA cap_cmim w=38u l=38u
 XCBNC VBNC VSSA cap_cmim w=20u l=20u
 
-* --- estimated wire loads (schematic only)
-XWIN  IN   VSSA cparasitic c=30f
-XWINA INA  VSSA cparasitic c=10f
-XWOUT OUT  VSSA cparasitic c=30f
-XWF   FOLD VSSA cparasitic c=25f
-XWXI  XI   VSSA cparasitic c=10f
-XWNX  NX   VSSA cparasitic c=10f
-XWVCI VCI  VSSA cparasitic c=5f
-XWVCD VCID VSSA cparasitic c=5f
 .ends knit_csa

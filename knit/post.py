@@ -12,6 +12,7 @@ A deck writes a manifest, manifest.txt, in its run folder ($SIGNOFF_DIR), one re
                                        t_end_s, the shot is the record from t0_s - 5 ns to
                                        t_end_s (several charges in one transient)
     noise <file>                       `print all` of ngspice's noise2 plot (enc)
+    jnoise <file>                      the same for OUT - VTHR (enc: the ToT jitter)
     ac    <file1> <file2>              Tian's two ac runs (loop), see knit.loop
     margin <name> <mV>                 a saturation margin Vds - Vdsat (loop, DR-1)
     settle <file> <t90_s>              power-up record with v(out) and v(hit) (powerup)
@@ -46,6 +47,7 @@ class Manifest:
     tclk: float | None = None
     shots: list[tuple[str, float, float, Path, float | None]] = None
     noise: Path | None = None
+    jnoise: Path | None = None
     ac: tuple[Path, Path] | None = None
     settle: tuple[Path, float] | None = None
     margins: list[tuple[str, float]] = None
@@ -91,8 +93,8 @@ def read_manifest(folder: Path) -> Manifest:
             if t_end is not None and not t_end > t0:
                 raise PostError(f"{path} line {k}: the shot ends before it starts")
             m.shots.append((f[1], num(f[2], k), t0, file(f[4], k), t_end))
-        elif key == "noise" and len(f) == 2:
-            m.noise = file(f[1], k)
+        elif key in ("noise", "jnoise") and len(f) == 2:
+            setattr(m, key, file(f[1], k))
         elif key == "ac" and len(f) == 3:
             m.ac = (file(f[1], k), file(f[2], k))
         elif key == "margin" and len(f) == 3:
@@ -114,6 +116,7 @@ class ShotResult:
     peak_mv: float
     rest_v: float
     cols: dict
+    t0: float = 0.0
 
 
 def window(cols: dict, t_start: float, t_end: float) -> dict:
@@ -142,7 +145,7 @@ def analyse_shot(set_: str, q_fc: float, t0: float, path: Path, vdd: float,
     if len(ps) == 1 and ps[0][1] is not None:
         tot_ns = (ps[0][1] - ps[0][0]) * 1e9
         lead_ns = (ps[0][0] - t0) * 1e9
-    return ShotResult(set_, q_fc, len(ps), tot_ns, lead_ns, (rest - low) * 1e3, rest, cols)
+    return ShotResult(set_, q_fc, len(ps), tot_ns, lead_ns, (rest - low) * 1e3, rest, cols, t0)
 
 
 def shots(m: Manifest) -> list[ShotResult]:
@@ -227,7 +230,15 @@ def post_baseline(m: Manifest) -> dict[str, float]:
     later = waves.value_at(t, out, t0 + 2e-6)
     low = r.rest_v - r.peak_mv * 1e-3
     report_shots(rs)
-    return {"residual_pct": tot.residual_pct(r.rest_v, low, later), "peak_mv": r.peak_mv}
+    figs = {"residual_pct": tot.residual_pct(r.rest_v, low, later), "peak_mv": r.peak_mv}
+    vthr = waves.column_any(r.cols, "v(xfe.vthr)", "vthr")
+    hit = waves.column_any(r.cols, "v(hit)", "hit")
+    ps = waves.pulses(t, hit, 0.3 * m.need("vdd"), 0.7 * m.need("vdd"))
+    if len(ps) != 1 or ps[0][1] is None:
+        raise PostError(f"the baseline charge gave {len(ps)} pulses, not one complete pulse")
+    start, end = ps[0]
+    figs["vthr_move_mv"] = 1e3 * tot.largest_move(t, vthr, waves.value_at(t, vthr, t0), start, end + 100e-9)
+    return figs
 
 
 NOISE_LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
@@ -268,19 +279,40 @@ def top_contributors(vals: dict[str, float], n: int = 8) -> list[tuple[str, floa
     return sorted(devs.items(), key=lambda kv: -kv[1])[:n]
 
 
+def slope_at(t: list[float], y: list[float], when: float, half: float = 2e-9) -> float:
+    """dy/dt at WHEN from the record over WHEN +/- HALF."""
+    return (waves.value_at(t, y, when + half) - waves.value_at(t, y, when - half)) / (2 * half)
+
+
 def post_enc(m: Manifest) -> dict[str, float]:
     vals = read_noise(m.need("noise"))
     rs = shots(m)
-    if len(rs) != 1:
-        raise PostError("enc takes one transient charge")
-    r = rs[0]
+    if sorted(r.q_fc for r in rs) != [10.0, 40.0]:
+        raise PostError("enc takes the transient charges 10 and 40 fC")
+    r10, r40 = sorted(rs, key=lambda r: r.q_fc)
+    if r10.tot_ns is None or r40.tot_ns is None:
+        raise PostError("a transient charge did not give exactly one complete pulse")
     vn = vals["onoise_total"]
     total_sq = vn * vn
-    print(f"  output noise 1 kHz-1 GHz: {vn * 1e3:.4f} mV rms; transient peak at {r.q_fc:g} fC: {r.peak_mv:.2f} mV")
+    print(f"  output noise 1 kHz-1 GHz: {vn * 1e3:.4f} mV rms; transient peak at {r10.q_fc:g} fC: {r10.peak_mv:.2f} mV")
     for name, v in top_contributors(vals):
         print(f"  noise contributor {name}: {v * 1e6:.1f} uV rms ({100 * v * v / total_sq:.1f}% of power)")
-    return {"enc_e": tot.enc_electrons(vn, r.peak_mv * 1e-3, r.q_fc * 1e-15),
-            "onoise_mv": vn * 1e3, "gain_mv_per_fc": r.peak_mv / r.q_fc}
+    figs = {"enc_e": tot.enc_electrons(vn, r10.peak_mv * 1e-3, r10.q_fc * 1e-15),
+            "onoise_mv": vn * 1e3, "gain_mv_per_fc": r10.peak_mv / r10.q_fc}
+
+    # trailing-edge jitter: noise on OUT - VTHR over OUT's slope where HIT falls
+    vj = read_noise(m.need("jnoise"))["onoise_total"]
+    gain = (r40.tot_ns - r10.tot_ns) * 1e-9 / ((r40.q_fc - r10.q_fc) * 1e-15)
+    t = r10.cols[next(iter(r10.cols))]
+    out = waves.column_any(r10.cols, "v(out)", "out")
+    fall = r10.t0 + (r10.lead_ns + r10.tot_ns) * 1e-9
+    slope = slope_at(t, out, fall)
+    ramp = slope_at(t, out, fall - 0.3 * r10.tot_ns * 1e-9)
+    jit_ns, jit_e = tot.jitter(vj, slope, gain)
+    print(f"  OUT - VTHR noise {vj * 1e3:.4f} mV rms; OUT's slope {slope * 1e-6:.4f} mV/ns where HIT falls, "
+          f"{ramp * 1e-6:.4f} mV/ns on the ramp; ToT gain {gain * 1e-6:.3f} ns/fC")
+    figs.update({"jitter_ns": jit_ns, "jitter_e": jit_e, "release_slope_ratio": slope / ramp})
+    return figs
 
 
 def post_powerup(m: Manifest) -> dict[str, float]:

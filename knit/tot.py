@@ -121,3 +121,35 @@ def settle_time(t: list[float], y: list[float], final: float, tol: float, t_star
         if t[i] > t_start and abs(y[i - 1] - final) > tol:
             last = max(last, t[i])
     return last - t_start
+
+
+def largest_move(t: list[float], y: list[float], ref: float, t_start: float, t_end: float) -> float:
+    """Largest |y - ref| over t_start..t_end, the samples inside and the two ends interpolated."""
+    if not t_end > t_start:
+        raise ValueError("the window must end after it starts")
+    if len(t) != len(y) or len(t) < 2 or t_start < t[0] or t_end > t[-1]:
+        raise ValueError("the window lies outside the record")
+
+    def at(when: float) -> float:
+        for i in range(1, len(t)):
+            if t[i] >= when:
+                if t[i] == t[i - 1]:
+                    return y[i]
+                return y[i - 1] + (when - t[i - 1]) / (t[i] - t[i - 1]) * (y[i] - y[i - 1])
+        return y[-1]
+
+    inside = [yi for ti, yi in zip(t, y) if t_start < ti < t_end]
+    return max(abs(v - ref) for v in inside + [at(t_start), at(t_end)])
+
+
+def jitter(noise_rms_v: float, slope_v_per_s: float, gain_s_per_c: float) -> tuple[float, float]:
+    """ToT jitter from the noise on OUT - VTHR over OUT's slope where HIT falls: (ns rms, e- rms
+    through the ToT gain dToT/dQ)."""
+    if not (noise_rms_v > 0 and math.isfinite(noise_rms_v)):
+        raise ValueError(f"noise must be positive and finite, got {noise_rms_v}")
+    if not slope_v_per_s > 0:
+        raise ValueError(f"OUT must rise where HIT falls, got a slope of {slope_v_per_s} V/s")
+    if not gain_s_per_c > 0:
+        raise ValueError(f"the ToT gain must be positive, got {gain_s_per_c} s/C")
+    sigma_t = noise_rms_v / slope_v_per_s
+    return sigma_t * 1e9, sigma_t / gain_s_per_c / E_CHARGE

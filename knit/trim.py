@@ -14,7 +14,8 @@ through ngspice's pipe mode and keeps the books:
     per fC between 1.5 and 2.5 fC); in mV it is not cut off where code 0 fires at rest;
   * the code search: binary search over 0..63 for the last code that fires at the target 2 fC,
     then thresholds at it and the next code, the nearer to 2 fC chosen;
-  * dev_fc = |threshold(chosen) - 2 fC|.
+  * dev_fc = |threshold(chosen) - 2 fC|;
+  * tot_gain_ns: HIT's pulse width at the chosen code for 40 fC less that for 10 fC.
 
     python3 -m knit.trim               (as signoff's command: prints the figures)
     python3 -m knit.trim --nominal     (typical, no mismatch: prints the code nearest 2 fC)
@@ -30,11 +31,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from knit import waves
+
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_FC = 2.0
 QMAX_FC = 8.0
 STEPS = 9          # bisection steps: 8 fC / 2^9 = 0.016 fC
 CODES = 64
+GAIN_Q = (10.0, 40.0)   # fC: the ToT gain is the width at the second less that at the first
 
 
 class TrimError(RuntimeError):
@@ -99,6 +103,28 @@ def half_span_fc(v0_mv: float, vnom_mv: float, v63_mv: float, slope_mv_per_fc: f
     return min(vnom_mv - v0_mv, v63_mv - vnom_mv) / slope_mv_per_fc
 
 
+def pulse_width_ns(pulses: list[tuple[float, float | None]]) -> float:
+    """Width in ns of the one complete HIT pulse among PULSES, (start, end) pairs in seconds as
+    knit.waves.pulses gives them. No pulse, more than one, or one without a falling edge raises."""
+    if len(pulses) != 1:
+        raise TrimError(f"expected exactly one HIT pulse, saw {len(pulses)}")
+    start, end = pulses[0]
+    if end is None:
+        raise TrimError(f"the HIT pulse from {start:.4g} s has no falling edge in the transient")
+    if not end > start:
+        raise TrimError(f"the HIT pulse ends at {end:.4g} s, not after its start at {start:.4g} s")
+    return (end - start) * 1e9
+
+
+def tot_gain_ns(width_low_ns: float, width_high_ns: float) -> float:
+    """ToT(40 fC) - ToT(10 fC), in ns; a larger charge that does not give a longer pulse raises."""
+    gain = width_high_ns - width_low_ns
+    if not gain > 0:
+        raise TrimError(f"ToT does not rise with charge: {width_low_ns:.3f} ns at {GAIN_Q[0]:g} fC, "
+                        f"{width_high_ns:.3f} ns at {GAIN_Q[1]:g} fC")
+    return gain
+
+
 # ---------------------------------------------------------------- the ngspice session
 
 def trim_tt() -> int:
@@ -123,6 +149,9 @@ def deck(header: Path, netlist: Path, code: int) -> str:
     for p in inc:
         if not Path(p).is_file():
             raise TrimError(f"{p} is missing")
+    # the drawn core comes in the netlist, extracted; its schematic level must not shadow it
+    if re.search(r"^\.subckt\s+knit_core\s", Path(netlist).read_text(), re.I | re.M):
+        inc.remove(ROOT / "cells" / "knit_core.spice")
     lines = ["KNIT trim bench: threshold search on one mismatch sample"]
     lines += [f".include {p}" for p in inc]
     lines += [
@@ -144,6 +173,7 @@ class Session:
 
     def __init__(self, folder: Path, deck_text: str, vdd: float, log_name: str = "trim"):
         self.vdd = vdd
+        self.folder = folder
         self.runs = 0
         self.retries = 0
         folder.mkdir(parents=True, exist_ok=True)
@@ -177,14 +207,14 @@ class Session:
 
     # transient settings, coarsest first: ngspice sometimes stops with 'timestep too small' at
     # a discriminator edge with the 1 ns step limit, and runs through with a finer one
-    TRAN = ("tran 0.5n 400n 0 1n", "tran 0.5n 400n 0 0.5n", "tran 0.2n 400n 0 0.2n")
+    TRAN = ("tran 0.5n {stop} 0 1n", "tran 0.5n {stop} 0 0.5n", "tran 0.2n {stop} 0 0.2n")
 
-    def transient(self, q_fc: float, code: int, measures: list[str]) -> list[str]:
+    def transient(self, q_fc: float, code: int, measures: list[str], stop: str = "400n") -> list[str]:
         last: Exception | None = None
         for tran in self.TRAN:
             try:
                 return self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset",
-                                    tran, *measures)
+                                    tran.format(stop=stop), *measures)
             except TrimError as exc:
                 if "Timestep too small" not in str(exc):
                     raise
@@ -214,10 +244,24 @@ class Session:
                                           "print orest", "print olow"])
         return (self.value(out, "orest") - self.value(out, "olow")) * 1e3
 
+    def tot_ns(self, q_fc: float, code: int) -> float:
+        """HIT's pulse width for q_fc at CODE, from v(hit) written by wrdata. The transient runs
+        100 ns + q/(30 nA) after the charge, past the longest ToT at the slow corner."""
+        name = f"tot_{q_fc:g}fc.dat"
+        record = self.folder / name
+        record.unlink(missing_ok=True)
+        stop = 20e-9 + 100e-9 + q_fc * 1e-15 / 30e-9
+        self.transient(q_fc, code, ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(hit)"],
+                       stop=f"{stop * 1e9:.0f}n")
+        cols = waves.read_wrdata(record)
+        t = cols[next(iter(cols))]
+        hit = waves.column_any(cols, "v(hit)", "hit")
+        return pulse_width_ns(waves.pulses(t, hit, 0.3 * self.vdd, 0.7 * self.vdd))
+
     def threshold_mv(self, code: int) -> float:
-        """VREST - VTHR at rest (operating point), mV: the DAC's threshold voltage."""
+        """VTOP - VTHR at rest (operating point), mV: the DAC's threshold voltage."""
         out = self.command(f"alterparam code={code}", "reset", "op",
-                           "let vthmv = (v(xfe.vrest) - v(xfe.vthr))*1e3", "print vthmv")
+                           "let vthmv = (v(xfe.vtop) - v(xfe.vthr))*1e3", "print vthmv")
         return self.value(out, "vthmv")
 
     def close(self) -> None:
@@ -253,6 +297,8 @@ def search(s: Session, nominal: int) -> dict[str, float]:
     vth = {c: s.threshold_mv(c) for c in (0, nominal, CODES - 1)}
     p_lo, p_hi = (s.peak_mv(q, nominal) for q in SLOPE_Q)
     slope = (p_hi - p_lo) / (SLOPE_Q[1] - SLOPE_Q[0])
+    tot_lo, tot_hi = (s.tot_ns(q, chosen) for q in GAIN_Q)
+    gain = tot_gain_ns(tot_lo, tot_hi)
     for c in sorted(cache):
         t = cache[c]
         note = f" ({t.bracket})" if t.bracket else ""
@@ -260,6 +306,8 @@ def search(s: Session, nominal: int) -> dict[str, float]:
     print(f"  DAC threshold VREST - VTHR: code 0 {vth[0]:.3f} mV, code {nominal} {vth[nominal]:.3f} mV, "
           f"code 63 {vth[CODES - 1]:.3f} mV; CSA slope at threshold {slope:.3f} mV/fC "
           f"(peaks {p_lo:.3f} and {p_hi:.3f} mV at {SLOPE_Q[0]} and {SLOPE_Q[1]} fC)")
+    print(f"  ToT at code {chosen}: {tot_lo:.3f} ns at {GAIN_Q[0]:g} fC, {tot_hi:.3f} ns at "
+          f"{GAIN_Q[1]:g} fC, gain {gain:.3f} ns")
     print(f"  nominal code {nominal}, chosen code {chosen}, {s.runs} ngspice commands, "
           f"{s.retries} transients rerun with a finer step")
     return {
@@ -271,6 +319,7 @@ def search(s: Session, nominal: int) -> dict[str, float]:
         "code_from_nominal": abs(chosen - nominal),
         "trimmed_fc": thr[chosen],
         "slope_mv_per_fc": slope,
+        "tot_gain_ns": gain,
     }
 
 
@@ -292,9 +341,13 @@ def main(argv: list[str] | None = None) -> int:
                 f".lib {models / 'cornerRES.lib'} res_typ",
                 f".lib {models / 'cornerCAP.lib'} cap_typ",
                 ".option method=gear reltol=1e-4", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""]))
+            # the drawn core as extracted (make extract), the other blocks as schematics
+            core = ROOT / "build" / "extracted" / "knit_core.spice"
+            if not core.is_file():
+                raise TrimError(f"{core} is missing: run `make extract` first")
             netlist = folder / "cells.spice"
-            netlist.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text() for c in
-                               ("knit_csa", "knit_discharge", "knit_disc", "knit_trimdac", "knit_bias")))
+            netlist.write_text(core.read_text() + "".join((ROOT / "cells" / f"{c}.spice").read_text()
+                                                          for c in ("knit_disc", "knit_trimdac", "knit_bias")))
             (folder / ".spiceinit").write_text(spice.spiceinit_text())
             vdd = 1.2
         else:

@@ -1,0 +1,52 @@
+"""The threshold bench: the channel's threshold with the trim code held at TRIM_TT, no mismatch,
+at one corner (signoff command, once a corner).
+
+It prints threshold_fc (bisection on charge, as the trim search does it) and rest_offset_mv, the
+distance of OUT's rest from the threshold's code-0 level (VTOP, the top of R_TH, which no DAC
+current crosses at code 0), both from the operating point of the whole channel at rest.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+from knit.trim import Session, TrimError, bisect_threshold, deck, trim_tt
+
+
+def rest_offset_mv(out_v: float, top_v: float) -> float:
+    """|OUT - VTOP| at rest, in mV."""
+    return abs(out_v - top_v) * 1e3
+
+
+def main() -> int:
+    try:
+        env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
+        missing = [k for k, v in env.items() if not v]
+        if missing:
+            raise TrimError(f"not run by signoff: {', '.join(missing)} unset")
+        folder = Path(env["SIGNOFF_DIR"])
+        code = trim_tt()
+        s = Session(folder, deck(Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), code),
+                    float(env["SIGNOFF_VDD"]), log_name="threshold")
+        try:
+            out = s.command(f"alterparam code={code}", "alterparam qin=0", "reset", "op",
+                            "let vout = v(out)", "let vtop = v(xfe.vtop)", "print vout", "print vtop")
+            vout, vtop = s.value(out, "vout"), s.value(out, "vtop")
+            thr = bisect_threshold(lambda q: s.fires(q, code))
+        finally:
+            s.close()
+        if thr.bracket:
+            raise TrimError(f"the threshold at code {code} is not bracketed: {thr.bracket}")
+    except (TrimError, OSError, ValueError) as exc:
+        print(f"knit.threshold: {exc}", file=sys.stderr)
+        return 1
+    print(f"  code {code}: threshold {thr.fc:.3f} fC, bracket {thr.low:.3f}..{thr.high:.3f}; "
+          f"OUT at rest {vout:.5f} V, VTOP {vtop:.5f} V, OUT - VTOP {(vout - vtop) * 1e3:+.3f} mV")
+    print(f"threshold_fc = {thr.fc:.6g}")
+    print(f"rest_offset_mv = {rest_offset_mv(vout, vtop):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

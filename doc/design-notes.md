@@ -123,6 +123,55 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
   note). Cause: without I0, code 0 puts VTHR exactly at VREST, so the discriminator's inputs were
   equal at the operating point. Fix: the bench starts at code 63 and steps to 0, 32 and 31.
 
+## Threshold tied to the rest (the first cut's review, FC-1 to FC-5)
+
+We rebuilt the threshold's reference before drawing the core. OUT rests at VG + Vsg(M1), with VG
+filtered to VSSA, while the first cut hung R_TH from VREST, a node that follows VDDA. The top of
+R_TH is now VTOP, the source of ten units of M1 (MT) on a twin of VG's filter, carrying ten times
+M1's current from ten units of the M2 pair. A shunt (XMSH) takes what the DAC and MT leave of
+ITOP, a 5 uA feed from knit_bias, so MT's current is set by its sink alone. VTOP then sits where
+OUT rests, at every frequency that the filters pass, and at the same distance from both rails.
+
+16. **OUT's rest sat -0.76 mV off VTOP at ss_cold** (limit 0.5 mV; scratch operating point).
+    Cause: the self-cascode sink (M2C 2.5u/0.5u) moves 4% per 100 mV of drain, and MT's sink
+    drain X sat 57 mV above IN. Fix: every cascode of the M2 pair 5u/1u (1% per 100 mV), and the
+    shunt at MI's current density so X follows IN. Rest offset -0.09 / -0.27 / +0.15 mV at tt /
+    ss_cold / ff_hot (scratch operating point on the schematic).
+17. **VTHR moved 1.7-2.1 mV during a 50 fC pulse** (scratch run of the baseline bench on the
+    schematic, limit 1 mV). Cause: the discriminator's input pair. When OUT falls, XM1B takes the
+    whole tail and pulls ~7 fC through its gate from VTHR, and the shunt loop, compensated by 3 pF
+    alone at X, took ~200 ns to recover. M1's gate kick on VG was only 0.2 mV. Fixes: a loop zero
+    (300 kOhm in series with X's cap), 4.4 pF on VTOP, and XCN, 21 fF from DA to INN, which
+    returns the charge as DA rises. 0.52 / 0.42 / 0.65 mV (`signoff sim ... baseline`,
+    schematic). Without XCN the move was 1.07-1.33 mV, and 50 fF of XCN overshot to +1.5 mV.
+18. **Power-up took 28.8 us at ss_cold** (limit 10; powerup bench, schematic). Cause: IN
+    overshot its rest by 86 mV, which only ID removes (~5 mV/us). VG rose slower than in the
+    first cut, where VREST's follower sat on VBPC, whose 2.2 pF to VDDA held it high during the
+    supply ramp, so VREST overshot and precharged VG. With VREST on its own diode VG lagged, and M1
+    pumped IN from an OUT still at the top. Fix: VBR's cap to VDDA (4.4 pF) recreates that
+    precharge on purpose, and VREST's feed went from 2 to 4 uA with MFOL widened to keep its
+    density. 7.9 / 9.3 / 6.8 us (powerup bench, schematic).
+19. **The trimdac bench on the whole front end read a 1.25-5.2% supply shift.** Cause: at code 0
+    the threshold sits on OUT's rest and the discriminator draws its balance current (24 uA at
+    ff_hot), as in note 10. Fix: the bench instantiates the front end's blocks itself and gives
+    the discriminator its own supply branch; the DAC and bias shift is under 0.001%.
+20. **The threshold at TRIM_TT 31 read 2.24 fC at tt once the rest offset was gone.** The first
+    cut's rest sat 1.34 mV under VREST, which had lowered the threshold. Fix: R_TH 22 -> 19.2 um
+    (~5.1 kOhm), TRIM_TT 32 (`make trim-nominal`). The reach below TRIM_TT is the DAC voltage at
+    2 fC whatever the LSB, so re-centring cost no reach.
+21. **The loop bench could not read margins on the extracted core.** Extraction renumbers the
+    devices, so `@n.xfe.xcore.x1.xmpf...[vdss]` had nothing to read. Fix: one finger of each
+    device as a replica in the bench, its terminals set by `alter` to the core's node voltages
+    (the nets keep their names, x1_fold), read at rest and at the lowest OUT.
+
+FC-3, the trailing edge in M1's knee, was not repaired. Holding M1 off while HIT is high puts
+the release on the ramp, but it makes the channel a relaxation oscillator for any input current
+between ~0.3 ID and ID: HIT turns M1 off, the ramp lifts OUT through the release, M1 turns on,
+and the current pulls OUT back under the threshold. The slow ramps of the disc bench (DR-7) are
+such a current and would count many edges. The jitter is printed instead (tot_jitter, an
+estimate from .noise): 7.3 / 7.2 / 8.6 ns rms at tt / ss_cold / ff_hot, with OUT rising at 48%
+of the ramp's slope where HIT falls (enc bench, schematic). The aim of 3 ns is missed.
+
 ## Thin places (met, with little margin; from the same runs)
 
 - **Open-loop gain 61.5 dB at ss_cold** (limit 60): devices held at 35-60 mV of saturation
