@@ -1,9 +1,6 @@
-KNIT power bench: power of the whole channel at typical, counter at 100 MHz included
-* knit_channel with the counter as the kit-cell netlist that `make counter` synthesises from
-* rtl/knit_counter.sv (build/counter/knit_counter.spice), at transistor level. Idle until 0.6 us,
-* then a 50 fC charge (ToT ~1.1 us at tt); the mean supply currents over 0.2-1.9 us (idle and a
-* hit, from the transient, not from .op) times the supplies give total_mw. The counter at
-* transistor level makes this the longest bench (15-20 min at tt on one core).
+KNIT power bench: mean supply power of the whole channel over idle and one hit, counter at 100 MHz
+* The counter is the kit-cell netlist that `make counter` synthesises (build/counter/knit_counter.spice),
+* so its clock and count power come from the transistors.
 .include $ROOT/benches/strip.spice
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/stdcells.spice
@@ -12,19 +9,28 @@ KNIT power bench: power of the whole channel at typical, counter at 100 MHz incl
 .include $ROOT/cells/knit_channel.spice
 .include $ROOT/build/counter/knit_counter.spice
 .include $ROOT/benches/trim_tt.spice
+
+* SUPPLIES
 VA va 0 {vdd}
 RA va vdda 0.5
 VD vd 0 {vddd}
 RD vd vddd 0.5
+
+* STIMULUS
+* A 7 fC hit (ToT ~0.3 us) fills about two thirds of the 0.05-0.5 us window and ends some 50 ns
+* before it. The run time goes with the number of clock cycles simulated, so the window is short.
 XS in mid 0 knit_strip
-XQ mid 0 knit_charge q=50f t0=0.6u
+XQ mid 0 knit_charge q=7f t0=0.1u
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
 XK clk 0 knit_clock v={vddd}
 XR rst_n 0 knit_reset v={vddd}
+
+* CHANNEL
 XCH in iref d0 d1 d2 d3 d4 d5 clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
 + vdda 0 vddd 0 knit_channel
-* the counter's outputs drive 5 fF of wire each, as on the chip
+
+* OUTPUT WIRES
 CT0 tot0 0 5f
 CT1 tot1 0 5f
 CT2 tot2 0 5f
@@ -34,13 +40,27 @@ CT5 tot5 0 5f
 CT6 tot6 0 5f
 CT7 tot7 0 5f
 CV valid 0 5f
+
 .control
 save i(VA) i(VD) hit va vd
-tran 0.1n 1.9u
-meas tran ia avg i(VA) from=0.2u to=1.9u
-meas tran id avg i(VD) from=0.2u to=1.9u
-meas tran ia_idle avg i(VA) from=0.2u to=0.6u
-meas tran id_idle avg i(VD) from=0.2u to=0.6u
+* The clock's breakpoints and the error control set the steps at its edges. The 1 ns limit is
+* kept between them because a coarser one reads the idle counter high.
+tran 1n 0.5u
+
+* MEAN CURRENTS
+meas tran ia avg i(VA) from=0.05u to=0.5u
+meas tran id avg i(VD) from=0.05u to=0.5u
+meas tran ia_idle avg i(VA) from=0.05u to=0.1u
+meas tran id_idle avg i(VD) from=0.05u to=0.1u
+
+* HIT INSIDE THE WINDOW
+* Either edge missing from the window fails its measure, and the run with it.
+let vmid = v(va)/2
+meas tran hit_on when v(hit)=vmid rise=1 from=0.1u to=0.5u
+meas tran hit_off when v(hit)=vmid fall=1 from=0.1u to=0.5u
+meas tran id_hit avg i(VD) from=hit_on to=hit_off
+
+* FIGURES
 let pa = -ia * v(va)[0]
 let pd = -id * v(vd)[0]
 let total = (pa + pd) * 1e3
@@ -48,10 +68,16 @@ let pa_mw = pa * 1e3
 let pd_mw = pd * 1e3
 let ia_ua = -ia_idle * 1e6
 let id_ua = -id_idle * 1e6
+let idh_ua = -id_hit * 1e6
+let on_us = hit_on * 1e6
+let off_us = hit_off * 1e6
 echo "total_mw = $&total"
 echo "analog_mw = $&pa_mw"
 echo "digital_mw = $&pd_mw"
 echo "analog_idle_ua = $&ia_ua"
 echo "digital_idle_ua = $&id_ua"
+echo "digital_hit_ua = $&idh_ua"
+echo "hit_on_us = $&on_us"
+echo "hit_off_us = $&off_us"
 .endc
 .end

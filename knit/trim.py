@@ -246,11 +246,12 @@ class Session:
 
     def tot_ns(self, q_fc: float, code: int) -> float:
         """HIT's pulse width for q_fc at CODE, from v(hit) written by wrdata. The transient runs
-        100 ns + q/(30 nA) after the charge, past the longest ToT at the slow corner."""
+        300 ns + q/(30 nA) past the charge at 20 ns, because a sample with a weak discharge
+        outlasts 100 ns + q/(30 nA) at 10 fC."""
         name = f"tot_{q_fc:g}fc.dat"
         record = self.folder / name
         record.unlink(missing_ok=True)
-        stop = 20e-9 + 100e-9 + q_fc * 1e-15 / 30e-9
+        stop = 20e-9 + 300e-9 + q_fc * 1e-15 / 30e-9
         self.transient(q_fc, code, ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(hit)"],
                        stop=f"{stop * 1e9:.0f}n")
         cols = waves.read_wrdata(record)

@@ -1,6 +1,6 @@
 import pytest
 
-from knit import trim
+from knit import trim, waves
 
 
 def test_bisection_known_threshold():
@@ -79,3 +79,43 @@ def test_session_value_parsing():
         trim.Session.value(out, "orest")
     with pytest.raises(trim.TrimError):
         trim.Session.value(["hmax = abc"], "hmax")
+
+
+def test_pulse_width_known():
+    assert trim.pulse_width_ns([(120e-9, 1.32e-6)]) == pytest.approx(1200.0)
+    assert trim.pulse_width_ns([(25e-9, 425e-9)]) == pytest.approx(400.0)
+
+
+def test_pulse_width_swapped_edges_rejected():
+    with pytest.raises(trim.TrimError):
+        trim.pulse_width_ns([(1.32e-6, 120e-9)])
+    with pytest.raises(trim.TrimError):
+        trim.pulse_width_ns([(500e-9, 500e-9)])
+
+
+def test_pulse_width_missing_edge_or_wrong_count_fails():
+    with pytest.raises(trim.TrimError):
+        trim.pulse_width_ns([(120e-9, None)])
+    with pytest.raises(trim.TrimError):
+        trim.pulse_width_ns([])
+    with pytest.raises(trim.TrimError):
+        trim.pulse_width_ns([(120e-9, 300e-9), (400e-9, 900e-9)])
+
+
+def test_pulse_width_from_a_record():
+    # HIT high from 100 ns to 700 ns with 2 ns edges; the pulse is timed at mid supply
+    t = [0.0, 100e-9, 102e-9, 700e-9, 702e-9, 1e-6]
+    hit = [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
+    width = trim.pulse_width_ns(waves.pulses(t, hit, 0.36, 0.84))
+    assert width == pytest.approx(600.0)
+    # a pulse still high at the end of the record has no falling edge
+    with pytest.raises(trim.TrimError):
+        trim.pulse_width_ns(waves.pulses(t[:4], hit[:4], 0.36, 0.84))
+
+
+def test_tot_gain_known_and_sign():
+    assert trim.tot_gain_ns(250.0, 850.0) == pytest.approx(600.0)
+    with pytest.raises(trim.TrimError):
+        trim.tot_gain_ns(850.0, 250.0)
+    with pytest.raises(trim.TrimError):
+        trim.tot_gain_ns(400.0, 400.0)
