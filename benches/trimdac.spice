@@ -18,7 +18,7 @@ XI iref 0 knit_iref
 * which is not the DAC's.
 XCORE in in out vrest idis vtop vbp vbpc vbn vbnc vdda 0 knit_core
 XDAC d0 d1 d2 d3 d4 d5 vtop vthr idac vdda 0 knit_trimdac
-XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vdda 0 knit_bias
+XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr vdda 0 knit_bias
 VMD vm vdisc dc 0
 XDISC out vthr hit idisc vdisc 0 knit_disc
 XL hit vdisc 0 knit_hitload

@@ -1,4 +1,4 @@
-.subckt knit_bias IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP VDDA VSSA
+.subckt knit_bias IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR VDDA VSSA
 
 * REFERENCE DIODE AND ITS PMOS COPIES
 * The bench sinks 10 uA from IREF. Every PMOS copy uses the diode's finger and length.
@@ -20,7 +20,7 @@ XMPPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.6u        ; 1/90 of the cascode'
 
 * VBNC
 XMPNC VBNC IREF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
-XMNNC VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.9u l=4u        ; long diode: NX 45-55 mV over the load's vdss
+XMNNC VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.95u l=4u       ; long diode: NX 45-55 mV over the load's vdss
 
 * IDIS, 10 ID INTO THE DISCHARGE REFERENCE
 XMNI  PI1 VBN VSSA VSSA sg13_lv_nmos w=1.25u l=1u
@@ -40,11 +40,16 @@ XMNR  VBR  VBN  VSSA VSSA sg13_lv_nmos w=1.25u l=1u
 XMPR2 VBR  VBR  VDDA VDDA sg13_lv_pmos w=1u l=1.6u
 XCBR  VBR  VDDA cap_cmim w=54u l=54u
 XMPRS VREST IREF VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4    ; Mrep's 0.5 uA, the rest for MFOL
-XMFOL VSSA VBR VREST VREST sg13_lv_pmos w=340u l=0.5u ng=34   ; own well, 0.008 uA/um: deep weak inversion
+XMFOL VSSA VBR VREST VREST sg13_lv_pmos w=200u l=0.5u ng=20   ; own well, 0.008 uA/um: deep weak inversion
 XCR   VREST VSSA cap_cmim w=20u l=20u
 
 * ITOP, THE THRESHOLD TOP'S FEED
-XMPT  ITOP IREF VDDA VDDA sg13_lv_pmos w=5u l=1u ng=5     ; DAC's 63 units ~3.6 uA, top 0.5 uA, shunt ~0.9 uA
+XMPT  ITOP IREF VDDA VDDA sg13_lv_pmos w=4.6u l=1u ng=5   ; DAC 3.6 uA and MT 0.5 uA, less ITHR 0.4 uA: ~0.8 uA for the shunt
+
+* ITHR, A STANDING CURRENT INTO VTHR
+* It lifts the threshold at code 0 ~2 mV over OUT's rest, so the trim reaches that far past the
+* rest for a channel whose offset puts its threshold high.
+XMPTH ITHR IREF VDDA VDDA sg13_lv_pmos w=0.4u l=1u        ; ~0.4 uA
 
 * ESTIMATED WIRE LOADS
 XWREF IREF VSSA cparasitic c=10f

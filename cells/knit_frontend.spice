@@ -2,7 +2,7 @@
 XCORE IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA knit_core
 XDISC OUT VTHR HIT IDISC VDDA VSSA knit_disc
 XDAC D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA knit_trimdac
-XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VDDA VSSA knit_bias
+XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VTHR VDDA VSSA knit_bias
 
 * ESTIMATED WIRE LOADS BETWEEN BLOCKS, ~0.1 FF/UM OF METAL2/3
 XW1 IN VSSA cparasitic c=20f       ; core to channel pad, ~150 um

@@ -1,7 +1,7 @@
 .subckt knit_trimdac D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA
 
-* THRESHOLD: VTHR = VTOP - R_TH x CODE x ILSB
-XRTH VTOP VTHR VSSA rppd w=1u l=17.7u b=0          ; ~4.7 kOhm: LSB ~0.27 mV, 2 fC near mid code
+* THRESHOLD: VTHR = VTOP - R_TH x (CODE x ILSB - ITHR)
+XRTH VTOP VTHR VSSA rppd w=1u l=22.7u b=0          ; ~6 kOhm: LSB ~0.34 mV, 2 fC near mid code
 XCTH VTHR VTOP cap_cmim w=38u l=38u                ; holds VTHR against the discriminator's kick
 
 * MIRROR

@@ -6,11 +6,14 @@ The plan was reviewed twice before any circuit was built, and the first cut of t
 fails, with the fix and the test or run that covers it.
 
 - DR-1 to DR-8 come from the first review of the plan and R2-1 from the second.
-- FC-1 to FC-5 come from the review of the first cut. Their repair is in progress, so their
-  tests are the ones the repair must pass.
+- FC-1 to FC-5 come from the review of the first cut.
+- RV-1 comes from the review of the threshold top that answers FC-1 and FC-2, held on the
+  changed cells by a reader with no part in them, by hand calculation and scratch decks.
 
-Every figure is from the schematic, since no layout is drawn yet. Three figures separated by
-slashes are tt / ss_cold / ff_hot, and each names the bench or log it comes from.
+Figures of DR-1 to R2-1 are from the schematic, as they stood before the core was drawn. Figures
+of FC-1 to RV-1 are from the whole sign-off run named in the README, with the drawn core
+extracted. Three figures separated by slashes are tt / ss_cold / ff_hot, and each names the
+bench or log it comes from.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +117,11 @@ slashes are tt / ss_cold / ff_hot, and each names the bench or log it comes from
        follow VDDA 1:1, while OUT's rest follows it only through Mrep and VG's 240 kHz filter
        to VSSA.
      - Breaks the function (false hits with no charge).
-     - Open: repair in progress.
+     - Fixed. The top of R_TH is VTOP, the source of ten units of M1 on a twin of VG's filter,
+       carrying ten times M1's current, with a shunt loop that takes the rest of its feed
+       (design notes, "Threshold tied to the rest"). No false hit at any corner, least
+       OUT - VTHR during the steps @supply_margin@ mV, largest transfer @supply_transfer@ V/V
+       (aim 0.2).
      - Own bench ``supply`` with no charge, VDDA steps of +20 and -20 mV with 10 ns edges and
        the trim at TRIM_TT, every corner. Own row ``false_hits`` = 0. The bench prints the
        largest transfer from VDDA to OUT - VTHR over 1 kHz to 100 MHz.
@@ -124,7 +131,11 @@ slashes are tt / ss_cold / ff_hot, and each names the bench or log it comes from
        under rest (~2.6 sigma of output noise). M2 and Mrep's sink see different drains, and
        the reference's XMDRC is in triode at ff_hot.
      - Degrades a figure (threshold at the corners).
-     - Open: repair in progress.
+     - Fixed. MT and its sink are units of M1 and of the M2 pair, the pair's cascode 5u/1u so
+       that its current moves 1% per 100 mV of drain, and the shunt at MI's density so MT's
+       sink sees M2's drain (design note 16). Rest offset from VTOP @rest_offset@ mV,
+       threshold at TRIM_TT @threshold_held@ fC. Code 0 now sits a designed ~2.4 mV over VTOP
+       (ITHR, design note 23), which the trim's reach needs.
      - Own bench ``threshold``, a bisection on charge on the channel at TRIM_TT with no
        mismatch, every corner. Own rows hold OUT's rest within 0.5 mV of the threshold's
        code-0 level and the threshold at TRIM_TT within 1.5 to 2.5 fC.
@@ -134,7 +145,10 @@ slashes are tt / ss_cold / ff_hot, and each names the bench or log it comes from
        7.7 to 9.8 ns rms at tt (2.5 to 3.2 ke-) and 11 to 18 ns at ff_hot, three times the ENC
        row's figure.
      - Degrades a figure (ToT resolution).
-     - Open: repair in progress.
+     - Not repaired. Holding M1 off while HIT is high puts the release on the ramp, but turns
+       the channel into a relaxation oscillator for any input current between ~0.3 ID and ID,
+       which the slow ramps of DR-7's test are. Jitter @tot_jitter@ ns rms
+       (@tot_jitter_charge@ e-), an estimate from .noise. The 3 ns aim is missed.
      - Own reported row of the trailing-edge ToT jitter in ns and e-, estimated from .noise
        over the slope at HIT's fall, every corner.
    * - FC-4
@@ -142,7 +156,9 @@ slashes are tt / ss_cold / ff_hot, and each names the bench or log it comes from
        tail kick reaches VREST through C_TH. With 50 fC at ff_hot, VTHR moves by -5.9 mV at
        the leading edge and +1.5 mV during the discharge (tt -5.2 and +1.2 mV).
      - Degrades a figure (threshold during a pulse).
-     - Open: repair in progress.
+     - Fixed. VREST's follower has a gate diode of its own (VBR), VTHR hangs from the shunt-held
+       VTOP with 4.4 pF, and a 21 fF cap from the discriminator's DA to INN returns the charge
+       its input pair takes from VTHR (design note 17). VTHR moves @vthr_move@ mV.
      - Own row on the largest move of VTHR from its value before the charge, from HIT's rise
        until 100 ns after its fall, at most 1 mV, every corner.
    * - FC-5
@@ -151,6 +167,18 @@ slashes are tt / ss_cold / ff_hot, and each names the bench or log it comes from
        out Mrep's load on VREST. They cannot see FC-1, FC-2 or FC-4, and their vth_mv
        (10.31 mV at tt) is not the channel's threshold (8.96 mV).
      - Hides a fault.
-     - Open: repair in progress.
+     - Fixed. The disc bench drives knit_core on the strip with a slow bench current through
+       the real bias and DAC, and prints the static hysteresis (stage-1 balance on 2 us ramps)
+       apart from the ramp's. The trimdac bench has every block real, the discriminator on a
+       supply branch of its own (design note 19). Two edges at every corner.
      - The ``disc`` and ``trimdac`` benches on the real blocks, with knit_core on the strip
        driven by a slow bench current. Own row ``disc_edges`` kept.
+   * - RV-1
+     - At fast and hot the threshold top follows VDDA well, but OUT keeps a supply path of its
+       own near the CSA loop's crossover (0.21 to 0.37 V/V at 2.5 MHz). A VDDA step of
+       +/-60 mV with a 10 ns edge fires HIT with no charge at ff_hot; +/-45 mV leaves 1.3 mV.
+     - Degrades a figure (supply margin, about 2.7 times the +/-20 mV of FC-1's test).
+     - Open. No row fails. The step that first fires is recorded here; OUT's own supply path
+       (the fold source's gate filter, the cascode gates, CL's return) is not yet traced.
+     - The ``supply`` bench's ``false_hits`` and ``psr_max``; the review's scratch decks at ff
+       for larger steps.

@@ -8,6 +8,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from knit import waves
+
 E_CHARGE = 1.602176634e-19
 
 
@@ -129,17 +131,9 @@ def largest_move(t: list[float], y: list[float], ref: float, t_start: float, t_e
         raise ValueError("the window must end after it starts")
     if len(t) != len(y) or len(t) < 2 or t_start < t[0] or t_end > t[-1]:
         raise ValueError("the window lies outside the record")
-
-    def at(when: float) -> float:
-        for i in range(1, len(t)):
-            if t[i] >= when:
-                if t[i] == t[i - 1]:
-                    return y[i]
-                return y[i - 1] + (when - t[i - 1]) / (t[i] - t[i - 1]) * (y[i] - y[i - 1])
-        return y[-1]
-
     inside = [yi for ti, yi in zip(t, y) if t_start < ti < t_end]
-    return max(abs(v - ref) for v in inside + [at(t_start), at(t_end)])
+    ends = [waves.value_at(t, y, t_start), waves.value_at(t, y, t_end)]
+    return max(abs(v - ref) for v in inside + ends)
 
 
 def jitter(noise_rms_v: float, slope_v_per_s: float, gain_s_per_c: float) -> tuple[float, float]:

@@ -14,69 +14,49 @@ trimmed by a 6-bit DAC, turns the pulse into HIT, and an 8-bit saturating counte
             VDDA                                                              VDDD
 strip  IN   |   Cf 125 fF                                                       |
 10 pF ->-+--[ knit_csa: NMOS-input folded cascode, CL ]--OUT--+--[ knit_disc ]--HIT--[ knit_counter ]--TOT0..7, VALID
-  2 nbrs |  INA (input gate; joined to IN in knit_channel)    |   2 stages,       |  8 bit, saturating,
-         |      ^ M1 (PMOS, well at VDDA): sets the rest      |   hysteresis      |  CLK 100 MHz, RST_N
+  2 nbrs |  INA (input gate; joined to IN in knit_channel)    |   3 stages,       |  8 bit, saturating,
+         |      ^ M1 (PMOS, well at VDDA, gate VG): the rest   |   hysteresis      |  CLK 100 MHz, RST_N
          +--<---+                                             VTHR               pin
-         |      v M2: cascoded NMOS ~50 nA sink (knit_discharge)  ^
-         +-->---+                                     [ knit_trimdac: R_TH, C_TH, 6-bit mirror ]<-- D0..D5
-               VREST, IDIS                                        ^ VREST, IDAC
-  [ knit_bias: IREF (10 uA sunk by the bench) -> filtered mirrors, VBP VBPC VBN VBNC, VREST replica, IDIS IDISC IDAC ]
+         |      v M2: self-cascoded NMOS ~50 nA sink           ^
+         +-->---+     (knit_discharge)                 [ knit_trimdac: R_TH, C_TH, 6-bit mirror ]<-- D0..D5
+               VREST, IDIS     VTOP = VGT + Vsg(MT) -------------^ the top of R_TH       ^ IDAC
+                               (ten units of M1 on a twin of VG's filter, shunt-held)
+  [ knit_bias: IREF (10 uA sunk by the bench) -> filtered mirrors, VBP VBPC VBN VBNC, VREST, IDIS IDISC IDAC ITOP ]
 ```
+
+OUT rests at VG + Vsg(M1), and the threshold hangs from VTOP = VGT + Vsg(MT), where MT is ten
+units of M1 at ten times its current on a twin of VG's filter. The two follow the supplies alike
+at every frequency that the filters pass, so the threshold is tied to OUT's rest. A shunt in
+knit_discharge takes what the DAC and MT leave of ITOP, so MT's current is set by its sink, ten
+units of the M2 pair.
 
 | cell (cells/) | ports | what it is |
 |---|---|---|
 | knit_csa | IN INA OUT VBP VBPC VBN VBNC VDDA VSSA | folded-cascode CSA, Cf, CL, bias-gate filters |
-| knit_discharge | IN OUT VREST IDIS VDDA VSSA | M2 (the constant discharge), its reference, M1, Mrep, VG filter |
-| knit_core | IN INA OUT VREST IDIS VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge (the block to be drawn) |
-| knit_disc | INP INN HIT IDISC VDDA VSSA | two-stage discriminator with hysteresis |
-| knit_trimdac | D0..D5 VREST VTHR IDAC VDDA VSSA | R_TH, C_TH, binary-weighted mirror steered to VTHR or VREST |
-| knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VDDA VSSA | mirrors of IREF, cascode gates, VREST replica |
-| knit_frontend | IN INA IREF D0..D5 OUT HIT VDDA VSSA | the analog blocks joined, with estimated wire loads |
+| knit_discharge | IN OUT VREST IDIS VTOP VDDA VSSA | M2 (the constant discharge), its reference, M1, Mrep, VG filter, the threshold top MT with its shunt |
+| knit_core | IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge, the drawn block (layout/knit_core.py) |
+| knit_disc | INP INN HIT IDISC VDDA VSSA | discriminator with hysteresis |
+| knit_trimdac | D0..D5 VTOP VTHR IDAC VDDA VSSA | R_TH, C_TH, binary-weighted mirror steered to VTHR or VTOP |
+| knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP VDDA VSSA | mirrors of IREF, cascode gates, VREST, the threshold top's feed |
+| knit_frontend | IN INA IREF D0..D5 OUT HIT VDDA VSSA | the analog blocks joined, with estimated wire loads between them |
 | knit_channel | IN IREF D0..D5 CLK RST_N HIT TOT0..TOT7 VALID VDDA VSSA VDDD VSSD | the top: knit_frontend (INA joined to IN) and knit_counter |
 | knit_counter (rtl/knit_counter.sv) | clk rst_n hit tot[7:0] valid | 2-flop synchroniser, saturating 8-bit ToT counter |
 
-The plan's port table ("KNIT architecture: blocks, ports and budgets", section 2) changed in two places: knit_csa and knit_core
-have the extra port INA, so that the loop bench can measure the whole CSA loop (doc/design_review.rst,
-R2-1); and knit_frontend is a new level that holds the analog blocks once, for the benches that
-need the channel without its counter.
+The plan's port table ("KNIT architecture: blocks, ports and budgets", section 2) changed in
+three places. knit_csa and knit_core have the extra port INA, so that the loop bench can measure
+the whole CSA loop (doc/design_review.rst, R2-1). knit_discharge, knit_core, knit_trimdac and
+knit_bias have VTOP or ITOP, the threshold top of FC-1 and FC-2. knit_frontend is a new level
+that holds the analog blocks once, for the benches that need the channel without its counter.
+
+The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 152 x
+156 um, the discharge sinks in one common-centroid array with dummies, M1 in the middle of one
+PMOS row with Mrep's and MT's units, MI and MIC interdigitated, the caps above the devices.
+
+![knit_core layout](doc/knit_core_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one whole run: `bash
-.ci/run` (whose `make test` runs `signoff run signoff/knit.toml`) on a clean clone of commit
-0666848, 2026-12-21 (an earlier run at a086552 gave the same figures), at tt / ss_cold / ff_hot (tt: 1.2 V 27 C; ss_cold: 1.08 V 0 C; ff_hot:
-1.32 V 85 C). Its verdict was SIGNOFF OPEN: 20 of 28 rows met, the 8 others not built yet. The bench named
-in the second column made it; `signoff sim signoff/knit.toml BENCH --corner C` repeats one.
-
-| row (limit) | bench | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_tt, function: code vs analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.60 | 0.38 | 0.57 | met |
-| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.26 | 0.44 | 0.64 | met (aim 1.0 % at tt: met) |
-| inl_10_40, stretch (<= 0.5 %) | inl | 0.25 | 0.08 | 0.57 | stretch, missed at ff_hot |
-| fire_missed (0) / fire_monotonic (0), 4-50 fC | fire | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.12 | 1.10 | 1.14 | met |
-| enc (<= 1200 e-) | enc | 917 | 839 | 1086 | met (aim 900 e-: missed at ff_hot) |
-| baseline: residual at 2 us (<= 1 %) | baseline | 0.074 | 0.084 | 0.065 | met |
-| loop_phase_margin (>= 60 deg) | loop | 68.6 | 71.1 | 65.6 | met |
-| loop_gain: core open-loop gain (>= 60 dB) | loop | 62.6 | 61.5 | 63.3 | met |
-| powerup: settle from 90 % supply (<= 10 us) | powerup | 7.8 | 9.0 | 6.8 | met |
-| power, tt only (<= 1.2 mW): analog 0.47 + counter 0.046 mW | power | 0.52 | - | - | met (aim 0.85 mW: met) |
-| trim: trimmed threshold within 0.25 fC of 2 fC, 20 samples at tt | trim | 0.039 worst | - | - | met |
-| trim_untrimmed: threshold before trim, range over 20 samples (reported) | trim | 0.63-3.20 fC, sigma 0.62 fC | - | - | reported |
-| trim_half_span: least reach about TRIM_TT (reported); goal trim_span_sigmas >= 3 | trim | 2.05 fC; 3.29 sigma | - | - | met |
-| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 38 | 35 | 44 | met |
-| loop_whole (own, review case R2-1): loop gain at 10 Hz through Cf and M1 (>= 60 dB) | loop | 100.6 | 98.4 | 101.0 | met |
-| disc_edges (own, DR-7): HIT edges on slow ramps both ways (= 2) | disc | 2 | 2 | 2 | met |
-| trimdac_vrest / trimdac_supply (own, DR-6): shift code 0 to 63 (<= 1 mV / <= 1 %) | trimdac | 0.03 mV / 6e-5 % | 0.02 mV / 2e-5 % | 0.20 mV / 8e-4 % | met |
-| trim_tt_mid, trim_tt_current (own, DR-5): TRIM_TT in 28..36, equal to the code chosen without mismatch | trim | 31 / 0 | - | - | met |
-| model, counter_bench, counter_reset, counter_route/setup/hold | - | - | - | - | not built yet (signoff/pending) |
-
-Other figures of the same run: codes 27, 63 and 111 for 6, 25 and 50 fC at tt (analog ToT 264,
-626 and 1110 ns; chain), 24/66/120 at ss_cold and 30/60/104 at ff_hot; CSA peak 322 mV for 50 fC
-at tt (baseline; ~0.8 of Q/Cf, see doc/design-notes.md); leading-edge delay from 51 ns at 6 fC to
-21 ns at 50 fC at tt (inl log, DR-4); loop crossover 3.8 MHz at tt. The CI run took 29 minutes
-on 8 cores (aim: 25), 29 of them in `signoff run`, paced by the power bench (the counter at
-transistor level, ~20 minutes alone).
+@RESULTS@
 
 ## Commands
 
@@ -95,11 +75,19 @@ PATH on the machine kind the project runs on (`signoff help`). Its last line is 
 only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in signoff/pending, which CI prints first.
 
-Other targets: `make gmid` (gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three corners
-into build/gmid/, which the cells' sizing comments cite), `make counter` (Yosys onto the kit's
-standard cells, the SPICE netlist of the power bench, and the Icarus image of the chain bench),
-`make sim BENCH=inl CORNER=tt` (one bench at one corner), `make trim-nominal` (the code nearest
-2 fC at typical without mismatch, for TRIM_TT in benches/trim_tt.spice).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three corners into build/gmid/, which the cells' sizing comments cite |
+| `make counter` | Yosys onto the kit's standard cells, the SPICE netlist of the power bench, and the Icarus image of the chain bench |
+| `make layout` | build/layout/knit_core.gds from layout/knit_core.py (the kit's PCells run in `$PYTHON_EXE`, KLayout's Python) |
+| `make extract` | build/extracted/knit_core.spice, the drawn core as signoff extracts it |
+| `make sim BENCH=inl CORNER=tt` | one bench at one corner |
+| `make trim-nominal` | the code nearest 2 fC at typical without mismatch, on the extracted core, for TRIM_TT in benches/trim_tt.spice |
+
+`signoff run signoff/knit_core.toml` signs off the drawn core alone: DRC, LVS, extraction, its
+own bench, and the planted layout fault.
 
 ## What changed from TOT02, and why
 
@@ -115,9 +103,11 @@ standard cells, the SPICE netlist of the power bench, and the Icarus image of th
 ## Where things are
 
 cells/ (one block a file, hand-written SPICE), benches/ (plain ngspice decks; the strip model and
-the bench's sources are benches/strip.spice and benches/parts.spice), rtl/ (SystemVerilog),
-flow/ (the counter's synthesis and SPICE netlist writer), knit/ (Python: gm/ID tables, the
-measurements that benches run, the trim search) with tests/, signoff/ (knit.toml, the copy of
-the locked limits, pending), doc/ (design-notes.md, design_review.rst), Makefile, .ci/run.
-Not built yet, and listed in signoff/pending: the drawn core (layout/), the Verilog-A model
-(model/), the counter's own benches and flow, and the planted faults.
+the bench's sources are benches/strip.spice and benches/parts.spice), layout/ (the core's gdstk
+script), rtl/ (SystemVerilog), flow/ (the counter's synthesis and SPICE netlist writer), knit/
+(Python: gm/ID tables, the measurements that benches run, the trim and threshold searches) with
+tests/ (pytest, and tests/faults/ for the planted faults), signoff/ (knit.toml, knit_core.toml,
+the copy of the locked limits, pending), doc/ (design-notes.md, design_review.rst, the layout
+picture and its script), Makefile, .ci/run. Not built yet, and listed in signoff/pending: the
+Verilog-A model (model/), the counter's own benches and flow, the model's and the logic's
+planted faults, and the datasheet.

@@ -157,12 +157,47 @@ OUT rests, at every frequency that the filters pass, and at the same distance fr
     the discriminator its own supply branch; the DAC and bias shift is under 0.001%.
 20. **The threshold at TRIM_TT 31 read 2.24 fC at tt once the rest offset was gone.** The first
     cut's rest sat 1.34 mV under VREST, which had lowered the threshold. Fix: R_TH 22 -> 19.2 um
-    (~5.1 kOhm), TRIM_TT 32 (`make trim-nominal`). The reach below TRIM_TT is the DAC voltage at
-    2 fC whatever the LSB, so re-centring cost no reach.
+    (~5.1 kOhm), TRIM_TT 32 (`make trim-nominal`). On the extracted core the same search gave 29,
+    so R_TH went to 17.7 um, and `make trim-nominal` now searches on the extracted core. The
+    reach below TRIM_TT is the DAC voltage at 2 fC whatever the LSB, so re-centring cost no reach.
 21. **The loop bench could not read margins on the extracted core.** Extraction renumbers the
     devices, so `@n.xfe.xcore.x1.xmpf...[vdss]` had nothing to read. Fix: one finger of each
     device as a replica in the bench, its terminals set by `alter` to the core's node voltages
     (the nets keep their names, x1_fold), read at rest and at the lowest OUT.
+22. **The NMOS cascode went 17-20 mV into triode at the lowest OUT of 50 fC at 1.08 V and
+    85 C** (loop bench at the corner crossings, extracted core; slow, fast, sf and fs alike, and
+    -16 mV at fast with bcs passives in the first whole run). Cause: MFOL sits in deep weak
+    inversion, so VREST's distance under the PMOS cascode's edge grows with temperature (50 mV
+    at 0 C, 72-78 mV at 85 C), while the output's floor rises. Fix: MFOL 480 -> 200 um, which
+    lifts VREST ~35 mV, and the VBNC diode 0.8 -> 0.95 um, which moves ~10 mV of the floor from
+    the cascode to the load. The cost is at the top at 0 C: the PMOS cascode's margin at rest at
+    ss_cold fell from 50 to 25 mV and the open-loop gain there from 62.6 to 61.1 dB. The case is
+    kept as the own row loop_margin_hot_low (slow and fast at 1.08 V and 85 C).
+23. **The trim reach read 2.71 untrimmed sigmas** (goal trim_span_sigmas >= 3; first whole run
+    with the drawn core: sigma 0.66 fC, least half span 1.79 fC). Cause: the reach below TRIM_TT
+    can be no more than the DAC voltage at 2 fC once the threshold's code 0 sits on OUT's rest,
+    and the untrimmed spread is mostly the rest's own offset: OUT - VTOP has 1.85 mV sigma over
+    the 20 samples and correlates 0.83 with the untrimmed threshold (op of each sample), from M2
+    against MT's sink and M1 against MT. A 19-sample run on the schematic had read 0.45 fC, the
+    luck of its draw. A first fix, the discriminator's PMOS loads at four times the area, left
+    the sigma at 0.65 fC and cut the reach to 1.70 fC through a longer delay (17 -> 24 ns on the
+    slow ramps), so it was taken back. Fix: ITHR, a standing 0.4 uA from knit_bias into VTHR,
+    lifts code 0 ~2.4 mV over VTOP, so the DAC reaches that far past the rest for a channel
+    whose offset puts its threshold high; R_TH 22.7 um (~6 kOhm) keeps TRIM_TT at 32 and the
+    reach above it equal. ITOP went from 5 to 4.6 uA so the shunt keeps its ~0.8 uA (with 1.2 uA
+    the rest offset at ss_cold rose to 0.40 mV). Over 20 samples: sigma 0.68 fC, least half span
+    2.31 fC, 3.42 sigmas (`signoff sim signoff/knit.toml trim --corner tt`, extracted core). The
+    rest's offset is now the largest part of the spread: M2 at four times its area would halve
+    its share, at the price of the sink array's size and of IDIS's start-up.
+24. **The trim bench stopped on one mismatch sample** (sample 19 at tt). Cause: the ToT-gain
+    transient, 100 ns + q/(30 nA) after the charge, is sized for 40 fC; at 10 fC the ToT has a
+    fixed ~155 ns on top of q/ID, and a sample with a weak discharge ran past it. Fix: 300 ns +
+    q/(30 nA).
+25. **The power bench took 28 minutes at tt.** Cause: `tran 0.1n 1.9u` capped every step at
+    0.1 ns over 190 clock cycles of the counter at transistor level. Fix: a 7 fC hit at 0.1 us in
+    a 0.05-0.5 us window, with a 1 ns step cap (6.1 minutes; total 0.537 mW against 0.517 mW
+    before, of which ~+1.4% came from the cells' own changes and ~+2.6% from the smaller share of
+    the hit in the window). A 5 ns cap read the idle counter ~2% high and was no faster.
 
 FC-3, the trailing edge in M1's knee, was not repaired. Holding M1 off while HIT is high puts
 the release on the ramp, but it makes the channel a relaxation oscillator for any input current
@@ -171,6 +206,36 @@ and the current pulls OUT back under the threshold. The slow ramps of the disc b
 such a current and would count many edges. The jitter is printed instead (tot_jitter, an
 estimate from .noise): 7.3 / 7.2 / 8.6 ns rms at tt / ss_cold / ff_hot, with OUT rising at 48%
 of the ramp's slope where HIT falls (enc bench, schematic). The aim of 3 ns is missed.
+
+## Corner crossings
+
+Before the corners counted as closed, each block's shortest bench ran once at the crossings of
+the specification's ranges, outside CI: `signoff sim` on a scratch copy of signoff/knit.toml with
+the crossings added as corners, the drawn core extracted, 2026-12-22 02:00-02:10 UTC, on the
+cells as committed with this table. Passives are typical unless the row names them. Every row
+was met at every crossing. A first pass, before notes 22 and 23, missed loop_margin by 17 to
+20 mV at every 1.08 V, 85 C crossing and threshold_held at ff, 1.32 V, 85 C with wcs passives
+(2.71 fC); the slow and fast 1.08 V, 85 C cases are kept as the own row loop_margin_hot_low.
+
+| crossing | pm deg | gain dB | margin mV | resid % | VTHR move mV | thr fC | rest mV | edges | VTOP shift mV | settle us | false hits |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 1.08 V 85 C | 73.6 | 61.6 | 21.4 | 0.0579 | 0.48 | 1.85 | 0.35 | 2 | 0.003 | 8.67 | 0 |
+| ff 1.08 V 85 C | 72.5 | 61.7 | 18.9 | 0.0407 | 0.54 | 1.98 | 0.07 | 2 | 0.009 | 8.12 | 0 |
+| ff 1.08 V 85 C bcs | 71.1 | 61.7 | 10.1 | 0.035 | 0.61 | 1.68 | 0.07 | 2 | 0.007 | 7.00 | 0 |
+| ss 1.08 V 85 C wcs | 74.7 | 61.6 | 22.4 | 0.0688 | 0.44 | 2.15 | 0.35 | 2 | 0.003 | 9.93 | 0 |
+| ss 1.08 V 0 C bcs | 72.8 | 61.1 | 17.4 | 0.0435 | 0.55 | 1.55 | 0.31 | 2 | 0.002 | 6.99 | 0 |
+| ff 1.32 V 85 C wcs | 72.9 | 62.6 | 28.7 | 0.0354 | 0.50 | 2.46 | 0.12 | 2 | 0.013 | 8.97 | 0 |
+| sf 1.2 V 27 C | 73.0 | 61.9 | 23.0 | 0.0382 | 0.48 | 1.93 | 0.17 | 2 | 0.003 | 7.92 | 0 |
+| fs 1.2 V 27 C | 73.0 | 62.1 | 21.3 | 0.0385 | 0.58 | 2.05 | 0.04 | 2 | 0.003 | 7.95 | 0 |
+| ff 1.32 V 0 C | 72.4 | 62.1 | 22.7 | 0.0298 | 0.58 | 2.15 | 0.06 | 2 | 0.003 | 7.48 | 0 |
+| ss 1.08 V 0 C | 74.1 | 61.1 | 18.2 | 0.0486 | 0.48 | 1.82 | 0.31 | 2 | 0.002 | 8.14 | 0 |
+| sf 1.08 V 85 C | 73.2 | 61.7 | 21.0 | 0.0482 | 0.47 | 1.87 | 0.27 | 2 | 0.004 | 8.37 | 0 |
+| fs 1.08 V 85 C | 73.1 | 61.7 | 19.3 | 0.0475 | 0.57 | 1.98 | 0.13 | 2 | 0.008 | 8.40 | 0 |
+
+The thin places among them: power-up 9.93 us at ss, 1.08 V, 85 C, wcs (limit 10), the threshold
+1.55 fC at ss, 1.08 V, 0 C, bcs (limit 1.5), and the NMOS cascode's 10 mV at ff, 1.08 V, 85 C,
+bcs. In the first pass the discriminator's bench stopped once on 'timestep too small' at sf,
+1.08 V, 85 C; in this pass it ran there (two edges).
 
 ## Thin places (met, with little margin; from the same runs)
 
