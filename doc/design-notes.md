@@ -237,18 +237,28 @@ The thin places among them: power-up 9.93 us at ss, 1.08 V, 85 C, wcs (limit 10)
 bcs. In the first pass the discriminator's bench stopped once on 'timestep too small' at sf,
 1.08 V, 85 C; in this pass it ran there (two edges).
 
-## Thin places (met, with little margin; from the same runs)
+## Thin places (met, with little margin)
 
-- **Open-loop gain 61.5 dB at ss_cold** (limit 60): devices held at 35-60 mV of saturation
-  margin have about half the table's gm/gds (loop bench).
-- **M2's self-cascode at ff_hot:** IN sits at 0.21 V and M2C's Vds is ~16 mV over its Vdsat
-  (operating point of the loop bench, scratch read-out); ToT gain would move if IN fell further.
-- **Power-up 9.0 us at ss_cold** (limit 10), set by the VBP filter, which also sets the top
-  noise contributor at ff_hot (design note 6).
-- **The 50 fC step is ~0.32 V at tt, not Q/Cf = 0.40 V:** ~6% is shared with the strip at this
-  loop gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it
-  turns off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
-  divides the ENC is ~0.57 q/Cf at 10 fC (enc bench: 4.5 mV/fC).
-- **Discriminator offset against walk:** ~1.9 mV sigma of offset (the largest part of the 0.62 fC
-  untrimmed sigma) against a leading-edge delay that falls from 51 ns at 6 fC to 21 ns at 50 fC
-  (inl log at tt).
+Figures from the whole run named in the README, with the drawn core extracted, unless a note
+names another run.
+
+- **Open-loop gain ~61.1 dB at ss_cold** (limit 60). Lifting VREST for the hot low-supply
+  crossings (note 22) left the PMOS cascode ~25 mV of margin at rest at 0 C.
+- **Power-up ~9.4 us at ss_cold** (limit 10), and 9.93 us at the crossing ss, 1.08 V, 85 C, wcs.
+  The VBP filter and VBR's precharge (note 18) set it.
+- **The rest's offset from VTOP ~0.31 mV at ss_cold** (limit 0.5). X sits ~56 mV above IN there,
+  and the sink moves 1% per 100 mV of drain.
+- **The threshold at TRIM_TT 1.55 fC at the crossing ss, 1.08 V, 0 C, bcs** (limit 1.5).
+- **M2's self-cascode at ff_hot:** IN sits at 0.21 V, and the pair's cascode is ~26 mV under its
+  vdsat there (a scratch deck of the threshold top's review). MT's sink is in the same state, so
+  the two still match, but ToT gain would move if IN fell further.
+- **ToT-gain spread ~7.3% sigma over mean** between channels (trim bench, 20 samples), mostly M2's
+  one unit (4 um2) against its ten-unit reference. Per-channel gain calibration needs it; M2 at
+  four times its area would halve it.
+- **The 50 fC step is ~0.3 V, not Q/Cf = 0.40 V:** part is shared with the strip at this loop
+  gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it turns
+  off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
+  divides the ENC is ~0.5 q/Cf at 10 fC.
+- **Discriminator offset against walk:** its ~1.9 mV sigma of offset is second to the rest's own
+  offset in the untrimmed spread (note 23), against a leading-edge delay that falls from ~50 ns at
+  6 fC to ~20 ns at 50 fC (inl log at tt).
