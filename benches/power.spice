@@ -13,8 +13,10 @@ KNIT power bench: mean supply power of the whole channel over idle and one hit, 
 * SUPPLIES
 VA va 0 {vdd}
 RA va vdda 0.5
+CA vdda 0 100p
 VD vd 0 {vddd}
 RD vd vddd 0.5
+CD vddd 0 100p
 
 * STIMULUS
 * A 7 fC hit (ToT ~0.3 us) fills about two thirds of the 0.05-0.5 us window and ends some 50 ns

@@ -120,7 +120,7 @@ bench or log it comes from.
      - Fixed. The top of R_TH is VTOP, the source of ten units of M1 on a twin of VG's filter,
        carrying ten times M1's current, with a shunt loop that takes the rest of its feed
        (design notes, "Threshold tied to the rest"). No false hit at any corner, least
-       OUT - VTHR during the steps @supply_margin@ mV, largest transfer @supply_transfer@ V/V
+       OUT - VTHR during the steps 6.8 / 6.6 / 6.2 mV, largest transfer 0.106 / 0.0974 / 0.171 V/V
        (aim 0.2).
      - Own bench ``supply`` with no charge, VDDA steps of +20 and -20 mV with 10 ns edges and
        the trim at TRIM_TT, every corner. Own row ``false_hits`` = 0. The bench prints the
@@ -133,12 +133,12 @@ bench or log it comes from.
      - Degrades a figure (threshold at the corners).
      - Fixed. MT and its sink are units of M1 and of the M2 pair, the pair's cascode 5u/1u so
        that its current moves 1% per 100 mV of drain, and the shunt at MI's density so MT's
-       sink sees M2's drain (design note 16). Rest offset from VTOP @rest_offset@ mV,
-       threshold at TRIM_TT @threshold_held@ fC. Code 0 now sits a designed ~2.4 mV over VTOP
+       sink sees M2's drain (design note 16). Rest offset from VTOP 0.104 / 0.307 / 0.119 mV,
+       threshold at TRIM_TT 2.01 / 2.12 / 1.82 fC. Code 0 now sits a designed ~2.4 mV over VTOP
        (ITHR, design note 23), which the trim's reach needs.
      - Own bench ``threshold``, a bisection on charge on the channel at TRIM_TT with no
-       mismatch, every corner. Own rows hold OUT's rest within 0.5 mV of the threshold's
-       code-0 level and the threshold at TRIM_TT within 1.5 to 2.5 fC.
+       mismatch, every corner. Own rows hold OUT's rest within 0.5 mV of VTOP, the top of
+       R_TH, and the threshold at TRIM_TT within 1.5 to 2.5 fC.
    * - FC-3
      - HIT falls in M1's knee, 1.9 to 3.0 mV under rest at tt, where OUT rises at 0.08 to
        0.10 mV/ns instead of 0.39 mV/ns on the ramp. The estimated trailing-edge jitter is
@@ -147,8 +147,8 @@ bench or log it comes from.
      - Degrades a figure (ToT resolution).
      - Not repaired. Holding M1 off while HIT is high puts the release on the ramp, but turns
        the channel into a relaxation oscillator for any input current between ~0.3 ID and ID,
-       which the slow ramps of DR-7's test are. Jitter @tot_jitter@ ns rms
-       (@tot_jitter_charge@ e-), an estimate from .noise. The 3 ns aim is missed.
+       which the slow ramps of DR-7's test are. Jitter 9.98 / 9.81 / 12.4 ns rms
+       (3232 / 2805 / 4626 e-), an estimate from .noise. The 3 ns aim is missed.
      - Own reported row of the trailing-edge ToT jitter in ns and e-, estimated from .noise
        over the slope at HIT's fall, every corner.
    * - FC-4
@@ -158,7 +158,7 @@ bench or log it comes from.
      - Degrades a figure (threshold during a pulse).
      - Fixed. VREST's follower has a gate diode of its own (VBR), VTHR hangs from the shunt-held
        VTOP with 4.4 pF, and a 21 fF cap from the discriminator's DA to INN returns the charge
-       its input pair takes from VTHR (design note 17). VTHR moves @vthr_move@ mV.
+       its input pair takes from VTHR (design note 17). VTHR moves 0.524 / 0.425 / 0.647 mV.
      - Own row on the largest move of VTHR from its value before the charge, from HIT's rise
        until 100 ns after its fall, at most 1 mV, every corner.
    * - FC-5

@@ -56,7 +56,61 @@ PMOS row with Mrep's and MT's units, MI and MIC interdigitated, the caps above t
 
 ## Results
 
-@RESULTS@
+Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit 5012de4
+(2026-12-22, 33 minutes on 8 cores, an empty HOME), whose `make test` runs `signoff run` on every
+configuration, except power. The drawn core is simulated as extracted (knit_core, from
+build/layout/knit_core.gds); the discriminator, DAC, bias and the counter's cells are schematics
+with estimated wire loads. Corners: tt 1.2 V 27 C; ss_cold 1.08 V 0 C, wcs passives; ff_hot
+1.32 V 85 C, bcs passives.
+
+In that run the power bench stopped on ngspice's 'timestep too small' at 0.24 us ('trouble with
+node vdda'), so signoff/knit.toml ended in SIGNOFF FAIL; every other row not met there is a part
+not built yet (signoff/pending). The bench then got 100 pF on each supply node, as the other
+benches' supplies have, and its figure below is from `signoff sim signoff/knit.toml power
+--corner tt` on the commit after 5012de4, the cells unchanged. `signoff run
+signoff/knit_core.toml` on that commit gave SIGNOFF PASS: zero DRC errors, an LVS match, 1.48 pF
+of extracted wiring, core_gain met at every corner, and the planted layout fault caught.
+`signoff sim signoff/knit.toml BENCH --corner C` repeats one bench.
+
+| row (limit) | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.759 | 0.6 | 0.753 |
+| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.367 | 0.379 | 0.458 |
+| inl_10_40, stretch (<= 0.5 %) | inl | 0.269 | 0.188 | 0.43 |
+| fire_missed, fire_monotonic (0, 0) | fire | 0, 0 | 0, 0 | 0, 0 |
+| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.12 | 1.11 | 1.14 |
+| enc (<= 1200 e-) | enc | 932 | 852 | 1105 |
+| baseline: residual at 2 us (<= 1 %) | baseline | 0.0384 | 0.052 | 0.0278 |
+| loop_phase_margin (>= 60 deg) | loop | 73.0 | 75.1 | 70.2 |
+| loop_gain (>= 60 dB) | loop | 62.0 | 61.1 | 62.6 |
+| powerup (<= 10 us) | powerup | 7.94 | 9.34 | 6.80 |
+| power, tt (<= 1.2 mW), separate run after the supply caps | power | 0.537 (analog 0.491, counter 0.046) | - | - |
+| trim: trimmed within 0.25 fC of 2 fC, 20 samples at tt | trim | 0.055 worst | - | - |
+| trim_untrimmed (reported): range and sigma over 20 samples | trim | 0.65-3.41 fC, sigma 0.68 fC | - | - |
+| trim_half_span (reported); goal trim_span_sigmas >= 3 | trim | 2.31 fC; 3.41 sigma | - | - |
+| trim_tt_mid (28..36), trim_tt_current (0), own, DR-5 | trim | 32, 0 | - | - |
+| trim_gain_spread (reported): sigma/mean of ToT(40 fC) - ToT(10 fC) | trim | 0.073 | - | - |
+| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 22.3 | 19.0 | 27.1 |
+| loop_margin_hot_low (own, DR-1 at 1.08 V 85 C, ss and ff) (> 0 mV) | loop | ff 10.1, ss 22.4 | | |
+| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 106.6 | 105.3 | 104.9 |
+| disc_edges (own, DR-7, FC-5) (= 2) | disc | 2 | 2 | 2 |
+| trimdac_vtop (<= 1 mV), trimdac_supply (<= 1 %), own, DR-6 | trimdac | 0.0028 mV, 0.000323 % | 0.0021 mV, 0.000421 % | 0.0088 mV, 0.000123 % |
+| false_hits (own, FC-1): no charge, VDDA +/-20 mV steps (0) | supply | 0 | 0 | 0 |
+| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.106 | 0.0974 | 0.171 |
+| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.104 | 0.307 | 0.119 |
+| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 2.01 | 2.12 | 1.82 |
+| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.524 | 0.425 | 0.647 |
+| tot_jitter (reported, FC-3; aim 3 ns at tt), an estimate from .noise | enc | 9.98 | 9.81 | 12.4 |
+| tot_jitter_charge (reported, FC-3), the same in e- | enc | 3232 | 2805 | 4626 |
+| model, counter_bench, counter_reset, counter_route/setup/hold | - | not built yet (signoff/pending) | | |
+
+Other figures of the same run: codes 29, 65 and 115 for 6, 25 and 50 fC at tt (analog ToT 284,
+650 and 1145 ns; chain), 29/72/127 at ss_cold and 30/61/105 at ff_hot; CSA peak 292 mV for 50 fC
+at tt (baseline); leading-edge delay from 50 ns at 6 fC to 21 ns at 50 fC at tt (inl log); loop
+crossover 3.8 MHz at tt. Before the corners counted as closed, each block's shortest bench ran at
+twelve crossings of the supply and temperature ranges, process and passives, outside CI; every
+row was met there (doc/design-notes.md, "Corner crossings"). The aims that were missed, which
+gate nothing, stand in signoff/pending with their figures.
 
 ## Commands
 
