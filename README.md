@@ -21,14 +21,15 @@ strip  IN   |   Cf 125 fF                                                       
          +-->---+     (knit_discharge)                 [ knit_trimdac: R_TH, C_TH, 6-bit mirror ]<-- D0..D5
                VREST, IDIS     VTOP = VGT + Vsg(MT) -------------^ the top of R_TH       ^ IDAC
                                (ten units of M1 on a twin of VG's filter, shunt-held)
-  [ knit_bias: IREF (10 uA sunk by the bench) -> filtered mirrors, VBP VBPC VBN VBNC, VREST, IDIS IDISC IDAC ITOP ]
+  [ knit_bias: IREF (10 uA sunk by the bench) -> filtered mirrors, VBP VBPC VBN VBNC, VREST, IDIS IDISC IDAC ITOP ITHR ]
 ```
 
 OUT rests at VG + Vsg(M1), and the threshold hangs from VTOP = VGT + Vsg(MT), where MT is ten
 units of M1 at ten times its current on a twin of VG's filter. The two follow the supplies alike
 at every frequency that the filters pass, so the threshold is tied to OUT's rest. A shunt in
 knit_discharge takes what the DAC and MT leave of ITOP, so MT's current is set by its sink, ten
-units of the M2 pair.
+units of the M2 pair. VTHR = VTOP - R_TH x (code x ILSB - ITHR): ITHR lifts code 0 ~2.4 mV over
+the rest, so the trim reaches past the rest for a channel whose offset puts its threshold high.
 
 | cell (cells/) | ports | what it is |
 |---|---|---|
@@ -37,7 +38,7 @@ units of the M2 pair.
 | knit_core | IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge, the drawn block (layout/knit_core.py) |
 | knit_disc | INP INN HIT IDISC VDDA VSSA | discriminator with hysteresis |
 | knit_trimdac | D0..D5 VTOP VTHR IDAC VDDA VSSA | R_TH, C_TH, binary-weighted mirror steered to VTHR or VTOP |
-| knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP VDDA VSSA | mirrors of IREF, cascode gates, VREST, the threshold top's feed |
+| knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR VDDA VSSA | mirrors of IREF, cascode gates, VREST, the threshold top's feed ITOP, and ITHR, a standing 0.4 uA into VTHR |
 | knit_frontend | IN INA IREF D0..D5 OUT HIT VDDA VSSA | the analog blocks joined, with estimated wire loads between them |
 | knit_channel | IN IREF D0..D5 CLK RST_N HIT TOT0..TOT7 VALID VDDA VSSA VDDD VSSD | the top: knit_frontend (INA joined to IN) and knit_counter |
 | knit_counter (rtl/knit_counter.sv) | clk rst_n hit tot[7:0] valid | 2-flop synchroniser, saturating 8-bit ToT counter |
@@ -45,7 +46,7 @@ units of the M2 pair.
 The plan's port table ("KNIT architecture: blocks, ports and budgets", section 2) changed in
 three places. knit_csa and knit_core have the extra port INA, so that the loop bench can measure
 the whole CSA loop (doc/design_review.rst, R2-1). knit_discharge, knit_core, knit_trimdac and
-knit_bias have VTOP or ITOP, the threshold top of FC-1 and FC-2. knit_frontend is a new level
+knit_bias have VTOP, ITOP or ITHR, the threshold top of FC-1 and FC-2 and its offset current. knit_frontend is a new level
 that holds the analog blocks once, for the benches that need the channel without its counter.
 
 The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 152 x
