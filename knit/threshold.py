@@ -2,8 +2,8 @@
 at one corner (signoff command, once a corner).
 
 It prints threshold_fc (bisection on charge, as the trim search does it) and rest_offset_mv, the
-distance of OUT's rest from the threshold's code-0 level (VTOP, the top of R_TH, which no DAC
-current crosses at code 0), both from the operating point of the whole channel at rest.
+distance of OUT's rest from VTOP, the top of R_TH that the threshold hangs from, taken from the
+operating point of the whole channel at rest. Code 0 sits ITHR x R_TH above VTOP by design.
 """
 from __future__ import annotations
 
