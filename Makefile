@@ -6,15 +6,17 @@
 #   make trim-nominal               the code nearest 2 fC at typical, no mismatch (TRIM_TT)
 #   make layout                     build/layout/knit_core.gds from layout/knit_core.py
 #   make extract                    build/extracted/knit_core.spice, the drawn core as signoff extracts it
+#   make counter-tb counter-reset   the counter's Icarus benches
+#   make counter-flow               the counter through the kit's stock OpenROAD flow (build/counter_flow)
 SHELL := /bin/bash
 PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract
+.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract model sweep
 
-all: gmid counter layout
+all: gmid counter layout model
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -33,6 +35,31 @@ build/counter/knit_counter.spice: build/counter/knit_counter.json flow/counter_s
 build/counter/knit_counter.vvp: rtl/knit_counter.sv
 	mkdir -p build/counter
 	iverilog -g2012 -o $@ $<
+
+# the counter's Icarus benches (signoff's counter_tb and counter_reset); a run that fails or
+# prints no result line stops make
+COUNTER_BENCHES := counter-tb counter-reset
+.PHONY: $(COUNTER_BENCHES)
+
+$(COUNTER_BENCHES): counter-%: benches/counter_%.sv rtl/knit_counter.sv
+	mkdir -p build/counter
+	iverilog -g2012 -Wall -o build/counter/counter_$*.vvp $^
+	set -o pipefail; vvp -n build/counter/counter_$*.vvp | tee build/counter/counter_$*.log
+	[ "$$(grep -Ec '^[a-z_]+ = [0-9]+$$' build/counter/counter_$*.log)" -ge 2 ] || { echo "counter_$*: no result lines" >&2; exit 1; }
+
+model: build/model/knit_core.osdi
+
+# the model over 1 to 130 fC at each corner, parameters from the model bench (an hour on 4 cores)
+sweep: all
+	$(PY) -m knit.sweep --jobs $(or $(JOBS),4)
+
+build/model/knit_core.osdi: model/knit_core.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+.PHONY: counter-flow
+counter-flow:
+	bash flow/counter_flow.sh
 
 layout: build/layout/knit_core.gds
 

@@ -1,21 +1,4 @@
-"""Write the SPICE netlist of the synthesised ToT counter on the IHP SG13G2 standard cells.
-
-Reads the Yosys JSON netlist that flow/synth_counter.tcl writes (build/counter/knit_counter.json)
-and the kit's cell netlist (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice), and writes
-build/counter/knit_counter.spice:
-
-    .subckt knit_counter CLK RST_N HIT TOT0 .. TOT7 VALID VDDD VSSD
-
-with one X line a cell, its nodes in the order of the kit's .subckt line, VDD -> VDDD and
-VSS -> VSSD. The kit's cell netlist is not included: a deck that uses the counter includes it
-(and the kit's MOS models) itself.
-
-Run from the project's root:
-    python3 flow/counter_spice.py build/counter/knit_counter.json build/counter/knit_counter.spice
-
-Every cell pin must be connected, every pin must be one that the kit's subcircuit has, and no
-constant or undriven bit may be left; anything else is an error and writes no file.
-"""
+"""SPICE netlist of the synthesised ToT counter on the SG13G2 cells, from the Yosys JSON netlist."""
 from __future__ import annotations
 
 import json
@@ -52,7 +35,7 @@ def convert(netlist: dict, cells: dict[str, list[str]]) -> tuple[str, dict[str, 
     if mod is None:
         raise RuntimeError(f"module {TOP} is not in the JSON netlist")
 
-    # bit id -> node name: ports first, then public wire names, then n<id>
+    # NODE NAMES (ports, then public wires, then n<id>)
     node: dict[int, str] = {}
     port_bits: dict[str, int] = {}
     for pname, pinfo in mod["ports"].items():
@@ -89,6 +72,7 @@ def convert(netlist: dict, cells: dict[str, list[str]]) -> tuple[str, dict[str, 
             raise RuntimeError(f"a cell pin is tied to constant {b!r}: tie cells were expected")
         return node.setdefault(b, f"n{b}")
 
+    # CELLS
     lines = []
     count: dict[str, int] = {}
     for k, (cname, cinfo) in enumerate(sorted(mod["cells"].items())):
@@ -113,6 +97,8 @@ def convert(netlist: dict, cells: dict[str, list[str]]) -> tuple[str, dict[str, 
         count[ctype] = count.get(ctype, 0) + 1
     if not lines:
         raise RuntimeError("the netlist has no cells")
+
+    # DECK
     ports = " ".join(s for _, s in PORTS) + " VDDD VSSD"
     head = [
         "* knit_counter: the KNIT ToT counter on IHP SG13G2 standard cells.",

@@ -1,0 +1,55 @@
+// The CSA and its constant-current discharge, as the core reads on paper.
+
+`include "disciplines.vams"
+
+module knit_core_model(IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VDDA, VSSA);
+  inout IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VDDA, VSSA;
+  electrical IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VDDA, VSSA;
+  electrical U, W;
+
+  // CHARGE AND DISCHARGE
+  parameter real id = 50e-9 from (0:inf);       // discharge current, A
+  parameter real cf = 125e-15 from (0:inf);     // effective feedback capacitance, F
+  parameter real eta = 0.95 from (0:inf);       // charge into Cf over charge into IN
+  parameter real a = 0.03 from (0:inf);         // knee of M1's turn-off, V
+
+  // LEVELS
+  parameter real vrest = 0.8;                   // OUT at rest, V
+  parameter real vtop = 0.8;                    // top of the threshold resistor, V
+  parameter real vin = 0.4;                     // the virtual ground, V
+  parameter real vfloor = 0.3;                  // lowest OUT, V
+  parameter real sfloor = 0.01 from (0:inf);    // softness of the floor, V
+
+  // RISE AND PORTS
+  parameter real tau = 10e-9 from (0:inf);      // single-pole rise, s
+  parameter real rin = 10 from (0:inf);         // virtual ground's resistance, small against the strip
+  parameter real rout = 100 from (0:inf);
+  parameter real rtop = 100 from (0:inf);
+  parameter real ridis = 1e6 from (0:inf);      // keeps the bias's IDIS copy out of its rail
+
+  real iin, x, k, z, target;
+
+  analog begin
+    iin = V(IN, VSSA) / rin - vin / rin;
+    I(IN, VSSA) <+ iin;
+
+    // KNEE: k(x) = 1 - exp(-x/a) below the rest, continued by its tangent above it
+    x = vrest - V(W, VSSA);
+    if (x >= 0)
+      k = 1 - exp(-x / a);
+    else
+      k = x / a;
+
+    // Cf dV/dt = -eta i_in + ID k(VREST - V), on U scaled to volts
+    I(U, VSSA) <+ cf * ddt(V(U, VSSA)) + eta * iin - id * k;
+
+    // SOFT FLOOR, THEN THE RISE'S POLE
+    z = (V(U, VSSA) - vfloor) / sfloor;
+    target = vfloor + sfloor * (max(z, 0) + ln(1 + exp(-abs(z))));
+    I(W, VSSA) <+ (V(W, VSSA) - target) * 1e-6 + tau * 1e-6 * ddt(V(W, VSSA));
+
+    I(OUT, VSSA) <+ (V(OUT, VSSA) - V(W, VSSA)) / rout;
+    I(VTOP, VSSA) <+ (V(VTOP, VSSA) - vtop) / rtop;
+    I(IDIS, VSSA) <+ V(IDIS, VSSA) / ridis;
+  end
+endmodule
