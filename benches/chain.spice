@@ -1,32 +1,27 @@
 KNIT chain bench: charge in, ToT code out, through the whole channel
-* knit_channel with every analog block as transistors; the counter is rtl/knit_counter.sv in
-* Icarus through ngspice's d_cosim (benches/counter_cosim.spice), behind a kit buffer on HIT.
-* CLK 100 MHz with 100 ps edges through 50 Ohm, RST_N released at 20 ns, trim code TRIM_TT.
-* Charges 6, 25 and 50 fC into the strip's middle at 0.2, 1.2 and 2.7 us, in one transient (the
-* Icarus image behind d_cosim runs once a process, and cannot be reset), each code read just
-* before the next charge (tot and valid hold until the next hit), the last at 4.7 us.
-* `python3 -m knit.post chain` prints code_error_lsb: the largest |code - analog ToT / 10 ns|, or
-* 255 if a charge misfires or the codes do not rise, and the codes (code_6fc ...).
-.include $ROOT/benches/strip.spice
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_frontend.spice
 .include $ROOT/cells/knit_channel.spice
 .include $ROOT/benches/counter_cosim.spice
-.include $ROOT/benches/trim_tt.spice
-XSA vdda 0 knit_supply v={vdd}
+
+* BENCH, DIGITAL SUPPLY, CLOCK AND RESET
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
 XSD vddd 0 knit_supply v={vddd}
-XS in mid 0 knit_strip
+XK clk 0 knit_clock v={vddd}
+XR rst_n 0 knit_reset v={vddd}
+
+* CHARGES
+* All three go into one transient, because the Icarus image behind d_cosim runs once a process
+* and cannot be reset. Each code is read just before the next charge.
 XQ1 mid 0 knit_charge q=6f t0=0.2u
 XQ2 mid 0 knit_charge q=25f t0=1.2u
 XQ3 mid 0 knit_charge q=50f t0=2.7u
-XI iref 0 knit_iref
-XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
-XK clk 0 knit_clock v={vddd}
-XR rst_n 0 knit_reset v={vddd}
+
+* CHANNEL
 XCH in iref d0 d1 d2 d3 d4 d5 clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
 + vdda 0 vddd 0 knit_channel
+
 .control
 set wr_singlescale
 set wr_vecnames

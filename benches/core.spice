@@ -1,19 +1,21 @@
 KNIT core bench: open-loop gain of the drawn core at rest, biased by the channel's own blocks
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
-.include $ROOT/benches/trim_tt.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_disc.spice
 .include $ROOT/cells/knit_trimdac.spice
 .include $ROOT/cells/knit_bias.spice
 .include $ROOT/cells/knit_frontend.spice
+
+* SUPPLY, IREF AND TRIM CODE, NO STRIP
 XSA vdda 0 knit_supply v={vdd}
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
+
+* FRONT END, AC DRIVE IN THE IN-INA JOINT
 XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
-* The IN-INA joint carries the AC drive only, so the rest point is the channel's own.
-VT ina in dc 0 ac 1
+VT ina in dc 0 ac 1   ; AC only, so the rest point is the channel's own
+
 .control
 op
 let rest = (v(out) - v(xfe.vtop)) * 1e3

@@ -1,15 +1,10 @@
 KNIT disc bench: HIT edges and hysteresis on slow ramps of OUT, through the real core, bias and DAC
-.include $ROOT/benches/strip.spice
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_frontend.spice
-.include $ROOT/benches/trim_tt.spice
 
-XSA vdda 0 knit_supply v={vdd}
-XS in mid 0 knit_strip
-XI iref 0 knit_iref
-XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
+* BENCH AND FRONT END
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
 XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
@@ -52,7 +47,8 @@ echo "dly_lead_ns = $&dlr"
 echo "dly_trail_ns = $&dlf"
 echo "ramp_mv_per_ns = $&slope"
 
-* STAGE 1 BALANCE ON THE SLOW RAMPS: THE HYSTERESIS WITHOUT THE LATER STAGES' DELAY
+* HYSTERESIS FROM STAGE 1'S BALANCE ON THE SLOW RAMPS
+* Read where stage 1 balances, so the later stages' delay is left out.
 let bal = v(xfe.xdisc.da) - v(xfe.xdisc.db)
 meas tran tb1 when bal=0 cross=3
 meas tran tb2 when bal=0 cross=4

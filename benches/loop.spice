@@ -1,33 +1,20 @@
 KNIT loop bench: CSA loop gain at rest (Tian's method), open-loop gain, saturation margins
-* knit_frontend (knit_core, knit_disc as OUT's load, knit_trimdac, knit_bias fed by the bench's
-* IREF) on the 10 pF strip with its neighbours. The loop is broken in the IN-INA joint, the only
-* place where both Cf and M1 are inside the loop: VT (0 V, the voltage probe, + on INA) in series
-* and IT (the current probe) into INA.
-*   run 1: VT ac 1, IT ac 0: Tv = -v(in)/v(ina)
-*   run 2: VT ac 0, IT ac 1: Ti = (1 - i_l)/i_l, i_l = 1 - i(vt) the current into INA's side
-*   loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, as Tian's method).
-* The deck writes both runs and the margins; `python3 -m knit.post loop` (knit/loop.py) prints
-* pm_deg = 180 + phase(T) where |T| falls through 1, ugf_mhz that frequency, gain_db =
-* |v(out)/v(ina)| of run 1 at 10 Hz (the core amplifier's open-loop gain at its rest point) and
-* margin_min_mv, the least of the eight margins.
-* Saturation margins (DR-1) Vds - Vdsat of the fold source XMPF, PMOS cascode XMPC, NMOS cascode
-* XMNC and NMOS load XMNL, from replicas at the core's node voltages: at rest (operating point)
-* and at the lowest OUT of a 50 fC charge (the charge enters the strip's middle at 200 ns).
-.include $ROOT/benches/strip.spice
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_frontend.spice
-.include $ROOT/benches/trim_tt.spice
-XSA vdda 0 knit_supply v={vdd}
-XS in mid 0 knit_strip
+
+* BENCH AND CHARGE
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
 XQ mid 0 knit_charge q=50f t0=200n
-XI iref 0 knit_iref
-XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
+
+* FRONT END, LOOP BROKEN IN THE IN-INA JOINT
+* The joint is the only place where both Cf and M1 are inside the loop. VT is the voltage probe
+* (+ on INA) and IT the current probe.
 XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 VT ina in dc 0 ac 0
 IT 0 ina dc 0 ac 0
+
 * SATURATION MARGINS FROM REPLICAS
 * Extraction renumbers the drawn core's devices but keeps its nets, so each device's margin is
 * read from a lone finger of its size whose terminals the control block sets to the core's node
@@ -48,7 +35,7 @@ VLG lg 0 dc 0
 XRNL ns lg 0 0 sg13_lv_nmos w=1.25u l=1u
 
 .control
-* --- margins at rest
+* MARGINS AT REST
 op
 let vrest = v(out)
 let vin = v(in)
@@ -83,7 +70,7 @@ echo "margin fold_rest $&mfold" > manifest.txt
 echo "margin pcas_rest $&mpcas" >> manifest.txt
 echo "margin ncas_rest $&mncas" >> manifest.txt
 echo "margin load_rest $&mload" >> manifest.txt
-* --- loop gain: two ac runs, written for knit.post loop
+* LOOP GAIN, TWO AC RUNS
 set wr_singlescale
 set wr_vecnames
 alter VT acmag=1
@@ -104,7 +91,7 @@ let re_il = real(il)
 let im_il = imag(il)
 wrdata loop_ac2.dat re_il im_il
 echo "ac loop_ac1.dat loop_ac2.dat" >> manifest.txt
-* --- margins at the lowest OUT of a 50 fC charge
+* MARGINS AT THE LOWEST OUT OF THE CHARGE
 save out vdda xfe.xcore.x1_vbpf xfe.xcore.x1_fold xfe.vbpc xfe.vbnc xfe.xcore.x1_nx xfe.xcore.x1_vbnf
 tran 0.5n 1.6u 0 2n
 meas tran outlow min v(out) from=200n to=1.6u

@@ -1,14 +1,9 @@
 KNIT power bench: mean supply power of the whole channel over idle and one hit, counter at 100 MHz
-* The counter is the kit-cell netlist that `make counter` synthesises (build/counter/knit_counter.spice),
-* so its clock and count power come from the transistors.
-.include $ROOT/benches/strip.spice
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_frontend.spice
 .include $ROOT/cells/knit_channel.spice
 .include $ROOT/build/counter/knit_counter.spice
-.include $ROOT/benches/trim_tt.spice
 
 * SUPPLIES
 VA va 0 {vdd}
@@ -20,7 +15,7 @@ CD vddd 0 100p
 
 * STIMULUS
 * A 7 fC hit (ToT ~0.3 us) fills about two thirds of the 0.05-0.5 us window and ends some 50 ns
-* before it. The run time goes with the number of clock cycles simulated, so the window is short.
+* before the window closes. The run time goes with the number of clock cycles, so the window is short.
 XS in mid 0 knit_strip
 XQ mid 0 knit_charge q=7f t0=0.1u
 XI iref 0 knit_iref
@@ -28,7 +23,7 @@ XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
 XK clk 0 knit_clock v={vddd}
 XR rst_n 0 knit_reset v={vddd}
 
-* CHANNEL
+* CHANNEL, THE COUNTER AS SYNTHESISED KIT CELLS
 XCH in iref d0 d1 d2 d3 d4 d5 clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
 + vdda 0 vddd 0 knit_channel
 

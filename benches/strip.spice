@@ -1,19 +1,11 @@
-* KNIT bench elements: the strip with its two neighbours, and the charge source.
-* Bench parts only, never part of the IP.
-*
-* knit_strip NEAR MID BP
-*   Strip model after the doctoral thesis "Time-over-Threshold readout of silicon strip detectors
-*   with large capacitance: the TOT01 and TOT02 prototype ASICs", app. A (detector 2, table A.2),
-*   as the plan gives it, scaled to 10 pF: 6.3 cm of strip in 20
-*   sections (0.315 cm each), 21 Ohm/cm of metal (6.6 Ohm a section), 0.19 pF/cm to the
-*   backplane BP (60 fF a section) and 0.70 pF/cm to each neighbour (220 fF a section).
-*   Each neighbour is the same line, its near end at AC ground (BP) through 100 Ohm, and its
-*   outer side coupled by 0.70 pF/cm to the next strip, taken as AC ground.
-*   Total at NEAR: 20 x (60 + 2 x 220) fF = 10.0 pF. NEAR goes to the CSA input, MID is the
-*   middle of the strip (node 10), where the charge arrives; the far end is open.
+* STRIP WITH ITS TWO NEIGHBOURS, 10 PF AT NEAR
+* After the doctoral thesis "Time-over-Threshold readout of silicon strip detectors with large
+* capacitance: the TOT01 and TOT02 prototype ASICs", appendix A (detector 2, table A.2), scaled to
+* 10 pF: 6.3 cm in 20 sections, 21 Ohm/cm of metal, 0.19 pF/cm to the backplane BP and 0.70 pF/cm
+* to each neighbour. The charge arrives at MID, the strip's middle; the far end is open.
 .subckt knit_strip NEAR MID BP
 .param rsec=6.615 cbp=59.85f cnb=220.5f
-* main strip: s0 (= NEAR) .. s20, charge at s10
+* SERIES METAL
 Rs1  NEAR s1  {rsec}
 Rs2  s1  s2  {rsec}
 Rs3  s2  s3  {rsec}
@@ -34,10 +26,12 @@ Rs17 s16 s17 {rsec}
 Rs18 s17 s18 {rsec}
 Rs19 s18 s19 {rsec}
 Rs20 s19 s20 {rsec}
+
+* NEIGHBOURS
 Xl NEAR s1 s2 s3 s4 s5 s6 s7 s8 s9 MID s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 BP knit_strip_nbr
 Xr NEAR s1 s2 s3 s4 s5 s6 s7 s8 s9 MID s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 BP knit_strip_nbr
-* the strip's own section capacitance to the backplane (section k between s(k-1) and s(k),
-* lumped at s(k))
+
+* SECTIONS TO THE BACKPLANE, EACH LUMPED AT ITS FAR NODE
 Cb1  s1  BP {cbp}
 Cb2  s2  BP {cbp}
 Cb3  s3  BP {cbp}
@@ -60,11 +54,14 @@ Cb19 s19 BP {cbp}
 Cb20 s20 BP {cbp}
 .ends knit_strip
 
-* One neighbour: the same line, near end n0 to BP through 100 Ohm, coupled to the strip's
-* nodes a1..a20 section by section, and to the next strip (AC ground) on its outer side.
+* NEIGHBOUR
+* The same line, its near end at AC ground through 100 Ohm, its outer side coupled to the next
+* strip, taken as AC ground.
 .subckt knit_strip_nbr a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 BP
 .param rsec=6.615 cbp=59.85f cnb=220.5f
 Rt n0 BP 100
+
+* SERIES METAL
 Rn1  n0  n1  {rsec}
 Rn2  n1  n2  {rsec}
 Rn3  n2  n3  {rsec}
@@ -85,6 +82,8 @@ Rn17 n16 n17 {rsec}
 Rn18 n17 n18 {rsec}
 Rn19 n18 n19 {rsec}
 Rn20 n19 n20 {rsec}
+
+* COUPLING TO THE STRIP
 Cc1  a1  n1  {cnb}
 Cc2  a2  n2  {cnb}
 Cc3  a3  n3  {cnb}
@@ -105,7 +104,8 @@ Cc17 a17 n17 {cnb}
 Cc18 a18 n18 {cnb}
 Cc19 a19 n19 {cnb}
 Cc20 a20 n20 {cnb}
-* backplane and outer neighbour (AC ground), per section
+
+* BACKPLANE AND NEXT STRIP
 Cg1  n1  BP {cbp+cnb}
 Cg2  n2  BP {cbp+cnb}
 Cg3  n3  BP {cbp+cnb}
@@ -128,11 +128,9 @@ Cg19 n19 BP {cbp+cnb}
 Cg20 n20 BP {cbp+cnb}
 .ends knit_strip_nbr
 
-* knit_charge MID BP: the sensor's charge, a current into MID constant for 60 ns with 1 ns edges
-* (1 ns rise, 59 ns flat, 1 ns fall: the area is I x 60 ns), q in coulombs, start at t0.
-* Positive q is holes: current flows into MID. The source's own output impedance is 10 GOhm
-* (0.04 nA at a 0.4 V input, under 0.1% of the 50 nA discharge).
+* CHARGE, 60 NS WITH 1 NS EDGES FROM T0
+* q is in coulombs, and positive q is holes, so the current flows into MID.
 .subckt knit_charge MID BP q=10f t0=100n
 Iq BP MID pwl(0 0 {t0} 0 {t0+1n} {q/60n} {t0+60n} {q/60n} {t0+61n} 0)
-Rq MID BP 10G
+Rq MID BP 10G     ; under 0.1% of the 50 nA discharge at a 0.4 V input
 .ends knit_charge

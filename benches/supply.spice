@@ -1,21 +1,21 @@
 KNIT supply bench: VDDA steps with no charge, and the transfer from VDDA to OUT - VTHR
-.include $ROOT/benches/strip.spice
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_frontend.spice
-.include $ROOT/benches/trim_tt.spice
 
-* VDDA: +20 mV at 1 us, back at 4 us, -20 mV at 7 us, back at 10 us, 10 ns edges, behind the
-* bench's 0.5 Ohm and 100 pF
+* VDDA STEPS BEHIND THE BENCH'S 0.5 OHM AND 100 PF
+* +20 mV at 1 us, back at 4 us, -20 mV at 7 us, back at 10 us, 10 ns edges
 VS s 0 dc {vdd} ac 1 pwl(0 {vdd} 1u {vdd} 1.01u {vdd+0.02} 4u {vdd+0.02} 4.01u {vdd}
 + 7u {vdd} 7.01u {vdd-0.02} 10u {vdd-0.02} 10.01u {vdd})
 RS s vdda 0.5
 CS vdda 0 100p
 
+* STRIP, IREF AND TRIM CODE
 XS in mid 0 knit_strip
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
+
+* FRONT END
 XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 

@@ -1,7 +1,5 @@
 KNIT trimdac bench: threshold against the trim code, and the DAC's top and supply current against it
-.include $ROOT/benches/strip.spice
-.include $ROOT/benches/parts.spice
-.include $ROOT/benches/stdcells.spice
+.include $ROOT/benches/bench.spice
 .include $ROOT/cells/knit_core.spice
 
 * SUPPLY THROUGH ITS OWN AMMETER
@@ -10,10 +8,11 @@ RS s vm 0.5
 VMS vm vdda dc 0
 CS vdda 0 100p
 
+* STRIP AND IREF
 XS in mid 0 knit_strip
 XI iref 0 knit_iref
 
-* THE FRONT END'S BLOCKS, THE DISCRIMINATOR ON A SUPPLY BRANCH OF ITS OWN
+* FRONT END'S BLOCKS, DISCRIMINATOR ON ITS OWN SUPPLY BRANCH
 * At code 0 the threshold sits on OUT's rest and the discriminator draws its balance current,
 * which is not the DAC's.
 XCORE in in out vrest idis vtop vbp vbpc vbn vbnc vdda 0 knit_core
@@ -36,9 +35,9 @@ XW11 vbn 0 cparasitic c=15f
 XW12 vbnc 0 cparasitic c=15f
 XW13 vtop 0 cparasitic c=15f
 
-* CODE: 63, 0, 32, 31 IN WINDOWS OF 4 US, FROM BENCH LOGIC THROUGH 1 KOHM WITH 1 NS EDGES
-* Code 63 comes first: at code 0 the threshold sits on OUT's rest, where the operating point is
-* ill-conditioned.
+* TRIM CODE 63, 0, 32 AND 31, 4 US EACH
+* Bench logic drives the pins through 1 kOhm with 1 ns edges. Code 63 comes first, because at code 0
+* the threshold sits on OUT's rest, where the operating point is ill-conditioned.
 VL0 l04 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 12u 0 12.001u {vdd})
 VL5 l5 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 12u {vdd} 12.001u 0)
 RD0 l04 d0 1k

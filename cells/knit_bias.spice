@@ -16,11 +16,11 @@ XMPB  VBP  VBP  VDDA VDDA sg13_lv_pmos w=10u l=1u ng=2    ; fold source's densit
 
 * VBPC, WIDE-SWING CASCODE BIAS
 XMNPC VBPC VBN  VSSA VSSA sg13_lv_nmos w=1.25u l=1u
-XMPPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.6u        ; 1/90 of the cascode's W/L a uA: fold node 45-60 mV over vdss
+XMPPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.6u        ; 1/90 of the cascode's W/L a uA
 
 * VBNC
 XMPNC VBNC IREF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
-XMNNC VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.95u l=4u       ; long diode: NX 45-55 mV over the load's vdss
+XMNNC VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.95u l=4u       ; long diode, so NX sits just over the load's vdss
 
 * IDIS, 10 ID INTO THE DISCHARGE REFERENCE
 XMNI  PI1 VBN VSSA VSSA sg13_lv_nmos w=1.25u l=1u
@@ -32,7 +32,7 @@ XMPI5 PI1 PI1 VDDA VDDA sg13_lv_pmos w=1u l=4u
 XMPI6 PI1 PI1 VDDA VDDA sg13_lv_pmos w=1u l=4u
 XMPI  IDIS PI1 VDDA VDDA sg13_lv_pmos w=1u l=4u
 
-* VREST, 40-80 MV UNDER THE PMOS CASCODE'S EDGE
+* VREST, JUST UNDER THE PMOS CASCODE'S EDGE
 * VBR copies the VBPC diode on a unit of its own, so the CSA's swing on its cascode gate stays off
 * VREST. VBR's cap to VDDA holds MFOL off while the supply ramps: VREST then overshoots and
 * precharges the VG filters, which keeps M1 from pumping IN past its rest at power-up.

@@ -15,7 +15,7 @@ XCCI  VCI VSSA cap_cmim w=30u l=30u
 XMPF FOLD VBPF VDDA VDDA sg13_lv_pmos w=360u l=1u ng=72    ; ~311 uA, gm/ID ~11 (<= 12), ratio 36 to the VBP diode
 
 * PMOS CASCODE AND NMOS CASCODED LOAD, ~28 UA
-XMPC OUT VBPC FOLD VDDA sg13_lv_pmos w=120u l=1u ng=15     ; gm/ID ~18; at L = 2 um its gate dragged VBPC
+XMPC OUT VBPC FOLD VDDA sg13_lv_pmos w=120u l=1u ng=15     ; gm/ID ~18
 XMNC OUT VBNC NX VSSA sg13_lv_nmos w=60u l=1u ng=12        ; gm/ID ~22, vdss ~0.12 V: the floor under the lowest OUT
 XMNL NX VBNF VSSA VSSA sg13_lv_nmos w=15u l=1u ng=12       ; gm/ID ~14, ratio 3 to the VBN diode
 
@@ -25,8 +25,7 @@ XCF  IN OUT cap_cmim w=9.08u l=9.08u                       ; 125 fF with its edg
 XCL  OUT VSSA cap_cmim w=31.5u l=31.5u                     ; 1.5 pF: sets the white-noise ENC and the bandwidth
 
 * BIAS-GATE LOW-PASS FILTERS AT THE CSA PORT, <= 300 KHZ
-* VBP's filter resistor is the knob between noise and power-up: 600 kOhm met the noise aim and
-* held the fold source off for ~4 us at power-up.
+* VBP's filter resistor trades noise against power-up time.
 XRBP VBP VBPF VDDA rppd w=0.5u l=24u b=11                  ; ~150 kOhm
 XCBP VBPF VDDA cap_cmim w=54u l=54u                        ; to VDDA, the fold source's own reference
 XRBN VBN VBNF VSSA rppd w=0.5u l=48u b=11                  ; ~300 kOhm

@@ -69,8 +69,8 @@ XMP10 VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
 XRVG  VGR VG VSSA rppd w=0.5u l=48u b=11
 XCVG  VG VSSA cap_cmim w=38u l=38u
 
-* THRESHOLD TOP: TEN UNITS OF M1 AT 10 ID ON A TWIN OF THE VG FILTER, SO VTOP SITS WHERE OUT RESTS
-* The twin keeps M1's gate kick, when a pulse turns M1 off, away from the threshold.
+* THRESHOLD TOP, TEN UNITS OF M1 AT 10 ID
+* They sit on a twin of the VG filter, so VTOP sits where OUT rests. The twin keeps M1's gate kick, when a pulse turns M1 off, away from the threshold.
 XRVT  VGR VGT VSSA rppd w=0.5u l=48u b=11
 XCVT  VGT VSSA cap_cmim w=38u l=38u
 XMT1  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
@@ -106,10 +106,10 @@ XMKC9 X VGN2 NK9 VSSA sg13_lv_nmos w=5u l=1u
 XMK10  NK10 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
 XMKC10 X VGN2 NK10 VSSA sg13_lv_nmos w=5u l=1u
 
-* SHUNT: TAKES WHAT THE DAC AND THE TOP LEAVE OF ITOP
-* At MI's current density, so X sits near IN and the sink units see M2's drain.
+* SHUNT
+* It takes what the DAC and the top leave of ITOP. At MI's current density, so X sits near IN and the sink units see M2's drain.
 XMSH  VTOP X VSSA VSSA sg13_lv_nmos w=0.6u l=0.5u
-* Loop zero: R and C at X cancel the pole of VTOP, so the loop crosses near 3 MHz with one pole
+* R and C at X cancel the pole of VTOP, so the shunt's loop crosses near 3 MHz with one pole.
 XRX   X XZ VSSA rppd w=0.5u l=48u b=11
 XCX   XZ VSSA cap_cmim w=38u l=38u
 XCT   VTOP VSSA cap_cmim w=54u l=54u                ; holds VTOP and VTHR against the discriminator's input kick

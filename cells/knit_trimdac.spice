@@ -1,20 +1,20 @@
 .subckt knit_trimdac D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA
 
-* THRESHOLD: VTHR = VTOP - R_TH x (CODE x ILSB - ITHR)
+* THRESHOLD RESISTOR
+* VTHR = VTOP - R_TH x (code x ILSB - ITHR)
 XRTH VTOP VTHR VSSA rppd w=1u l=22.7u b=0          ; ~6 kOhm: LSB ~0.34 mV, 2 fC near mid code
 XCTH VTHR VTOP cap_cmim w=38u l=38u                ; holds VTHR against the discriminator's kick
 
 * MIRROR
 XMD  IDAC IDAC VSSA VSSA sg13_lv_nmos w=10u l=10u ng=20   ; 20 units = 1 uA
 
-* BINARY-WEIGHTED UNITS, EACH STEERED TO VTHR OR STRAIGHT TO VTOP
-* VTOP's load, 63 units, and the supply current do not depend on the code. Units are L = 10 um,
-* 50 nA at gm/ID ~18. Every switch carries one unit a 0.3 um finger, so every unit's drain sits at
-* the same voltage and the units' output conductance adds no code-dependent error. Two
-* minimum inverters a bit drive the switches from the D pin.
+* BINARY-WEIGHTED UNITS
+* Each unit is steered to VTHR or straight to VTOP, so VTOP's load and the supply current do not
+* depend on the code. Every switch carries one unit a 0.3 um finger, so every unit's drain sits at
+* the same voltage and the units' output conductance adds no code-dependent error.
 
 * BIT 0
-XMU0  U0 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=10u ng=1
+XMU0  U0 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=10u ng=1     ; 50 nA a unit, gm/ID ~18
 XMST0 VTHR  DP0 U0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSR0 VTOP DN0 U0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIA0N DN0 D0  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u

@@ -1,15 +1,4 @@
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice sweeps (make gmid).
-
-Each table is a CSV in build/gmid/<device>_<corner>.csv with one row per (L, |Vgs|) at
-|Vds| = 0.6 V, source and bulk tied, W = 10 um (one finger):
-
-    l_um, vgs_v, id_ua_per_um, gm_id, gm_gds, ft_ghz, vth_v, vdsat_v, cgg_ff_per_um
-
-The cells' sizing comments cite these tables: for a chosen gm/ID and L, id_ua_per_um gives W,
-gm_gds the intrinsic gain and vdsat_v the headroom. Corners are those of signoff/knit.toml.
-
-    python -m knit.gmid [--out build/gmid] [--corner tt ...]
-"""
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at |Vds| = 0.6 V from ngspice sweeps (make gmid)."""
 from __future__ import annotations
 
 import argparse

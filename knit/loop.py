@@ -1,16 +1,4 @@
-"""Loop gain by Tian's double injection, and its phase margin.
-
-The probe sits in the joint between the driver side X (the CSA's IN node: Cf, M1, the
-discharge and the strip) and the load side Y (INA, the input transistor's gate):
-
-    Vz  Y X  ac 1  (run 1; 0 in run 2)      Iz  0 Y  ac 1  (run 2; 0 in run 1)
-
-Run 1 gives the voltage loop gain Tv = -v(X)/v(Y); run 2 the current loop gain
-Ti = (1 - i_l)/i_l, where i_l is the current into the load side: 1 - i(Vz) with Iz into Y as
-above (-i(Vz) with Iz into X; Ti is the same either way). The loop gain is
-Middlebrook's combination T = (Tv Ti - 1)/(Tv + Ti + 2), positive real at low frequency for
-negative feedback.
-"""
+"""Loop gain by Tian's double injection, and its phase margin."""
 from __future__ import annotations
 
 import cmath
@@ -18,6 +6,10 @@ import math
 
 
 def tian(vx1: complex, vy1: complex, il2: complex) -> complex:
+    """Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), positive real at low frequency for negative
+    feedback. The probe sits between the driver side X (IN) and the load side Y (INA). Run 1,
+    `Vz Y X ac 1`, gives Tv = -v(X)/v(Y) from VX1 and VY1; run 2, `Iz 0 Y ac 1`, gives
+    Ti = (1 - i_l)/i_l from IL2 = i_l = 1 - i(Vz), the current into the load side."""
     if vy1 == 0 or il2 == 0:
         raise ValueError("Tian's probe gave zero at the load side: the probe is not in the loop")
     tv = -vx1 / vy1

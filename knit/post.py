@@ -1,25 +1,4 @@
-"""Figures of KNIT's benches from the files their decks write (signoff's `post` step).
-
-A deck writes a manifest, manifest.txt, in its run folder ($SIGNOFF_DIR), one record a line:
-
-    vdd   <volts>                      analog supply of the run
-    vddd  <volts>                      digital supply (chain)
-    tclk  <seconds>                    counter clock period (chain)
-    shot  <set> <q_fc> <t0_s> <file> [<t_end_s>]
-                                       one charge: q_fc into the strip starting at t0_s;
-                                       <file> is a wrdata file with v(hit) and v(out)
-                                       (chain: also v(tot0)..v(tot7) and v(valid)); with
-                                       t_end_s, the shot is the record from t0_s - 5 ns to
-                                       t_end_s (several charges in one transient)
-    noise <file>                       `print all` of ngspice's noise2 plot (enc)
-    jnoise <file>                      the same for OUT - VTHR (enc: the ToT jitter)
-    ac    <file1> <file2>              Tian's two ac runs (loop), see knit.loop
-    margin <name> <mV>                 a saturation margin Vds - Vdsat (loop, DR-1)
-    settle <file> <t90_s>              power-up record with v(out) and v(hit) (powerup)
-
-and `python3 -m knit.post BENCH` prints the bench's figures as `name = value`. Every line
-of the manifest must parse and every file named must exist; otherwise this exits non-zero.
-"""
+"""Figures of KNIT's benches from the files their decks write (signoff's `post` step)."""
 from __future__ import annotations
 
 import argparse
@@ -60,6 +39,23 @@ class Manifest:
 
 
 def read_manifest(folder: Path) -> Manifest:
+    """manifest.txt in FOLDER, one record a line:
+
+        vdd   <volts>                      analog supply of the run
+        vddd  <volts>                      digital supply (chain)
+        tclk  <seconds>                    counter clock period (chain)
+        shot  <set> <q_fc> <t0_s> <file> [<t_end_s>]
+                                           one charge of q_fc from t0_s; <file> is a wrdata file
+                                           with v(hit) and v(out) (chain: also v(tot0)..v(tot7)
+                                           and v(valid)); with t_end_s, the shot is the record
+                                           from t0_s - 5 ns to t_end_s
+        noise <file>                       `print all` of ngspice's noise2 plot (enc)
+        jnoise <file>                      the same for OUT - VTHR (enc)
+        ac    <file1> <file2>              Tian's two ac runs (loop), see knit.loop.tian
+        margin <name> <mV>                 a saturation margin Vds - Vdsat (loop)
+        settle <file> <t90_s>              power-up record with v(out) and v(hit) (powerup)
+
+    A line that does not parse, or a file it names that is missing, raises PostError."""
     path = folder / "manifest.txt"
     if not path.is_file():
         raise PostError(f"{path} is missing: the deck did not write its results")

@@ -1,9 +1,4 @@
-"""Running ngspice in batch mode on the IHP SG13G2 kit, one thread, in a folder of its own.
-
-ngspice finds the kit's compiled PSP and r3_cmc models through a .spiceinit beside the deck;
-this module writes one (the kit's lines, with the kit path filled in) so a run needs nothing
-from HOME.
-"""
+"""ngspice in batch mode on the IHP SG13G2 kit, one thread, with a .spiceinit of its own beside the deck."""
 from __future__ import annotations
 
 import os

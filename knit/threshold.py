@@ -1,10 +1,4 @@
-"""The threshold bench: the channel's threshold with the trim code held at TRIM_TT, no mismatch,
-at one corner (signoff command, once a corner).
-
-It prints threshold_fc (bisection on charge, as the trim search does it) and rest_offset_mv, the
-distance of OUT's rest from VTOP, the top of R_TH that the threshold hangs from, taken from the
-operating point of the whole channel at rest. Code 0 sits ITHR x R_TH above VTOP by design.
-"""
+"""The threshold bench: the threshold at TRIM_TT and OUT's rest from VTOP, no mismatch (signoff command)."""
 from __future__ import annotations
 
 import os

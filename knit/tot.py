@@ -1,8 +1,4 @@
-"""Figures of the ToT transfer: INL, firing, the chain's code error, ENC, baseline, settling.
-
-Each function takes measured numbers (from knit.waves on a bench's waveforms) and returns
-the figure a specification row names. Missing or inconsistent input raises ValueError.
-"""
+"""Figures of the ToT transfer from measured numbers; missing or inconsistent input raises ValueError."""
 from __future__ import annotations
 
 import math

@@ -1,25 +1,4 @@
-"""The trim bench: threshold before and after trim for one mismatch sample (signoff command).
-
-signoff runs this once for each sample at typical, with $SIGNOFF_HEADER (models with mismatch,
-the seed, corner) and $SIGNOFF_NETLIST (the listed leaf cells). One ngspice process holds the
-sample's mismatch for the whole search (alterparam and reset keep it); this module drives it
-through ngspice's pipe mode and keeps the books:
-
-  * threshold(code): bisection on the charge (0 to QMAX fC) for the smallest charge that gives
-    a HIT pulse; a channel that fires with no charge is a bracket at 0 ('fires at rest'), one
-    that does not fire at QMAX a bracket at QMAX;
-  * untrimmed_fc = threshold(TRIM_TT) (benches/trim_tt.spice);
-  * half_span_fc: the DAC's threshold voltage (VREST - VTHR, at rest) from TRIM_TT down to code 0
-    and up to code 63, the smaller step, over the CSA's transient slope at threshold (the peak
-    per fC between 1.5 and 2.5 fC); in mV it is not cut off where code 0 fires at rest;
-  * the code search: binary search over 0..63 for the last code that fires at the target 2 fC,
-    then thresholds at it and the next code, the nearer to 2 fC chosen;
-  * dev_fc = |threshold(chosen) - 2 fC|;
-  * tot_gain_ns: HIT's pulse width at the chosen code for 40 fC less that for 10 fC.
-
-    python3 -m knit.trim               (as signoff's command: prints the figures)
-    python3 -m knit.trim --nominal     (typical, no mismatch: prints the code nearest 2 fC)
-"""
+"""The trim bench: the threshold before and after trim on one mismatch sample (signoff command)."""
 from __future__ import annotations
 
 import argparse
@@ -45,7 +24,7 @@ class TrimError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- bookkeeping (pure)
+# BOOKKEEPING
 
 @dataclass
 class Threshold:
@@ -125,7 +104,7 @@ def tot_gain_ns(width_low_ns: float, width_high_ns: float) -> float:
     return gain
 
 
-# ---------------------------------------------------------------- the ngspice session
+# NGSPICE SESSION
 
 def trim_tt() -> int:
     text = (ROOT / "benches" / "trim_tt.spice").read_text()
@@ -140,13 +119,14 @@ def trim_tt() -> int:
 
 def deck(header: Path, netlist: Path, code: int) -> str:
     """The bench: knit_frontend on the strip, a charge at 20 ns, HIT loaded by a kit buffer."""
+    # ngspice reads the kit's standard cells through $PDK_ROOT in benches/stdcells.spice
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise TrimError("PDK_ROOT is not set")
     cells = Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    inc = [header, netlist, ROOT / "benches" / "strip.spice", ROOT / "benches" / "parts.spice",
-           cells, ROOT / "cells" / "knit_core.spice", ROOT / "cells" / "knit_frontend.spice"]
-    for p in inc:
+    inc = [header, netlist, ROOT / "benches" / "bench.spice", ROOT / "cells" / "knit_core.spice",
+           ROOT / "cells" / "knit_frontend.spice"]
+    for p in inc + [cells]:
         if not Path(p).is_file():
             raise TrimError(f"{p} is missing")
     # the drawn core comes in the netlist, extracted; its schematic level must not shadow it
@@ -156,11 +136,8 @@ def deck(header: Path, netlist: Path, code: int) -> str:
     lines += [f".include {p}" for p in inc]
     lines += [
         f".param qin=0 code={code}",
-        "XSA vdda 0 knit_supply v={vdd}",
-        "XS in mid 0 knit_strip",
+        "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={code}",
         "XQ mid 0 knit_charge q={qin*1e-15} t0=20n",
-        "XI iref 0 knit_iref",
-        "XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={code}",
         "XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
         ".end",

@@ -1,8 +1,4 @@
-"""Reading ngspice waveform files and measuring edges, peaks and levels on them.
-
-All functions work on non-uniform transient time steps (linear interpolation between points)
-and raise on missing or garbled input instead of returning a stale or default value.
-"""
+"""Reading ngspice waveform files and measuring edges, peaks and levels on them."""
 from __future__ import annotations
 
 from pathlib import Path

@@ -55,6 +55,43 @@ PMOS row with Mrep's and MT's units, MI and MIC interdigitated, the caps above t
 
 ![knit_core layout](doc/knit_core_layout.png)
 
+## Corners and benches
+
+| corner | process | VDDA, VDDD | temperature | resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | 0 C | wcs |
+| ff_hot | ff | 1.32 V | 85 C | bcs |
+
+Every row holds at all three corners unless it names typical alone (function_tt and the trim
+rows). The benches are plain ngspice decks in benches/, and most of them share one harness,
+knit_bench in benches/bench.spice: the bench supply behind 0.5 Ohm and 100 pF, the 10 uA IREF,
+a static trim code and the 10 pF strip with its two neighbours. Each deck adds its charges
+(60 ns of current with 1 ns edges into the strip's middle), the block under test and a kit
+buffer on HIT as the counter's load. Trim code TRIM_TT (benches/trim_tt.spice) is held at
+every corner.
+
+| bench | what it drives | what it prints |
+|---|---|---|
+| chain | knit_channel with the counter's RTL in Icarus (d_cosim); 6, 25 and 50 fC in one transient | code_error_lsb, the three codes |
+| inl | knit_frontend; eight charges from 6 to 50 fC, and 10 to 40 fC in 5 fC steps | inl_pct, inl_10_40_pct |
+| fire | knit_frontend; 13 charges from 4 to 50 fC | missed, nonmonotonic, top_slope_ratio |
+| enc | knit_frontend; .noise of OUT and of OUT - VTHR over 1 kHz to 1 GHz, transients at 10 and 40 fC | enc_e, jitter_ns, jitter_e, the top noise contributors |
+| baseline | knit_frontend; 50 fC | residual_pct (OUT 2 us after the charge, in % of the peak), peak_mv, vthr_move_mv |
+| power | knit_channel with the synthesised counter at 100 MHz; 7 fC, mean over 0.05 to 0.5 us | total_mw, analog_mw, digital_mw, idle and hit currents |
+| loop | knit_frontend with Tian's probe in the IN-INA joint; replicas of four core devices at rest and at the lowest OUT of 50 fC | pm_deg, ugf_mhz, gain_db, loop_gain_lf_db, margin_min_mv |
+| powerup | knit_frontend; supply and IREF ramped from 0 over 1 us, no charge | settle_us (from the supply at 90% until OUT stays within 1 mV of its final value and HIT stays low) |
+| disc | knit_frontend; a slow bench current into the strip ramps OUT through VTHR | edges, hys_ramp_mv, hys_static_mv, the edges' delays |
+| trimdac | the four blocks, the discriminator on a supply branch of its own; codes 63, 0, 32 and 31 | vtop_shift_mv, vrest_shift_mv, supply_shift_pct, the thresholds, lsb_mv, dnl_msb_lsb |
+| supply | knit_frontend; VDDA steps of +/-20 mV with 10 ns edges, and an ac sweep from VDDA | false_hits, margin_min_mv, psr_max |
+| trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge, then a binary search over the code | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns |
+| threshold (knit.threshold) | knit_frontend at TRIM_TT, no mismatch | threshold_fc, rest_offset_mv |
+| core (knit_core.toml) | knit_frontend without the strip, an ac drive in the IN-INA joint | gain_db, rest_offset_mv |
+
+Decks that write waveforms leave a manifest for `python3 -m knit.post BENCH`, which prints the
+figures. The trim and threshold benches drive one ngspice process each through its pipe, so a
+mismatch sample holds for the whole search.
+
 ## Results
 
 Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit 5012de4
@@ -130,16 +167,22 @@ PATH on the machine kind the project runs on (`signoff help`). Its last line is 
 only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in signoff/pending, which CI prints first.
 
-Other targets:
+Make targets:
 
 | target | what it does |
 |---|---|
+| `make` | the gm/ID tables, the counter and the drawn core |
+| `make demo` | the chain bench at typical: ToT codes for 6, 25 and 50 fC |
+| `make test` | `make pytest`, then `make signoff` |
+| `make pytest` | pytest on the measurement code |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three corners into build/gmid/, which the cells' sizing comments cite |
 | `make counter` | Yosys onto the kit's standard cells, the SPICE netlist of the power bench, and the Icarus image of the chain bench |
 | `make layout` | build/layout/knit_core.gds from layout/knit_core.py (the kit's PCells run in `$PYTHON_EXE`, KLayout's Python) |
 | `make extract` | build/extracted/knit_core.spice, the drawn core as signoff extracts it |
 | `make sim BENCH=inl CORNER=tt` | one bench at one corner |
 | `make trim-nominal` | the code nearest 2 fC at typical without mismatch, on the extracted core, for TRIM_TT in benches/trim_tt.spice |
+| `make clean` | removes build/ |
 
 `signoff run signoff/knit_core.toml` signs off the drawn core alone: DRC, LVS, extraction, its
 own bench, and the planted layout fault.
@@ -157,12 +200,12 @@ own bench, and the planted layout fault.
 
 ## Where things are
 
-cells/ (one block a file, hand-written SPICE), benches/ (plain ngspice decks; the strip model and
-the bench's sources are benches/strip.spice and benches/parts.spice), layout/ (the core's gdstk
-script), rtl/ (SystemVerilog), flow/ (the counter's synthesis and SPICE netlist writer), knit/
-(Python: gm/ID tables, the measurements that benches run, the trim and threshold searches) with
-tests/ (pytest, and tests/faults/ for the planted faults), signoff/ (knit.toml, knit_core.toml,
-the copy of the locked limits, pending), doc/ (design-notes.md, design_review.rst, the layout
-picture and its script), Makefile, .ci/run. Not built yet, and listed in signoff/pending: the
-Verilog-A model (model/), the counter's own benches and flow, the model's and the logic's
-planted faults, and the datasheet.
+cells/ (one block a file, hand-written SPICE), benches/ (plain ngspice decks; the harness is
+benches/bench.spice, with the strip model in benches/strip.spice and the sources in
+benches/parts.spice), layout/ (the core's gdstk script), rtl/ (SystemVerilog), flow/ (the counter's
+synthesis and SPICE netlist writer), knit/ (Python: gm/ID tables, the measurements that benches run,
+the trim and threshold searches) with tests/ (pytest, and tests/faults/ for the planted faults),
+signoff/ (knit.toml, knit_core.toml, the copy of the locked limits, pending), doc/ (design-notes.md,
+design_review.rst, the layout picture and its script), Makefile, .ci/run. Not built yet, and listed
+in signoff/pending: the Verilog-A model (model/), the counter's own benches and flow, the model's
+and the logic's planted faults, and the datasheet.

@@ -13,6 +13,8 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
    cascode's edge at every corner (loop bench, margin_pcas_rest_mv 58 / 42 / 83 mV at
    tt / ss_cold / ff_hot). This departs from the plan's "replica of fold source and cascode less
    ~40 mV" ("KNIT architecture: blocks, ports and budgets", section 1) in how, not in what: VREST still tracks the output ceiling.
+   The bias diodes of the cascodes hold the fold node 45-60 mV and NX 45-55 mV over their
+   devices' vdsat.
 2. **Mirror ratio error: the NMOS load carried 51.8 uA instead of 40 uA.** Cause: 0.6 um diode
    fingers against 6 um load fingers (narrow-width threshold shift). Fix: the same finger width in
    every mirror pair of knit_bias and knit_csa.
@@ -43,7 +45,8 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
 8. **Slow, slope-dependent discriminator delay.** The first cut (L = 1-2 um loads and mirrors)
    took 26 ns at 0.1 mV/ns, 18 ns at 0.4 mV/ns and 6.6 ns at 30 mV/ns. Cause: the high-impedance
    second-stage node charges from near a rail to the trip point on gm1 x overdrive. Fix: small
-   load devices, a 16 uA tail, and a third stage (XMC) that trips where stage 2 balances.
+   load devices, a 16 uA tail, and a third stage (XMC) that trips where stage 2 balances. The
+   tail's mirror keeps TAIL about two vdsat up at ss_cold.
 9. **Discriminator offset 5.2 mV sigma** (30 mismatch samples, scratch run at tt with the kit's
    mismatch models). Cause: an NMOS mirror of 1.3 x 0.5 um at gm/ID 12, whose current mismatch is
    only divided by the pair's gm/ID. Fix: 3 x 2 um mirror and 32 x 1 um pair: ~1.9 mV sigma
@@ -78,14 +81,27 @@ the schematic, with the bench and corner that showed them (`signoff sim signoff/
     input bridges and a 10 ps step limit. Cause: ngspice-45's event/analog stepping; 20-200 ps
     steps, gear or trapezoidal, a 2 kOhm series output and 50 ps output edges made no difference.
     Fix: 1 ps input-bridge delay; it then ran at 10 ps, 100 ps, 500 ps and 1 ns step limits (three
-    hit phases each, scratch runs at tt). Not shown robust for every step and phase.
+    hit phases each, scratch runs at tt). Not shown robust for every step and phase. With the
+    10 ps bridges, the same run had gone through at 20, 50, 100 and 200 ps step limits with one
+    hit phase each. The RTL's 200 ps output delay is the kit flop's clock-to-Q at tt
+    (sg13g2_dfrbpq_1, 0.16-0.22 ns into 1-20 fF in the typical Liberty).
 14. **A gate-level check read every code one hit late.** Cause: the scratch bench's `$display`
     at `@(posedge valid)` raced the tot flops in the kit's Verilog cell models. Fix: sample 1 ns
-    later. The design was not at fault; the counter's own bench (counter_tb, not built yet) must
-    sample after valid rises, or on a clock edge.
+    later. The design was not at fault; the counter's own bench (counter_tb) compares on the
+    falling clock edge.
 15. **A transistor-level counter check timed out** (900 s for 3.6 us with a 10 ps step limit on
     ~700 PSP devices). Fix for checks: a 100 ps step, gear, default reltol. The power bench takes
     the counter at transistor level for 2.6 us and lets ngspice choose its steps.
+29. **The reset test counted 19 ones in two 9-bit words of ones.** Cause: Icarus 13 miscounts
+    `$countones(a & b)`. Fix: the AND goes into a variable first, and that is counted. The RTL
+    was not at fault.
+30. **The counter's flow times its asynchronous inputs.** hit and rst_n have no clock of their
+    own, so the SDC bounds them at half a period (`set_max_delay 5 -ignore_clock_latency`) and
+    takes them out of hold; the worst setup slack is the reset's recovery against that bound.
+    The release is safe because every register but the synchroniser's first already holds its
+    next value. Slacks come from one OpenSTA session a corner on 6_final.odb, within 1 ps of the
+    flow's own final metrics. Both corners read the flow's one extracted SPEF. The flow's own
+    `make lvs` fails as installed and is left out.
 
 ## Benches and measurement code
 
@@ -206,6 +222,36 @@ and the current pulls OUT back under the threshold. The slow ramps of the disc b
 such a current and would count many edges. The jitter is printed instead (tot_jitter, an
 estimate from .noise): 7.3 / 7.2 / 8.6 ns rms at tt / ss_cold / ff_hot, with OUT rising at 48%
 of the ramp's slope where HIT falls (enc bench, schematic). The aim of 3 ns is missed.
+
+## Model (model/knit_core.va, knit/model.py)
+
+The model is the core's equation on paper, Cf dV/dt = -eta i_in + ID k(x), k(x) = 1 - exp(-x/a)
+below the rest (its tangent above), with one pole of rise on OUT and a soft floor. The model
+bench fits it at each corner to block simulations of the extracted core: the rest, VTOP and the
+virtual ground from the operating point; ID and a from a DC sweep of a bench current into the
+strip (2 to 150 mV below the rest); the floor from a 100 fC charge; Cf_eff, eta and the rise from
+one 25 fC pulse. Figures below are from `signoff sim signoff/knit.toml model --corner C` on the
+extracted core, the model in the channel in the core's place at 10 and 40 fC.
+
+26. **The first fit left the model's ToT 3.4% off at ff_hot** (tot_err_pct 2.5 / 1.8 / 3.4% at
+    tt / ss_cold / ff_hot, limit 3). The rise came from a single-pole fit of the small-signal
+    transfer at rest, and eta with it (1.085 at tt, so the model's ToT gain was 7% high). Cause:
+    at rest M1 closes its own loop near 2 MHz, where the CSA's rise is, so the transfer follows
+    no single pole (the fit missed it by up to 26%). And eta above 1 has no meaning here: the
+    charge that the strip holds while OUT is low returns through the discharge before the pulse
+    ends, so ToT carries the whole charge. Fix: eta from the charge balance of the 25 fC pulse
+    (the integral of ID k(x) dt, 1.005 to 1.010), and the rise from a least-squares fit of the
+    model's pulse to the core's (44 to 50 ns): 2.0 / 1.5 / 2.8%.
+27. **Evaluating the knee on the model's state, ahead of the rise's pole, made ToT 6-15% long.**
+    M1 sees OUT, after the CSA's rise, so the knee reads OUT in the model too.
+28. **The model's HIT still falls ~10 ns early at 10 fC.** Fitting Cf_eff together with the
+    rise on the 25 fC pulse (within 10% of the ramp's value) gave 1.75 / 1.10 / 2.66%, the
+    figures the bench now prints. The remaining short comes from the tail: 400 ns after a 10 fC
+    charge at tt the core is ~1 mV further from its rest than the model. The knee's local slope
+    near the rest is 1-3% softer than the fit over 2-150 mV gives (a 32.1 mV at 2 mV against
+    31.0 mV fitted at tt); a fit near the rest (2-40 mV) moved a by only 0.1-0.2 mV, and taking a
+    from the DC resistance at rest raised ID by 4%. These were the three recorded attempts on
+    this row; ff_hot is its thin corner.
 
 ## Corner crossings
 
