@@ -1,13 +1,3 @@
-# KNIT: build from source and test.
-#   make            gm/ID tables, the counter (synthesised netlist, SPICE, Icarus image), the drawn core
-#   make demo       the channel at typical: ToT codes for 6, 25 and 50 fC (chain bench)
-#   make test       pytest, then `signoff run` on every configuration in signoff/
-#   make sim BENCH=inl CORNER=tt    one bench at one corner while designing
-#   make trim-nominal               the code nearest 2 fC at typical, no mismatch (TRIM_TT)
-#   make layout                     build/layout/knit_core.gds from layout/knit_core.py
-#   make extract                    build/extracted/knit_core.spice, the drawn core as signoff extracts it
-#   make counter-tb counter-reset   the counter's Icarus benches
-#   make counter-flow               the counter through the kit's stock OpenROAD flow (build/counter_flow)
 SHELL := /bin/bash
 PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export TMPDIR ?= /tmp

@@ -18,8 +18,10 @@ XL hit vdda 0 knit_hitload
 .control
 set wr_singlescale
 set wr_vecnames
-shell rm -f manifest.txt noise2.txt jnoise2.txt
+shell rm -f manifest.txt noise2.txt jnoise2.txt onoise.dat
 noise v(out) VBPL dec 20 1k 1G 1
+setplot noise1
+wrdata onoise.dat onoise_spectrum
 setplot noise2
 print all > noise2.txt
 setplot

@@ -87,6 +87,11 @@ every corner.
 | trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge, then a binary search over the code | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns |
 | threshold (knit.threshold) | knit_frontend at TRIM_TT, no mismatch | threshold_fc, rest_offset_mv |
 | core (knit_core.toml) | knit_frontend without the strip, an ac drive in the IN-INA joint | gain_db, rest_offset_mv |
+| trimcodes | knit_frontend at rest; every trim code from 63 down to 0 | dac_lsb_mv, dac_nonmonotonic_steps, and VTOP - VTHR at each code (codes.txt) |
+| model (knit.model) | knit_frontend on the extracted core; a DC sweep, 100 fC and 25 fC fit the model, then the channel with the model in the core's place at 10 and 40 fC | tot_err_pct, model_tot_gain_ns_per_fc and the fitted parameters (model_id_na, model_cf_ff, model_eta, model_knee_mv, model_rise_ns) |
+| counter_tb | rtl/knit_counter.sv in Icarus against a reference model written apart: random, short, back-to-back and saturating hits, reset during a hit | failures, checks |
+| counter_reset | two counters in Icarus, one with hit held high through reset | unknown_bits, checked_bits |
+| counter_flow | knit_counter through the kit's stock OpenROAD flow, then OpenSTA at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns |
 
 Decks that write waveforms leave a manifest for `python3 -m knit.post BENCH`, which prints the
 figures. The trim and threshold benches drive one ngspice process each through its pipe, so a
@@ -171,7 +176,7 @@ Make targets:
 
 | target | what it does |
 |---|---|
-| `make` | the gm/ID tables, the counter and the drawn core |
+| `make` | the gm/ID tables, the counter, the drawn core and the model |
 | `make demo` | the chain bench at typical: ToT codes for 6, 25 and 50 fC |
 | `make test` | `make pytest`, then `make signoff` |
 | `make pytest` | pytest on the measurement code |
@@ -182,6 +187,10 @@ Make targets:
 | `make extract` | build/extracted/knit_core.spice, the drawn core as signoff extracts it |
 | `make sim BENCH=inl CORNER=tt` | one bench at one corner |
 | `make trim-nominal` | the code nearest 2 fC at typical without mismatch, on the extracted core, for TRIM_TT in benches/trim_tt.spice |
+| `make model` | build/model/knit_core.osdi from model/knit_core.va (OpenVAF) |
+| `make sweep` | the model in the channel from 1 to 130 fC in 0.5 fC steps at each corner, into doc/sweep/ (about an hour on four cores, outside CI) |
+| `make counter-tb`, `make counter-reset` | the counter's Icarus benches |
+| `make counter-flow` | the counter through the kit's stock OpenROAD flow, in build/counter_flow/ |
 | `make clean` | removes build/ |
 
 `signoff run signoff/knit_core.toml` signs off the drawn core alone: DRC, LVS, extraction, its
@@ -202,10 +211,10 @@ own bench, and the planted layout fault.
 
 cells/ (one block a file, hand-written SPICE), benches/ (plain ngspice decks; the harness is
 benches/bench.spice, with the strip model in benches/strip.spice and the sources in
-benches/parts.spice), layout/ (the core's gdstk script), rtl/ (SystemVerilog), flow/ (the counter's
-synthesis and SPICE netlist writer), knit/ (Python: gm/ID tables, the measurements that benches run,
-the trim and threshold searches) with tests/ (pytest, and tests/faults/ for the planted faults),
-signoff/ (knit.toml, knit_core.toml, the copy of the locked limits, pending), doc/ (design-notes.md,
-design_review.rst, the layout picture and its script), Makefile, .ci/run. Not built yet, and listed
-in signoff/pending: the Verilog-A model (model/), the counter's own benches and flow, the model's
-and the logic's planted faults, and the datasheet.
+benches/parts.spice; the counter's Icarus benches), layout/ (the core's gdstk script), model/ (the
+core's Verilog-A model), rtl/ (SystemVerilog), flow/ (the counter's synthesis, SPICE netlist writer
+and stock-flow script), knit/ (Python: gm/ID tables, the measurements that benches run, the trim,
+threshold and model benches, the sweep) with tests/ (pytest, with its own inputs in tests/cases/
+and the planted faults in tests/faults/), signoff/ (knit.toml, knit_core.toml, the copy of the
+locked limits, pending), doc/ (datasheet.md, design-notes.md, design_review.rst, the sweep's
+records, the figures and their scripts), Makefile, .ci/run.
