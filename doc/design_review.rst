@@ -95,11 +95,13 @@ bench or log it comes from.
      - The model's equation had the wrong sign for a falling output and would run away, so
        the model row fails at any corner.
      - Fails a row (model).
-     - Not built yet. The corrected rule, Cf dV/dt = -eta i_in + ID k(VREST - V) with
-       k(x) = 1 - exp(-x/a) for x >= 0 and a soft floor, is written into the model's pending
-       row.
-     - None yet, because the Verilog-A model is not built. Its pending row ``model`` asks for a
-       test of the model on a known step.
+     - Fixed. model/knit_core.va follows Cf dV/dt = -eta i_in + ID k(VREST - V) with
+       k(x) = 1 - exp(-x/a) for x >= 0 (its tangent above the rest), a soft floor and one pole
+       of rise; its parameters come from block simulations of the extracted core at each corner.
+     - tests/test_model.py runs the compiled model on a known step (the ramp of a constant
+       input current, and the rest under a constant current against a ln 2). The model row at
+       every corner: tot_err_pct 1.75 / 1.10 / 2.66% at tt / ss_cold / ff_hot (limit 3), from
+       ``signoff sim signoff/knit.toml model`` at each corner on the extracted core.
    * - R2-1
      - The loop bench could not break the CSA loop. Cf is inside knit_csa, so a probe at OUT
        cuts only the path through M1, and after layout no loop crosses OUT at all.

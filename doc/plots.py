@@ -142,22 +142,41 @@ def plot_noise(run: Path, out: Path) -> None:
     plt.close(fig)
 
 
+MODEL_ROWS = {"model", "tot_gain"}   # figures of the model, its parameters from the extracted core
+
+
 def rows_table(run: Path, out: Path) -> None:
-    table: dict[str, dict[str, tuple[float, str, str]]] = {}
+    """Every row of the run at each corner, with min, typical (tt) and max; samples of a mismatch
+    run give their range, a statistic over them goes under tt with its name."""
+    table: dict[str, dict[str, str | list[float]]] = {}
+    units: dict[str, str] = {}
+    sources: dict[str, set[str]] = {}
     with open(need(run / "spec" / "values.csv")) as f:
         for row in csv.DictReader(f):
-            table.setdefault(row["row"], {})[row["where"]] = (float(row["value"]), row["unit"], row["netlist"])
-    lines = ["| row | unit | tt | ss_cold | ff_hot | min | max | netlist |", "|---|---|---|---|---|---|---|---|"]
-    for name, where in table.items():
-        values = [v[0] for v in where.values()]
-        unit = next(iter(where.values()))[1]
-        source = ", ".join(sorted({v[2] for v in where.values()}))
-        cells = [f"{where[c][0]:.4g}" if c in where else "" for c in CORNERS]
-        others = [w for w in where if w not in CORNERS]
-        if others and not any(cells):
-            cells[0] = f"{len(others)} samples"
-        lines.append(f"| {name} | {unit} | " + " | ".join(cells) +
-                     f" | {min(values):.4g} | {max(values):.4g} | {source} |")
+            name, where = row["row"], row["where"]
+            value = float(row["value"])
+            units[name] = row["unit"]
+            sources.setdefault(name, set()).add("model" if name in MODEL_ROWS else row["netlist"])
+            cells = table.setdefault(name, {})
+            corner = where.split()[0].rstrip(",")
+            if "sample" in where and "," not in where:
+                cells.setdefault("samples", []).append(value)
+            elif corner in CORNERS:
+                extra = where[len(corner):].strip(" ,")
+                text = f"{value:.4g}" + (f" ({extra})" if extra else "")
+                cells[corner] = (cells[corner] + "; " + text) if corner in cells else text
+                cells.setdefault("all", []).append(value)
+            else:
+                raise PlotError(f"values.csv: row {name} at an unknown place {where!r}")
+    lines = ["| row | unit | min | tt | ss_cold | ff_hot | max | from |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, cells in table.items():
+        values = list(cells.get("all", [])) + list(cells.get("samples", []))
+        tt = cells.get("tt", "")
+        if "samples" in cells:
+            tt = (f"{tt}; " if tt else "") + f"{len(cells['samples'])} samples"
+        lines.append(f"| {name} | {units[name]} | {min(values):.4g} | {tt} | {cells.get('ss_cold', '')} | "
+                     f"{cells.get('ff_hot', '')} | {max(values):.4g} | {', '.join(sorted(sources[name]))} |")
     (out / "rows.md").write_text("\n".join(lines) + "\n")
 
 

@@ -68,9 +68,11 @@ def corner_deck(corner: str, folder: Path) -> str:
     cmd = ["signoff", "sim", "signoff/knit.toml", "model", "--corner", corner]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     (folder / "signoff.log").write_text(proc.stdout + proc.stderr)
+    # signoff's exit code also reflects rows judged here, so the bench's own log decides
     run = ROOT / "build" / "signoff" / "knit.sim.model" / "spec" / "model" / corner
-    if proc.returncode != 0 or not (run / "model.sp").is_file():
-        raise TrimError(f"{' '.join(cmd)} failed, see {folder / 'signoff.log'}")
+    log = run / "command.log"
+    if not (run / "model.sp").is_file() or not log.is_file() or "tot_err_pct = " not in log.read_text():
+        raise TrimError(f"{' '.join(cmd)} gave no fitted model, see {folder / 'signoff.log'}")
     for name in ("model.sp", "header.spice", "cells.spice", "frontend_model.spice", "command.log"):
         shutil.copy(run / name, folder / name)
     text = (folder / "model.sp").read_text().replace(str(run), str(folder))
