@@ -64,7 +64,12 @@ def pcell(kind, **params):
     path = PCELLS / f'{key}.gds'
     if not path.exists():
         PCELLS.mkdir(parents=True, exist_ok=True)
-        env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+        # the kit's PCell library writes scratch modules under fixed names in the temp folder, so
+        # two builds at once (signoff's faults) each need their own
+        scratch = PCELLS / 'tmp'
+        scratch.mkdir(exist_ok=True)
+        env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                   TMPDIR=str(scratch))
         # the kit's PCells run in KLayout's own Python, one cell a call
         subprocess.run([os.environ.get('PYTHON_EXE', 'python3'), str(ROOT / 'layout' / 'pcell.py'),
                         kind, key, str(path)] + [f'{k}={v}' for k, v in params.items()],
