@@ -1,5 +1,6 @@
-# Writes the datasheet's curves (doc/figures/*.png) and its table of rows (doc/figures/rows.md)
-# from one whole `signoff run signoff/knit.toml` (build/signoff/knit) and `make sweep` (doc/sweep).
+# Writes the datasheet's curves (doc/figures/*.png) and its table of rows (build/datasheet_rows.md,
+# pasted into doc/datasheet.md) from one whole `signoff run signoff/knit.toml` (build/signoff/knit)
+# and `make sweep` (doc/sweep).
 import argparse
 import csv
 import re
@@ -23,6 +24,13 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 class PlotError(RuntimeError):
     pass
+
+
+def save(fig, path: Path, label: str) -> None:
+    """Each figure names its generator and the run that it shows."""
+    fig.text(0.995, 0.005, f"doc/plots.py, {label}", ha="right", va="bottom", fontsize=6, color="gray")
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
 
 
 def need(path: Path) -> Path:
@@ -62,7 +70,7 @@ def figures(log: Path) -> dict[str, float]:
     return found
 
 
-def plot_tot(run: Path, sweep: Path, out: Path) -> None:
+def plot_tot(run: Path, sweep: Path, out: Path, label: str) -> None:
     model = model_tot(sweep)
     fig, (ax, res) = plt.subplots(1, 2, figsize=(9, 3.6))
     for c in CORNERS:
@@ -86,11 +94,10 @@ def plot_tot(run: Path, sweep: Path, out: Path) -> None:
     res.legend(fontsize=7)
     res.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out / "tot_inl.png", dpi=110)
-    plt.close(fig)
+    save(fig, out / "tot_inl.png", label)
 
 
-def plot_trim(run: Path, out: Path) -> None:
+def plot_trim(run: Path, out: Path, label: str) -> None:
     fig, (ax, hist) = plt.subplots(1, 2, figsize=(9, 3.4))
     for c in CORNERS:
         codes = []
@@ -122,11 +129,10 @@ def plot_trim(run: Path, out: Path) -> None:
     hist.legend(fontsize=7)
     hist.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out / "trim.png", dpi=110)
-    plt.close(fig)
+    save(fig, out / "trim.png", label)
 
 
-def plot_noise(run: Path, out: Path) -> None:
+def plot_noise(run: Path, out: Path, label: str) -> None:
     fig, ax = plt.subplots(figsize=(4.8, 3.4))
     for c in CORNERS:
         cols = waves.read_wrdata(need(run / "spec" / "enc" / c / "onoise.dat"))
@@ -138,14 +144,13 @@ def plot_noise(run: Path, out: Path) -> None:
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
     fig.tight_layout()
-    fig.savefig(out / "noise.png", dpi=110)
-    plt.close(fig)
+    save(fig, out / "noise.png", label)
 
 
 MODEL_ROWS = {"model", "tot_gain"}   # figures of the model, its parameters from the extracted core
 
 
-def rows_table(run: Path, out: Path) -> None:
+def rows_table(run: Path, table_path: Path) -> None:
     """Every row of the run at each corner, with min, typical (tt) and max; samples of a mismatch
     run give their range, a statistic over them goes under tt with its name."""
     table: dict[str, dict[str, str | list[float]]] = {}
@@ -177,7 +182,7 @@ def rows_table(run: Path, out: Path) -> None:
             tt = (f"{tt}; " if tt else "") + f"{len(cells['samples'])} samples"
         lines.append(f"| {name} | {units[name]} | {min(values):.4g} | {tt} | {cells.get('ss_cold', '')} | "
                      f"{cells.get('ff_hot', '')} | {max(values):.4g} | {', '.join(sorted(sources[name]))} |")
-    (out / "rows.md").write_text("\n".join(lines) + "\n")
+    table_path.write_text("\n".join(lines) + "\n")
 
 
 def main() -> int:
@@ -185,13 +190,15 @@ def main() -> int:
     ap.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "knit")
     ap.add_argument("--sweep", type=Path, default=ROOT / "doc" / "sweep" / "model_sweep.csv")
     ap.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")
+    ap.add_argument("--table", type=Path, default=ROOT / "build" / "datasheet_rows.md")
+    ap.add_argument("--label", required=True, help="the run, as the figures name it")
     args = ap.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_tot(args.run, args.sweep, args.out)
-        plot_trim(args.run, args.out)
-        plot_noise(args.run, args.out)
-        rows_table(args.run, args.out)
+        plot_tot(args.run, args.sweep, args.out, args.label)
+        plot_trim(args.run, args.out, args.label)
+        plot_noise(args.run, args.out, args.label)
+        rows_table(args.run, args.table)
     except (PlotError, KeyError, ValueError, OSError) as exc:
         print(f"plots: {exc}", file=sys.stderr)
         return 1
