@@ -148,6 +148,10 @@ def plot_noise(run: Path, out: Path, label: str) -> None:
 
 
 MODEL_ROWS = {"model", "tot_gain"}   # figures of the model, its parameters from the extracted core
+# signoff calls a row 'schematic' where any block in it is one; in signoff/knit.toml only the core
+# has a layout, and every bench simulates it extracted
+SOURCES = {"schematic": "core extracted, others schematic", "extracted": "extracted",
+           "configured": "RTL or stock flow", "model": "model"}
 
 
 def rows_table(run: Path, table_path: Path) -> None:
@@ -161,7 +165,9 @@ def rows_table(run: Path, table_path: Path) -> None:
             name, where = row["row"], row["where"]
             value = float(row["value"])
             units[name] = row["unit"]
-            sources.setdefault(name, set()).add("model" if name in MODEL_ROWS else row["netlist"])
+            if not (name in MODEL_ROWS or row["netlist"] in SOURCES):
+                raise PlotError(f"values.csv: row {name} comes from an unknown netlist {row['netlist']!r}")
+            sources.setdefault(name, set()).add(SOURCES["model" if name in MODEL_ROWS else row["netlist"]])
             cells = table.setdefault(name, {})
             corner = where.split()[0].rstrip(",")
             if "sample" in where and "," not in where:

@@ -99,21 +99,16 @@ mismatch sample holds for the whole search.
 
 ## Results
 
-Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit 5012de4
-(2026-12-22, 33 minutes on 8 cores, an empty HOME), whose `make test` runs `signoff run` on every
-configuration, except power. The drawn core is simulated as extracted (knit_core, from
-build/layout/knit_core.gds); the discriminator, DAC, bias and the counter's cells are schematics
-with estimated wire loads. Corners: tt 1.2 V 27 C; ss_cold 1.08 V 0 C, wcs passives; ff_hot
-1.32 V 85 C, bcs passives.
-
-In that run the power bench stopped on ngspice's 'timestep too small' at 0.24 us ('trouble with
-node vdda'), so signoff/knit.toml ended in SIGNOFF FAIL; every other row not met there is a part
-not built yet (signoff/pending). The bench then got 100 pF on each supply node, as the other
-benches' supplies have, and its figure below is from `signoff sim signoff/knit.toml power
---corner tt` on the commit after 5012de4, the cells unchanged. `signoff run
-signoff/knit_core.toml` on that commit gave SIGNOFF PASS: zero DRC errors, an LVS match, 1.48 pF
-of extracted wiring, core_gain met at every corner, and the planted layout fault caught.
-`signoff sim signoff/knit.toml BENCH --corner C` repeats one bench.
+Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit 9bde39d
+(2026-12-22, an empty HOME, 53 minutes on 8 cores with the model's sweep on six of them beside
+it), whose `make test` runs `signoff run` on every configuration. Both ended in SIGNOFF PASS:
+signoff/knit.toml with every row met and its three planted faults caught, and
+signoff/knit_core.toml with zero DRC errors, an LVS match, 1477 fF of extracted wiring,
+core_gain 61.99 / 61.09 / 62.60 dB and its layout fault caught. The drawn core is simulated as
+extracted in every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC,
+bias and the counter's cells are schematics with estimated wire loads; the model rows come from
+model/knit_core.va fitted to the extracted core. `signoff sim signoff/knit.toml BENCH --corner C`
+repeats one bench. doc/datasheet.md has every row with its curves.
 
 | row (limit) | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -127,7 +122,7 @@ of extracted wiring, core_gain met at every corner, and the planted layout fault
 | loop_phase_margin (>= 60 deg) | loop | 73.0 | 75.1 | 70.2 |
 | loop_gain (>= 60 dB) | loop | 62.0 | 61.1 | 62.6 |
 | powerup (<= 10 us) | powerup | 7.94 | 9.34 | 6.80 |
-| power, tt (<= 1.2 mW), separate run after the supply caps | power | 0.537 (analog 0.491, counter 0.046) | - | - |
+| power, tt (<= 1.2 mW) | power | 0.537 | - | - |
 | trim: trimmed within 0.25 fC of 2 fC, 20 samples at tt | trim | 0.055 worst | - | - |
 | trim_untrimmed (reported): range and sigma over 20 samples | trim | 0.65-3.41 fC, sigma 0.68 fC | - | - |
 | trim_half_span (reported); goal trim_span_sigmas >= 3 | trim | 2.31 fC; 3.41 sigma | - | - |
@@ -145,15 +140,21 @@ of extracted wiring, core_gain met at every corner, and the planted layout fault
 | vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.524 | 0.425 | 0.647 |
 | tot_jitter (reported, FC-3; aim 3 ns at tt), an estimate from .noise | enc | 9.98 | 9.81 | 12.4 |
 | tot_jitter_charge (reported, FC-3), the same in e- | enc | 3232 | 2805 | 4626 |
-| model, counter_bench, counter_reset, counter_route/setup/hold | - | not built yet (signoff/pending) | | |
+| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.75 | 1.1 | 2.66 |
+| tot_gain (own, with the circuit fault): the model's ToT gain at tt (18-22 ns/fC) | model | 19.2 | - | - |
+| counter_bench, counter_bench_checks (0 failures, >= 500 checks) | counter_tb | 0, 23146 | - | - |
+| counter_reset, counter_reset_checked (0 unknown, >= 9 bits) | counter_reset | 0, 9 | - | - |
+| counter_route, counter_setup, counter_hold (0; >= 0 ns; >= 0 ns) | counter_flow | 0; 4.09 ns; 0.128 ns | - | - |
 
 Other figures of the same run: codes 29, 65 and 115 for 6, 25 and 50 fC at tt (analog ToT 284,
-650 and 1145 ns; chain), 29/72/127 at ss_cold and 30/61/105 at ff_hot; CSA peak 292 mV for 50 fC
+651 and 1142 ns; chain), 29/72/127 at ss_cold and 30/61/105 at ff_hot; CSA peak 292 mV for 50 fC
 at tt (baseline); leading-edge delay from 50 ns at 6 fC to 21 ns at 50 fC at tt (inl log); loop
-crossover 3.8 MHz at tt. Before the corners counted as closed, each block's shortest bench ran at
-twelve crossings of the supply and temperature ranges, process and passives, outside CI; every
-row was met there (doc/design-notes.md, "Corner crossings"). The aims that were missed, which
-gate nothing, stand in signoff/pending with their figures.
+crossover 3.8 MHz at tt. The model over 1 to 130 fC (`make sweep` on commit 08bc8e9,
+doc/sweep/) reaches code 255 at 122.5 fC at tt and 108.5 fC at ss_cold, and not by 130 fC at
+ff_hot. Before the corners counted as closed, each block's shortest bench ran at twelve
+crossings of the supply and temperature ranges, process and passives, outside CI; every row was
+met there (doc/design-notes.md, "Corner crossings"). The aims that were missed, which gate
+nothing, stand in signoff/pending with their figures.
 
 ## Commands
 

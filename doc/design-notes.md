@@ -1,8 +1,8 @@
 # KNIT design notes
 
-Each design failure met while building KNIT: what failed, its cause, its fix. Figures are from
-the schematic, with the bench and corner that showed them (`signoff sim signoff/knit.toml BENCH
---corner C`); none is from a drawn layout yet.
+Each design failure met while building KNIT: what failed, its cause, its fix. Figures name the
+bench and corner that showed them (`signoff sim signoff/knit.toml BENCH --corner C`). Notes 1 to
+15 come from the schematic, before the core was drawn.
 
 ## Core and bias (knit_csa, knit_discharge, knit_bias)
 
@@ -305,6 +305,8 @@ names another run.
   gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it turns
   off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
   divides the ENC is ~0.5 q/Cf at 10 fC.
+- **The model's ToT 2.66% from the extracted core's at ff_hot** (limit 3%, model bench): its
+  HIT falls early at 10 fC (note 28).
 - **Discriminator offset against walk:** its ~1.9 mV sigma of offset is second to the rest's own
   offset in the untrimmed spread (note 23), against a leading-edge delay that falls from ~50 ns at
   6 fC to ~20 ns at 50 fC (inl log at tt).
