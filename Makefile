@@ -39,7 +39,7 @@ $(COUNTER_BENCHES): counter-%: benches/counter_%.sv rtl/knit_counter.sv
 
 model: build/model/knit_core.osdi
 
-# the model over 1 to 130 fC at each corner, parameters from the model bench (an hour on 4 cores)
+# the model over 1 to 130 fC at each corner, parameters from the model bench
 sweep: all
 	$(PY) -m knit.sweep --jobs $(or $(JOBS),4)
 

@@ -54,7 +54,7 @@ def knee_fit(x: list[float], i: list[float]) -> tuple[float, float, float]:
     best = None
     a = 0.5e-3
     while a < 0.5:
-        f = [1 - math.exp(-v / a) for v in x]
+        f = [knee(v, a) for v in x]
         idis = sum(fi * ii for fi, ii in zip(f, i)) / sum(fi * fi for fi in f)
         err = sum((ii - idis * fi) ** 2 for fi, ii in zip(f, i))
         if best is None or err < best[2]:

@@ -189,7 +189,7 @@ Make targets:
 | `make sim BENCH=inl CORNER=tt` | one bench at one corner |
 | `make trim-nominal` | the code nearest 2 fC at typical without mismatch, on the extracted core, for TRIM_TT in benches/trim_tt.spice |
 | `make model` | build/model/knit_core.osdi from model/knit_core.va (OpenVAF) |
-| `make sweep` | the model in the channel from 1 to 130 fC in 0.5 fC steps at each corner, into doc/sweep/ (about an hour on four cores, outside CI) |
+| `make sweep` | the model in the channel from 1 to 130 fC in 0.5 fC steps at each corner, into doc/sweep/, outside CI (`JOBS=6` took ~40 minutes beside a whole sign-off run) |
 | `make counter-tb`, `make counter-reset` | the counter's Icarus benches |
 | `make counter-flow` | the counter through the kit's stock OpenROAD flow, in build/counter_flow/ |
 | `make clean` | removes build/ |
