@@ -2,14 +2,13 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import sys
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from knit import waves
-from knit.trim import ROOT, Session, TrimError, deck, trim_tt
+from knit.trim import ROOT, Session, TrimError, deck, signoff_env, trim_tt
 
 Q_CAL = 25.0            # fC, the pulse that gives Cf_eff, eta and the rise
 Q_TEST = (10.0, 40.0)   # fC, where the model is held to the transistors
@@ -263,12 +262,7 @@ def block_params(s: Session, code: int, folder: Path) -> tuple[Params, dict[str,
 
 def main() -> int:
     try:
-        env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
-        missing = [k for k, v in env.items() if not v]
-        if missing:
-            raise ModelError(f"not run by signoff: {', '.join(missing)} unset")
-        folder, header, netlist = Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
-        vdd = float(env["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = signoff_env()
         code = trim_tt()
 
         s = Session(folder, transistor_deck(header, netlist, code), vdd, log_name="transistors")

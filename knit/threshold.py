@@ -1,11 +1,9 @@
 """The threshold bench: the threshold at TRIM_TT and OUT's rest from VTOP, no mismatch (signoff command)."""
 from __future__ import annotations
 
-import os
 import sys
-from pathlib import Path
 
-from knit.trim import Session, TrimError, bisect_threshold, deck, trim_tt
+from knit.trim import Session, TrimError, bisect_threshold, deck, signoff_env, trim_tt
 
 
 def rest_offset_mv(out_v: float, top_v: float) -> float:
@@ -15,14 +13,9 @@ def rest_offset_mv(out_v: float, top_v: float) -> float:
 
 def main() -> int:
     try:
-        env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
-        missing = [k for k, v in env.items() if not v]
-        if missing:
-            raise TrimError(f"not run by signoff: {', '.join(missing)} unset")
-        folder = Path(env["SIGNOFF_DIR"])
+        folder, header, netlist, vdd = signoff_env()
         code = trim_tt()
-        s = Session(folder, deck(Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), code),
-                    float(env["SIGNOFF_VDD"]), log_name="threshold")
+        s = Session(folder, deck(header, netlist, code), vdd, log_name="threshold")
         try:
             out = s.command(f"alterparam code={code}", "alterparam qin=0", "reset", "op",
                             "let vout = v(out)", "let vtop = v(xfe.vtop)", "print vout", "print vtop")

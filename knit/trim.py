@@ -106,6 +106,16 @@ def tot_gain_ns(width_low_ns: float, width_high_ns: float) -> float:
 
 # NGSPICE SESSION
 
+def signoff_env() -> tuple[Path, Path, Path, float]:
+    """(run folder, header, netlist, vdd) that signoff gives a command; unset ones raise."""
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        raise TrimError(f"not run by signoff: {', '.join(missing)} unset")
+    return (Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+            float(env["SIGNOFF_VDD"]))
+
+
 def trim_tt() -> int:
     text = (ROOT / "benches" / "trim_tt.spice").read_text()
     m = re.search(r"^\.param\s+trim_tt\s*=\s*(\d+)\s*$", text, re.M)
@@ -329,12 +339,7 @@ def main(argv: list[str] | None = None) -> int:
             (folder / ".spiceinit").write_text(spice.spiceinit_text())
             vdd = 1.2
         else:
-            env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
-            missing = [k for k, v in env.items() if not v]
-            if missing:
-                raise TrimError(f"not run by signoff: {', '.join(missing)} unset")
-            folder, header, netlist = Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
-            vdd = float(env["SIGNOFF_VDD"])
+            folder, header, netlist, vdd = signoff_env()
         nominal = trim_tt()
         s = Session(folder, deck(header, netlist, nominal), vdd)
         try:
