@@ -138,6 +138,16 @@ bench and corner that showed them (`signoff sim signoff/knit.toml BENCH --corner
 - **The trimdac bench's operating point needed ngspice's transient fallback at tt** (signoff's
   note). Cause: without I0, code 0 puts VTHR exactly at VREST, so the discriminator's inputs were
   equal at the operating point. Fix: the bench starts at code 63 and steps to 0, 32 and 31.
+- **A clean-clone run failed a planted fault's build, not its catch.** Two fault builds ran
+  `make layout` at once, and the kit's PCell library writes its preprocessed modules under fixed
+  names in the temp folder, so one build removed the other's (`/tmp/ntap1_code_pre.py` missing).
+  Fix: layout/knit_core.py gives each build its own TMPDIR under build/layout/pcells.
+- **The trimcodes bench was not run at all in a whole sign-off run.** signoff skips a bench that
+  no row uses. Fix: the own row trim_monotonic, which the datasheet's curve needed anyway.
+- **The first `make sweep` stopped at ff_hot.** `signoff sim ... --corner ff_hot` judges the
+  tt-only row tot_gain there and exits non-zero, though the model bench had run. Fix: the sweep
+  reads the bench's own log. Its first records also named the commit at their end, not at their
+  start; the sweep now stamps the tree as it starts, and the records were made again.
 
 ## Threshold tied to the rest (the first cut's review, FC-1 to FC-5)
 
