@@ -1,4 +1,4 @@
-.subckt knit_disc INP INN HIT IDISC VDDA VSSA
+.subckt knit_disc INP INN HIT HOLD IDISC VDDA VSSA
 
 * BIAS, ONE 0.3 UM X 2 UM FINGER A UNIT
 XMB0  IDISC IDISC VSSA VSSA sg13_lv_nmos w=4.2u  l=2u ng=14   ; 5 uA, gm/ID ~14
@@ -40,4 +40,57 @@ XMP3  HIT  HITB VDDA VDDA sg13_lv_pmos w=2u    l=0.13u
 * supply current does not move with HIT.
 XMSW1 DB   X    HS VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMSW2 VDDA HITB HS VSSA sg13_lv_nmos w=0.3u l=0.13u
+
+* REST DETECT
+* NEARB falls once I(DA) exceeds I(DB) by ~10%, about where HIT releases, with IH out of DB. It
+* shares stage 1 with HIT, so the trimmed offset is common to both and only XMQB and XMQN differ.
+XMQB  NEARB DB VDDA VDDA sg13_lv_pmos w=5u   l=0.5u
+XMQN  NEARB NA VSSA VSSA sg13_lv_nmos w=2.7u l=2u ng=2   ; 0.9 of XMNB
+
+* REST TIMER
+* WAIT falls ~250 ns after OUT comes near its rest, as ~0.36 uA discharges XCD, and rises at once
+* when OUT leaves it. A steady input current that pulls OUT back past VTHR after a release does so
+* within ~100 ns, so it never re-arms the hold.
+XMIN  NEAR NEARB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMIP  NEAR NEARB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMDP  DLY  NEAR  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMDN  DLY  NEAR  DS   VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMDS  DS   IDISC VSSA VSSA sg13_lv_nmos w=0.3u l=2u       ; one finger of XMB0
+XCD   DLY  VSSA cap_cmim w=10u l=10u                     ; ~150 fF
+XMRN1 RB   DLY  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMRP1 RB   DLY  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMRN2 WAIT RB   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* HOLD LOGIC
+* ARM is set once OUT has stayed near its rest with HIT low, and cleared by HOLD. HOLD is set when
+* HIT rises with ARM set, and cleared when HIT falls. A current that M1 cannot carry then gives one
+* held pulse, and HIT stays high after it, as it would with no hold.
+XN1 SETA  WAIT  HIT   VDDA VSSA knit_nor2
+XN2 ARM   HOLD  ARMB  VDDA VSSA knit_nor2
+XN3 ARMB  SETA  ARM   VDDA VSSA knit_nor2
+XN4 SETH  HITB  ARMB  VDDA VSSA knit_nor2
+XN5 HOLDB SETH  HOLD  VDDA VSSA knit_nor2
+XN6 HOLD  HITB  HOLDB VDDA VSSA knit_nor2
+
+* ESTIMATED WIRE LOADS, ~0.1 FF/UM
+XWT  TAIL  VSSA cparasitic c=5f     ; across the pair's 16 fingers, ~50 um
+XWA  DA    VSSA cparasitic c=4f     ; stage 1 to stages 2 and 3, ~40 um
+XWB  DB    VSSA cparasitic c=4f
+XWN  NA    VSSA cparasitic c=2f
+XWO  O2    VSSA cparasitic c=2f
+XWQ  NEARB VSSA cparasitic c=2f
+XWI  IDISC VSSA cparasitic c=3f     ; bias rail along the tail sources
+XWL1 SETA  VSSA cparasitic c=2f     ; logic nets, ~20 um each
+XWL2 ARM   VSSA cparasitic c=2f
+XWL3 ARMB  VSSA cparasitic c=2f
+XWL4 SETH  VSSA cparasitic c=2f
+XWL5 HOLDB VSSA cparasitic c=2f
 .ends knit_disc
+
+.subckt knit_nor2 Y A B VDD VSS
+XPA  P  A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPB  Y  B P   VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA  Y  A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNB  Y  B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends knit_nor2

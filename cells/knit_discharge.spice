@@ -1,4 +1,4 @@
-.subckt knit_discharge IN OUT VREST IDIS VTOP VDDA VSSA
+.subckt knit_discharge IN OUT VREST IDIS VTOP VSH HOLD VDDA VSSA
 
 * DISCHARGE SINK M2
 XM2   N2 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u     ; 0.05 uA/um, weak inversion, long for 1/f and matching
@@ -53,17 +53,30 @@ XMS10  NS10 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
 XMSC10 VGR IDIS NS10 VSSA sg13_lv_nmos w=5u l=1u
 
 * M1 AND MREP, WELLS AT VDDA
-XM1   IN VG OUT VDDA sg13_lv_pmos w=2u l=2u        ; 0.025 uA/um, weak inversion: knee near Ut
-XMP1  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u    ; Mrep, ten units of M1 at 10 ID
-XMP2  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP3  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP4  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP5  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP6  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP7  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP8  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP9  VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
-XMP10 VGR VGR VREST VDDA sg13_lv_pmos w=2u l=2u
+* HOLD opens XSW while HIT is high, so the ramp keeps its full ID through the release. Every Mrep
+* and MT unit has an always-on twin of XSW in its source, so the switch's drop leaves OUT's rest on VTOP.
+XM1   IN VG S1 VDDA sg13_lv_pmos w=2u l=2u         ; 0.025 uA/um, weak inversion: knee near Ut
+XSW   S1 HOLD OUT VDDA sg13_lv_pmos w=2u l=0.13u   ; ~2 kOhm on, ~0.1 mV at ID
+XMP1  VGR VGR SP1 VDDA sg13_lv_pmos w=2u l=2u   ; Mrep, ten units of M1 at 10 ID
+XTP1  SP1 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP2  VGR VGR SP2 VDDA sg13_lv_pmos w=2u l=2u
+XTP2  SP2 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP3  VGR VGR SP3 VDDA sg13_lv_pmos w=2u l=2u
+XTP3  SP3 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP4  VGR VGR SP4 VDDA sg13_lv_pmos w=2u l=2u
+XTP4  SP4 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP5  VGR VGR SP5 VDDA sg13_lv_pmos w=2u l=2u
+XTP5  SP5 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP6  VGR VGR SP6 VDDA sg13_lv_pmos w=2u l=2u
+XTP6  SP6 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP7  VGR VGR SP7 VDDA sg13_lv_pmos w=2u l=2u
+XTP7  SP7 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP8  VGR VGR SP8 VDDA sg13_lv_pmos w=2u l=2u
+XTP8  SP8 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP9  VGR VGR SP9 VDDA sg13_lv_pmos w=2u l=2u
+XTP9  SP9 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
+XMP10 VGR VGR SP10 VDDA sg13_lv_pmos w=2u l=2u
+XTP10 SP10 VSSA VREST VDDA sg13_lv_pmos w=2u l=0.13u
 
 * VG FILTER, 240 KHZ, TO VSSA LIKE OUT
 XRVG  VGR VG VSSA rppd w=0.5u l=48u b=11
@@ -73,16 +86,26 @@ XCVG  VG VSSA cap_cmim w=38u l=38u
 * They sit on a twin of the VG filter, so VTOP sits where OUT rests. The twin keeps M1's gate kick, when a pulse turns M1 off, away from the threshold.
 XRVT  VGR VGT VSSA rppd w=0.5u l=48u b=11
 XCVT  VGT VSSA cap_cmim w=38u l=38u
-XMT1  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT2  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT3  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT4  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT5  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT6  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT7  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT8  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT9  X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
-XMT10 X VGT VTOP VDDA sg13_lv_pmos w=2u l=2u
+XMT1  X VGT ST1 VDDA sg13_lv_pmos w=2u l=2u
+XTT1  ST1 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT2  X VGT ST2 VDDA sg13_lv_pmos w=2u l=2u
+XTT2  ST2 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT3  X VGT ST3 VDDA sg13_lv_pmos w=2u l=2u
+XTT3  ST3 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT4  X VGT ST4 VDDA sg13_lv_pmos w=2u l=2u
+XTT4  ST4 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT5  X VGT ST5 VDDA sg13_lv_pmos w=2u l=2u
+XTT5  ST5 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT6  X VGT ST6 VDDA sg13_lv_pmos w=2u l=2u
+XTT6  ST6 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT7  X VGT ST7 VDDA sg13_lv_pmos w=2u l=2u
+XTT7  ST7 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT8  X VGT ST8 VDDA sg13_lv_pmos w=2u l=2u
+XTT8  ST8 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT9  X VGT ST9 VDDA sg13_lv_pmos w=2u l=2u
+XTT9  ST9 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
+XMT10 X VGT ST10 VDDA sg13_lv_pmos w=2u l=2u
+XTT10 ST10 VSSA VTOP VDDA sg13_lv_pmos w=2u l=0.13u
 
 * THRESHOLD TOP SINK, TEN UNITS OF THE M2 PAIR
 XMK1  NK1 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u
@@ -108,7 +131,7 @@ XMKC10 X VGN2 NK10 VSSA sg13_lv_nmos w=5u l=1u
 
 * SHUNT
 * It takes what the DAC and the top leave of ITOP. At MI's current density, so X sits near IN and the sink units see M2's drain.
-XMSH  VTOP X VSSA VSSA sg13_lv_nmos w=0.6u l=0.5u
+XMSH  VSH X VSSA VSSA sg13_lv_nmos w=0.6u l=0.5u    ; VSH is joined to VTOP outside, so a probe can break the shunt's loop
 * R and C at X cancel the pole of VTOP, so the shunt's loop crosses near 3 MHz with one pole.
 XRX   X XZ VSSA rppd w=0.5u l=48u b=11
 XCX   XZ VSSA cap_cmim w=38u l=38u

@@ -1,6 +1,6 @@
 .subckt knit_frontend IN INA IREF D0 D1 D2 D3 D4 D5 OUT HIT VDDA VSSA
-XCORE IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA knit_core
-XDISC OUT VTHR HIT IDISC VDDA VSSA knit_disc
+XCORE IN INA OUT VREST IDIS VTOP VTOP HOLD VBP VBPC VBN VBNC VDDA VSSA knit_core
+XDISC OUT VTHR HIT HOLD IDISC VDDA VSSA knit_disc
 XDAC D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA knit_trimdac
 XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VTHR VDDA VSSA knit_bias
 
@@ -18,4 +18,5 @@ XW10 VBPC VSSA cparasitic c=15f
 XW11 VBN VSSA cparasitic c=15f
 XW12 VBNC VSSA cparasitic c=15f
 XW13 VTOP VSSA cparasitic c=15f    ; core to DAC, ~100 um
+XW14 HOLD VSSA cparasitic c=10f    ; discriminator to core, ~100 um
 .ends knit_frontend

@@ -66,4 +66,12 @@ XIA5N DN5 D5  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XIA5P DN5 D5  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XIB5N DP5 DN5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XIB5P DP5 DN5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* ESTIMATED WIRE LOADS, ~0.1 FF/UM
+* VTHR and VTOP run along the 63 switch fingers, IDAC along the 63 unit gates.
+XWTH VTHR VSSA cparasitic c=8f
+XWTP VTOP VSSA cparasitic c=8f
+XWD  IDAC VSSA cparasitic c=8f
+XWU4 U4   VSSA cparasitic c=2f
+XWU5 U5   VSSA cparasitic c=3f
 .ends knit_trimdac
