@@ -67,11 +67,18 @@ XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * HIT rises with ARM set, and cleared when HIT falls. A current that M1 cannot carry then gives one
 * held pulse, and HIT stays high after it, as it would with no hold.
 XN1 SETA  WAIT  HIT   VDDA VSSA knit_nor2
-XN2 ARM   HOLD  ARMB  VDDA VSSA knit_nor2
+XN2 ARM   HOLDI ARMB  VDDA VSSA knit_nor2
 XN3 ARMB  SETA  ARM   VDDA VSSA knit_nor2
 XN4 SETH  HITB  ARMB  VDDA VSSA knit_nor2
-XN5 HOLDB SETH  HOLD  VDDA VSSA knit_nor2
-XN6 HOLD  HITB  HOLDB VDDA VSSA knit_nor2
+XN5 HOLDB SETH  HOLDI VDDA VSSA knit_nor2
+XN6 HOLDI HITB  HOLDB VDDA VSSA knit_nor2
+
+* HOLD DRIVER
+* Long devices give the switch ~1.5 ns edges, so it closes without a step onto OUT.
+XMHN1 HN   HOLDI VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMHP1 HN   HOLDI VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMHN2 HOLD HN    VSSA VSSA sg13_lv_nmos w=0.3u l=1u
+XMHP2 HOLD HN    VDDA VDDA sg13_lv_pmos w=0.6u l=1u
 
 * ESTIMATED WIRE LOADS, ~0.1 FF/UM
 XWT  TAIL  VSSA cparasitic c=5f     ; across the pair's 16 fingers, ~50 um
@@ -86,6 +93,7 @@ XWL2 ARM   VSSA cparasitic c=2f
 XWL3 ARMB  VSSA cparasitic c=2f
 XWL4 SETH  VSSA cparasitic c=2f
 XWL5 HOLDB VSSA cparasitic c=2f
+XWL6 HOLDI VSSA cparasitic c=2f
 .ends knit_disc
 
 .subckt knit_nor2 Y A B VDD VSS

@@ -375,8 +375,76 @@ def least_margin(margins: list[tuple[str, float]]) -> float:
     return min(v for _, v in margins)
 
 
+def post_hold(m: Manifest) -> dict[str, float]:
+    """Charges near the threshold give one HIT pulse at most; 10 fC piled up 1.5 us behind
+    50 fC keeps the width it has alone."""
+    rs = shots(m)
+    report_shots(rs)
+    near = [r for r in rs if r.set == "near"]
+    if not near:
+        raise PostError("the hold bench has no charges near the threshold")
+    by_set = {}
+    for r in rs:
+        if r.set in ("alone", "first", "pile"):
+            if r.set in by_set:
+                raise PostError(f"the hold bench has two '{r.set}' shots")
+            by_set[r.set] = r
+    missing = [k for k in ("alone", "first", "pile") if k not in by_set]
+    if missing:
+        raise PostError(f"the hold bench has no {', '.join(missing)} shot")
+    for k, r in by_set.items():
+        if r.tot_ns is None:
+            raise PostError(f"the {k} charge of {r.q_fc:g} fC gave {r.pulses} pulses, not one complete pulse")
+    alone, pile = by_set["alone"].tot_ns, by_set["pile"].tot_ns
+    return {"near_pulses_max": max(r.pulses for r in near),
+            "near_fired": sum(1 for r in near if r.pulses > 0),
+            "pileup_err_pct": pileup_error_pct(alone, pile),
+            "tot_alone_ns": alone, "tot_pile_ns": pile}
+
+
+def pileup_error_pct(alone_ns: float, pile_ns: float) -> float:
+    """How far a piled-up charge's ToT is from its ToT alone, in % of the latter."""
+    if not alone_ns > 0 or not pile_ns > 0:
+        raise PostError(f"ToT must be positive: {alone_ns} ns alone, {pile_ns} ns piled up")
+    return 100 * abs(pile_ns - alone_ns) / alone_ns
+
+
+def pulses_before_hold(ps: list[tuple[float, float | None]]) -> tuple[int, bool]:
+    """(complete HIT pulses, whether HIT is held high at the end of the record)."""
+    held = bool(ps) and ps[-1][1] is None
+    return (len(ps) - 1 if held else len(ps)), held
+
+
+def post_steady(m: Manifest) -> dict[str, float]:
+    """Steady currents stepped and ramped into the strip: at most one HIT pulse before HIT
+    holds, and the current at which it first rises on the slow ramp."""
+    vdd = m.need("vdd")
+    worst = None
+    hold_na = None
+    for s, level, t0, path, _ in m.need("shots"):
+        cols = waves.read_wrdata(path)
+        t = cols[next(iter(cols))]
+        hit = waves.column_any(cols, "v(hit)", "hit")
+        ps = [p for p in waves.pulses(t, hit, 0.3 * vdd, 0.7 * vdd) if p[0] >= t0]
+        count, held = pulses_before_hold(ps)
+        if s == "step":
+            print(f"  step to {level:g} nA: {count} complete HIT pulses, HIT {'held' if held else 'low'} at the end")
+        elif s == "ramp":
+            if not held:
+                raise PostError(f"HIT does not hold by the ramp's end at {level:g} nA/us")
+            hold_na = level * (ps[0][0] - t0) * 1e6
+            print(f"  ramp at {level:g} nA/us: {count} complete HIT pulses, HIT first high at {hold_na:.2f} nA")
+        else:
+            raise PostError(f"the steady bench has an unknown shot set {s!r}")
+        worst = count if worst is None else max(worst, count)
+    if hold_na is None:
+        raise PostError("the steady bench has no ramp")
+    return {"steady_pulses_max": worst, "hold_current_na": hold_na}
+
+
 BENCHES = {"inl": post_inl, "fire": post_fire, "chain": post_chain, "baseline": post_baseline,
-           "enc": post_enc, "powerup": post_powerup, "loop": post_loop}
+           "enc": post_enc, "powerup": post_powerup, "loop": post_loop,
+           "hold": post_hold, "steady": post_steady}
 
 
 def main(argv: list[str] | None = None) -> int:
