@@ -94,6 +94,13 @@ XWL3 ARMB  VSSA cparasitic c=2f
 XWL4 SETH  VSSA cparasitic c=2f
 XWL5 HOLDB VSSA cparasitic c=2f
 XWL6 HOLDI VSSA cparasitic c=2f
+XWL7 HN    VSSA cparasitic c=1f
+XWL8 NEAR  VSSA cparasitic c=1f
+XWL9 RB    VSSA cparasitic c=1f
+XWL10 WAIT VSSA cparasitic c=2f
+XWS1 O3    VSSA cparasitic c=1f     ; output stage, ~10 um each
+XWS2 X     VSSA cparasitic c=2f
+XWS3 HITB  VSSA cparasitic c=2f
 .ends knit_disc
 
 .subckt knit_nor2 Y A B VDD VSS
@@ -101,4 +108,5 @@ XPA  P  A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB  Y  B P   VDD sg13_lv_pmos w=0.6u l=0.13u
 XNA  Y  A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNB  Y  B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWP  P  VSS cparasitic c=0.5f
 .ends knit_nor2
