@@ -30,6 +30,7 @@ class Manifest:
     ac: tuple[Path, Path] | None = None
     settle: tuple[Path, float] | None = None
     margins: list[tuple[str, float]] = None
+    steps: list[tuple[Path, float, float]] = None
 
     def need(self, name: str):
         val = getattr(self, name)
@@ -54,12 +55,15 @@ def read_manifest(folder: Path) -> Manifest:
         ac    <file1> <file2>              Tian's two ac runs (loop), see knit.loop.tian
         margin <name> <mV>                 a saturation margin Vds - Vdsat (loop)
         settle <file> <t90_s>              power-up record with v(out) and v(hit) (powerup)
+        step  <file> <t_step_s> <t_end_s>  one edge of a current step into VTOP, its record cut
+                                           at t_end_s; <file> has the shunt's current ish and
+                                           v(vtop) (shunt)
 
     A line that does not parse, or a file it names that is missing, raises PostError."""
     path = folder / "manifest.txt"
     if not path.is_file():
         raise PostError(f"{path} is missing: the deck did not write its results")
-    m = Manifest(folder=folder, shots=[], margins=[])
+    m = Manifest(folder=folder, shots=[], margins=[], steps=[])
 
     def num(tok: str, k: int) -> float:
         try:
@@ -97,6 +101,11 @@ def read_manifest(folder: Path) -> Manifest:
             m.margins.append((f[1], num(f[2], k)))
         elif key == "settle" and len(f) == 3:
             m.settle = (file(f[1], k), num(f[2], k))
+        elif key == "step" and len(f) == 4:
+            t_step, t_end = num(f[2], k), num(f[3], k)
+            if not t_end > t_step:
+                raise PostError(f"{path} line {k}: the step's window ends before it starts")
+            m.steps.append((file(f[1], k), t_step, t_end))
         else:
             raise PostError(f"{path} line {k}: cannot parse {raw!r}")
     return m
@@ -348,13 +357,19 @@ def read_ac(path: Path, names: list[str]) -> tuple[list[float], list[list[comple
     return f, out
 
 
-def post_loop(m: Manifest) -> dict[str, float]:
+def tian_loop(m: Manifest, extra: list[str]) -> tuple[list[float], list[complex], list[list[complex]]]:
+    """(frequencies, loop gain, the first run's columns x, y and EXTRA) from the manifest's two ac runs."""
     f1, f2 = m.need("ac")
-    fa, (vx1, vy1, vo1) = read_ac(f1, ["x", "y", "out"])
+    fa, cols = read_ac(f1, ["x", "y"] + extra)
     fb, (il2,) = read_ac(f2, ["il"])
     if len(fa) != len(fb) or any(abs(a - b) > 1e-6 * a for a, b in zip(fa, fb)):
         raise PostError("the two ac runs have different frequency points")
-    t = [loop.tian(a, b, c) for a, b, c in zip(vx1, vy1, il2)]
+    vx1, vy1 = cols[0], cols[1]
+    return fa, [loop.tian(a, b, c) for a, b, c in zip(vx1, vy1, il2)], cols
+
+
+def post_loop(m: Manifest) -> dict[str, float]:
+    fa, t, (_, vy1, vo1) = tian_loop(m, ["out"])
     pm, fc = loop.phase_margin(fa, t)
     gain = abs(vo1[0] / vy1[0])
     figs = {"pm_deg": pm, "ugf_mhz": fc * 1e-6, "gain_db": 20 * math.log10(gain),
@@ -362,6 +377,39 @@ def post_loop(m: Manifest) -> dict[str, float]:
     for name, mv in m.need("margins"):
         figs[f"margin_{name}_mv"] = mv
     figs["margin_min_mv"] = least_margin(m.margins)
+    return figs
+
+
+def post_shunt(m: Manifest) -> dict[str, float]:
+    fa, t, _ = tian_loop(m, [])
+    crossings = loop.unity_crossings(fa, t)
+    for pm, fc in crossings:
+        print(f"  unity crossing at {fc * 1e-6:.4g} MHz: phase margin {pm:.2f} deg")
+    pm, f_pm = min(crossings)
+    figs = {"pm_deg": pm, "pm_at_mhz": f_pm * 1e-6, "ugf_mhz": crossings[-1][1] * 1e-6,
+            "crossings": len(crossings), "loop_gain_lf_db": 20 * math.log10(abs(t[0]))}
+
+    records: dict[Path, dict] = {}
+    edges = []
+    for path, t_step, t_end in m.need("steps"):
+        if path not in records:
+            records[path] = waves.read_wrdata(path)
+        cols = records[path]
+        time = cols[next(iter(cols))]
+        ish = waves.column(cols, "ish")
+        vtop = waves.column_any(cols, "v(vtop)", "vtop")
+        r = loop.step_response(time, ish, t_step, t_end)
+        r["vtop_mv"] = 1e3 * tot.largest_move(time, vtop, waves.value_at(time, vtop, t_step), t_step, t_end)
+        print(f"  step at {t_step * 1e6:g} us: shunt moves {r['move'] * 1e9:.3f} nA, overshoot "
+              f"{r['overshoot_pct']:.2f} %, falls back {r['fallback_pct']:.2f} %, swings {r['swings']}, "
+              f"settles to 1 % in {r['settle_s'] * 1e6:.3f} us, VTOP moves {r['vtop_mv']:.3f} mV at most")
+        edges.append(r)
+    figs.update({"step_overshoot_pct": max(r["overshoot_pct"] for r in edges),
+                 "step_fallback_pct": max(r["fallback_pct"] for r in edges),
+                 "step_swings": max(r["swings"] for r in edges),
+                 "step_settle_us": 1e6 * max(r["settle_s"] for r in edges),
+                 "step_move_na": 1e9 * min(abs(r["move"]) for r in edges),
+                 "vtop_peak_mv": max(r["vtop_mv"] for r in edges)})
     return figs
 
 
@@ -376,7 +424,8 @@ def least_margin(margins: list[tuple[str, float]]) -> float:
 
 
 BENCHES = {"inl": post_inl, "fire": post_fire, "chain": post_chain, "baseline": post_baseline,
-           "enc": post_enc, "powerup": post_powerup, "loop": post_loop}
+           "enc": post_enc, "powerup": post_powerup, "loop": post_loop,
+           "shunt": post_shunt}
 
 
 def main(argv: list[str] | None = None) -> int:

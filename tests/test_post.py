@@ -1,5 +1,8 @@
+import math
+
 import pytest
 
+import test_loop
 from knit import post
 
 
@@ -141,3 +144,100 @@ def test_shots_in_one_record_are_cut_by_window(tmp_path):
     (tmp_path / "manifest.txt").write_text("vdd 1.2\nshot s 10 100e-9 r.dat 90e-9\n")
     with pytest.raises(post.PostError):
         post.read_manifest(tmp_path)
+
+
+def write_tian(folder, freqs, loop_gain):
+    """Tian's two ac files for a known loop gain T: run 1 gives Tv = T + 1 and run 2 the
+    current i_l = 1/((T + 1)(T + 2)), for which (Tv Ti - 1)/(Tv + Ti + 2) is T."""
+    rows1, rows2 = [" frequency re_x im_x re_y im_y"], [" frequency re_il im_il"]
+    for f, t in zip(freqs, loop_gain):
+        x = -(t + 1)
+        il = 1 / ((t + 1) * (t + 2))
+        rows1.append(f" {f:.12e} {x.real:.15e} {x.imag:.15e} 1 0")
+        rows2.append(f" {f:.12e} {il.real:.15e} {il.imag:.15e}")
+    (folder / "ac1.dat").write_text("\n".join(rows1) + "\n")
+    (folder / "ac2.dat").write_text("\n".join(rows2) + "\n")
+
+
+def write_steps(folder, up_zeta, down_zeta):
+    """Shunt current stepping +20 nA at 2 us and back at 12 us, each edge a second-order
+    response at 1 MHz with its own damping (1 for a plain settle)."""
+    rows = [" time v(vtop) ish"]
+    for k in range(22001):
+        t = k * 1e-9
+        y = 800e-9
+        for t0, zeta, sign in ((2e-6, up_zeta, 1), (12e-6, down_zeta, -1)):
+            s = t - t0
+            if s > 0:
+                wn = 2 * math.pi * 1e6
+                if zeta >= 1:
+                    r = 1 - (1 + wn * s) * math.exp(-wn * s)
+                else:
+                    wd = wn * math.sqrt(1 - zeta ** 2)
+                    r = 1 - math.exp(-zeta * wn * s) * math.sin(wd * s + math.acos(zeta)) / math.sqrt(1 - zeta ** 2)
+                y += sign * 20e-9 * r
+        vtop = 0.8 + 1e4 * (y - 800e-9) * math.exp(-(t % 10e-6) / 1e-6)
+        rows.append(f" {t:.9e} {vtop:.12e} {y:.12e}")
+    (folder / "step.dat").write_text("\n".join(rows) + "\n")
+    (folder / "manifest.txt").write_text(
+        "ac ac1.dat ac2.dat\nstep step.dat 2e-6 12e-6\nstep step.dat 12e-6 22e-6\n")
+
+
+@pytest.mark.parametrize("phases,zetas", [((-100, -150, -120), (1.0, 0.3)),
+                                          ((-150, -120, -100), (0.3, 1.0))])
+def test_shunt_takes_the_worst_crossing_and_edge(tmp_path, phases, zetas):
+    freqs, t = test_loop.three_crossings(phases)
+    write_tian(tmp_path, freqs, t)
+    write_steps(tmp_path, *zetas)
+    figs = post.post_shunt(post.read_manifest(tmp_path))
+    assert figs["pm_deg"] == pytest.approx(30, abs=1e-3)
+    assert figs["pm_at_mhz"] == pytest.approx(1e-4 if phases[0] == -150 else 1e-3, rel=1e-4)
+    assert figs["ugf_mhz"] == pytest.approx(1e-2, rel=1e-4)
+    assert figs["crossings"] == 3
+    assert figs["loop_gain_lf_db"] == pytest.approx(39.8, abs=0.01)
+    os_ratio = math.exp(-math.pi * 0.3 / math.sqrt(0.91))
+    assert figs["step_overshoot_pct"] == pytest.approx(100 * os_ratio, rel=1e-3)
+    assert figs["step_fallback_pct"] == pytest.approx(100 * (os_ratio + os_ratio ** 2), rel=1e-3)
+    assert figs["step_swings"] == 4
+    assert figs["step_move_na"] == pytest.approx(20, rel=1e-3)
+    # the ringing edge's envelope, exp(-zeta wn t)/sqrt(1 - zeta^2), falls under 1 % at 2.47 us,
+    # and its last swing out of the band ends a little before that
+    assert 2.0 < figs["step_settle_us"] < 2.47
+    assert figs["vtop_peak_mv"] > 0
+
+
+def test_shunt_plain_edges(tmp_path):
+    freqs, t = test_loop.three_crossings((-100, -120, -110))
+    write_tian(tmp_path, freqs, t)
+    write_steps(tmp_path, 1.0, 1.0)
+    figs = post.post_shunt(post.read_manifest(tmp_path))
+    assert figs["pm_deg"] == pytest.approx(60, abs=1e-3)
+    assert figs["step_swings"] == 0
+    assert figs["step_fallback_pct"] == 0
+    assert figs["step_overshoot_pct"] == pytest.approx(0, abs=1e-3)
+    assert figs["step_settle_us"] == pytest.approx(6.638 / (2 * math.pi), rel=2e-3)
+
+
+@pytest.mark.parametrize("text", ["step step.dat 2e-6\n", "step step.dat 12e-6 2e-6\n",
+                                  "step step.dat 2e-6 x\n", "step none.dat 2e-6 12e-6\n"])
+def test_garbled_step_record_fails(tmp_path, text):
+    (tmp_path / "step.dat").write_text(" time v(vtop) ish\n 0 0.8 1e-6\n 1e-6 0.8 1e-6\n")
+    (tmp_path / "manifest.txt").write_text(text)
+    with pytest.raises(post.PostError):
+        post.read_manifest(tmp_path)
+
+
+def test_shunt_missing_records_and_columns_fail(tmp_path):
+    freqs, t = test_loop.three_crossings((-100, -120, -110))
+    write_tian(tmp_path, freqs, t)
+    (tmp_path / "manifest.txt").write_text("ac ac1.dat ac2.dat\n")
+    with pytest.raises(post.PostError):
+        post.post_shunt(post.read_manifest(tmp_path))
+    write_steps(tmp_path, 1.0, 1.0)
+    text = (tmp_path / "step.dat").read_text().replace(" ish", " i_shunt", 1)
+    (tmp_path / "step.dat").write_text(text)
+    assert post.main(["shunt", "--dir", str(tmp_path)]) == 1
+    write_steps(tmp_path, 1.0, 1.0)
+    rows = (tmp_path / "ac2.dat").read_text().splitlines()
+    (tmp_path / "ac2.dat").write_text("\n".join(rows[:-1]) + "\n")
+    assert post.main(["shunt", "--dir", str(tmp_path)]) == 1

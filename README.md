@@ -80,6 +80,7 @@ every corner.
 | baseline | knit_frontend; 50 fC | residual_pct (OUT 2 us after the charge, in % of the peak), peak_mv, vthr_move_mv |
 | power | knit_channel with the synthesised counter at 100 MHz; 7 fC, mean over 0.05 to 0.5 us | total_mw, analog_mw, digital_mw, idle and hit currents |
 | loop | knit_frontend with Tian's probe in the IN-INA joint; replicas of four core devices at rest and at the lowest OUT of 50 fC | pm_deg, ugf_mhz, gain_db, loop_gain_lf_db, margin_min_mv |
+| shunt | the four blocks at rest with Tian's probe in the VSH-VTOP joint (the threshold top's shunt loop); 20 nA into VTOP for 10 us | pm_deg (the least over every unity crossing), ugf_mhz, loop_gain_lf_db; the shunt current's step_fallback_pct, step_overshoot_pct, step_settle_us (to 1 %) |
 | powerup | knit_frontend; supply and IREF ramped from 0 over 1 us, no charge | settle_us (from the supply at 90% until OUT stays within 1 mV of its final value and HIT stays low) |
 | disc | knit_frontend; a slow bench current into the strip ramps OUT through VTHR | edges, hys_ramp_mv, hys_static_mv, the edges' delays |
 | trimdac | the four blocks, the discriminator on a supply branch of its own; codes 63, 0, 32 and 31 | vtop_shift_mv, vrest_shift_mv, supply_shift_pct, the thresholds, lsb_mv, dnl_msb_lsb |
