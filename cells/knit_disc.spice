@@ -67,11 +67,14 @@ XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * HIT rises with ARM set, and cleared when HIT falls. A current that M1 cannot carry then gives one
 * held pulse, and HIT stays high after it, as it would with no hold.
 XN1 SETA  WAIT  HIT   VDDA VSSA knit_nor2
-XN2 ARM   HOLDI ARMB  VDDA VSSA knit_nor2
+XN2 ARM   HOLDD ARMB  VDDA VSSA knit_nor2
 XN3 ARMB  SETA  ARM   VDDA VSSA knit_nor2
 XN4 SETH  HITB  ARMB  VDDA VSSA knit_nor2
 XN5 HOLDB SETH  HOLDI VDDA VSSA knit_nor2
 XN6 HOLDI HITB  HOLDB VDDA VSSA knit_nor2
+* ARM is cleared ~10 ns after HOLD is set, so HOLD's latch has closed before its set input goes.
+XRA   HOLDI HOLDD VSSA rppd w=0.5u l=48u b=11           ; ~300 kOhm
+XCA   HOLDD VSSA cap_cmim w=5u l=5u                      ; ~37 fF
 
 * HOLD DRIVER
 * Long devices give the switch ~1.5 ns edges, so it closes without a step onto OUT.
