@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,8 @@ QMAX_FC = 8.0
 STEPS = 9          # bisection steps: 8 fC / 2^9 = 0.016 fC
 CODES = 64
 GAIN_Q = (10.0, 40.0)   # fC: the ToT gain is the width at the second less that at the first
+SPAN_NOMINAL = 16  # grid steps: the estimate at TRIM_TT from OUT's rest misses the discriminator's offset
+SPAN_CODE = 4      # grid steps: estimates from a measured code's threshold and the DAC's voltages
 
 
 class TrimError(RuntimeError):
@@ -65,6 +68,153 @@ def last_code_below(fires_at_target: Callable[[int], bool], codes: int = CODES) 
     return lo
 
 
+def grid_step(q_fc: float, qmax: float = QMAX_FC, steps: int = STEPS) -> int:
+    """The index of Q_FC on the bisection's grid (qmax / 2^steps); a charge off the grid raises."""
+    n = q_fc / qmax * 2 ** steps
+    k = round(n)
+    if not (abs(n - k) < 1e-6 and 0 <= k <= 2 ** steps):
+        raise ValueError(f"{q_fc} fC is not on the bisection's grid of {qmax / 2 ** steps:g} fC up to {qmax:g} fC")
+    return k
+
+
+def locate_threshold(fires: Callable[[float], bool], estimate_fc: float, known: dict[float, bool] | None = None,
+                     span: int = SPAN_CODE, qmax: float = QMAX_FC, steps: int = STEPS) -> Threshold:
+    """bisect_threshold's answer, from a bracket of SPAN grid steps about ESTIMATE_FC instead of
+    0..qmax. An end on the wrong side of the threshold moves outward by twice the last width, so a
+    poor estimate costs runs and never the answer. KNOWN holds decisions already made, by charge."""
+    if steps < 1 or qmax <= 0 or span < 2:
+        raise ValueError("the search needs steps >= 1, qmax > 0 and a span of at least 2 grid steps")
+    top = 2 ** steps
+    grid = qmax / top
+    seen = {grid_step(q, qmax, steps): bool(f) for q, f in (known or {}).items()}
+
+    def test(n: int) -> bool:
+        if n not in seen:
+            seen[n] = bool(fires(n * grid))
+        return seen[n]
+
+    # first bracket, inside what is known
+    lows = [n for n, f in seen.items() if not f]
+    highs = [n for n, f in seen.items() if f]
+    floor, ceil = max(lows, default=0), min(highs, default=top)
+    if lows and highs and floor >= ceil:
+        raise ValueError(f"known decisions do not rise with charge: no fire at {floor * grid:g} fC, "
+                         f"a fire at {ceil * grid:g} fC")
+    centre = min(max(round(estimate_fc / grid), floor), ceil)
+    lo = max(centre - span // 2, floor)
+    hi = min(lo + span, ceil)
+    width = hi - lo
+
+    # widen until it holds the threshold
+    while lo > 0 and test(lo):
+        hi, width = lo, 2 * width
+        lo = max(lo - width, floor)
+    if lo == 0 and test(0):
+        return Threshold(0.0, 0.0, 0.0, "fires at rest")
+    while hi < top and not test(hi):
+        lo, width = hi, 2 * width
+        hi = min(hi + width, ceil)
+    if hi == top and not test(top):
+        return Threshold(qmax, qmax, qmax, "no fire at qmax")
+
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if test(mid):
+            hi = mid
+        else:
+            lo = mid
+    return Threshold(0.5 * (lo + hi) * grid, lo * grid, hi * grid)
+
+
+def last_code_from(fires_at_target: Callable[[int], bool], guess: int, codes: int = CODES) -> int:
+    """last_code_below's answer, searched from GUESS (the predicted last code that fires at the
+    target) outward in steps that double, then by halving. A right guess costs two runs."""
+    if codes < 1:
+        raise ValueError("the code search needs at least one code")
+    seen: dict[int, bool] = {}
+
+    def test(c: int) -> bool:
+        if c not in seen:
+            seen[c] = bool(fires_at_target(c))
+        return seen[c]
+
+    start = min(max(guess, 0), codes - 1)
+    if test(start):
+        lo, step = start, 1
+        while lo + step < codes and test(lo + step):
+            lo, step = lo + step, 2 * step
+        hi = min(lo + step, codes)
+    else:
+        hi, step = start, 1
+        while hi - step >= 0 and not test(hi - step):
+            hi, step = hi - step, 2 * step
+        lo = max(hi - step, -1)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if test(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def charge_at_peak(peak_mv: float, peaks: dict[float, float]) -> float:
+    """The charge whose CSA peak is PEAK_MV, on the line through two (charge fC, peak mV) points."""
+    if len(peaks) != 2:
+        raise ValueError(f"need two peaks, got {len(peaks)}")
+    (q1, p1), (q2, p2) = sorted(peaks.items())
+    if not (q2 > q1 and p2 > p1):
+        raise ValueError(f"the peak does not rise with charge: {p1:g} mV at {q1:g} fC, {p2:g} mV at {q2:g} fC")
+    return q1 + (peak_mv - p1) * (q2 - q1) / (p2 - p1)
+
+
+def code_estimate(nominal: int, threshold_fc: float, vth_mv: dict[int, float],
+                  slope_mv_per_fc: float) -> Callable[[int], float]:
+    """Threshold of any code from the one at NOMINAL: the DAC's threshold voltage (VTOP - VTHR)
+    moves it by its change over the CSA's slope. Voltages of codes not in VTH_MV are interpolated
+    between, or extended from, the two nearest codes that are."""
+    if not slope_mv_per_fc > 0:
+        raise ValueError(f"the CSA slope at threshold must be positive, got {slope_mv_per_fc}")
+    if nominal not in vth_mv or len(vth_mv) < 2:
+        raise ValueError("need the DAC's voltage at the nominal code and at one more code")
+    known = sorted(vth_mv)
+
+    def vth(code: int) -> float:
+        if code in vth_mv:
+            return vth_mv[code]
+        above = [c for c in known if c > code]
+        below = [c for c in known if c < code]
+        if below and above:
+            a, b = below[-1], above[0]
+        elif above:
+            a, b = above[0], above[1]
+        else:
+            a, b = below[-2], below[-1]
+        return vth_mv[a] + (vth_mv[b] - vth_mv[a]) * (code - a) / (b - a)
+
+    return lambda code: threshold_fc + (vth(code) - vth_mv[nominal]) / slope_mv_per_fc
+
+
+def predict_last_code(estimate: Callable[[int], float], target: float = TARGET_FC, codes: int = CODES) -> int:
+    """The largest code whose estimated threshold is below the target; -1 if none."""
+    return max((c for c in range(codes) if estimate(c) < target), default=-1)
+
+
+def fire_decision(hmax: float, hit_end: float, out_rest: float, out_low: float, out_end: float,
+                  vdd: float) -> bool | None:
+    """A shot's answer: True if HIT rose through half the supply; False if not and the shot has
+    settled (HIT low at the end, OUT back at least half way from its lowest point to its rest);
+    None if a late pulse is still possible, so that the shot is rerun over a longer window."""
+    values = (hmax, hit_end, out_rest, out_low, out_end, vdd)
+    if not all(math.isfinite(v) for v in values) or not vdd > 0:
+        raise TrimError(f"a shot's figures are not all numbers: {values}")
+    if hmax > 0.5 * vdd:
+        return True
+    if hit_end > 0.1 * vdd or out_rest - out_end > 0.5 * (out_rest - out_low):
+        return None
+    return False
+
+
 def choose_code(thresholds: dict[int, float], target: float = TARGET_FC) -> int:
     """The code whose threshold is nearest the target; on a tie, the lower code."""
     if not thresholds:
@@ -105,6 +255,14 @@ def tot_gain_ns(width_low_ns: float, width_high_ns: float) -> float:
 
 
 # NGSPICE SESSION
+
+@dataclass
+class Shot:
+    fires: bool
+    peak_mv: float | None  # OUT's rest less its lowest point; None for a shot halted at the pulse
+    rest_mv: float         # OUT - VTHR before the charge
+    vth_mv: float          # VTOP - VTHR at t = 0
+
 
 def signoff_env() -> tuple[Path, Path, Path, float]:
     """(run folder, header, netlist, vdd) that signoff gives a command; unset ones raise."""
@@ -163,6 +321,7 @@ class Session:
         self.folder = folder
         self.runs = 0
         self.retries = 0
+        self.reruns = 0
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{log_name}.sp").write_text(deck_text)
         self.log = open(folder / f"{log_name}.log", "w")
@@ -196,11 +355,13 @@ class Session:
     # a discriminator edge with the 1 ns step limit, and runs through with a finer one
     TRAN = ("tran 0.5n {stop} 0 1n", "tran 0.5n {stop} 0 0.5n", "tran 0.2n {stop} 0 0.2n")
 
-    def transient(self, q_fc: float, code: int, measures: list[str], stop: str = "400n") -> list[str]:
+    def transient(self, q_fc: float, code: int, measures: list[str], stop: str = "400n",
+                  before: tuple[str, ...] = ()) -> list[str]:
+        """A transient of q_fc at CODE; BEFORE goes in after the reset (which clears breakpoints)."""
         last: Exception | None = None
         for tran in self.TRAN:
             try:
-                return self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset",
+                return self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset", *before,
                                     tran.format(stop=stop), *measures)
             except TrimError as exc:
                 if "Timestep too small" not in str(exc):
@@ -219,17 +380,46 @@ class Session:
         except ValueError:
             raise TrimError(f"ngspice printed a garbled {name}: {vals[-1]!r}") from None
 
-    def fires(self, q_fc: float, code: int) -> bool:
-        """Does q_fc at CODE give a HIT pulse (HIT above half the supply at any time)?"""
-        out = self.transient(q_fc, code, ["meas tran hmax max v(hit)", "print hmax"])
-        return self.value(out, "hmax") > 0.5 * self.vdd
+    # Near threshold HIT rises at most ~130 ns after the charge starts (1e-5 fC over threshold,
+    # samples 1, 4 and 7 at tt), so a shot stops at 250 ns. One that has not settled by then is
+    # rerun over the 400 ns that fires() takes.
+    SHOT_STOP = "250n"
+    LONG_STOP = "400n"
 
-    def peak_mv(self, q_fc: float, code: int) -> float:
-        """The CSA's excursion below its rest (value just before the charge at 20 ns), mV."""
-        out = self.transient(q_fc, code, ["meas tran orest find v(out) at=19n",
-                                          "meas tran olow min v(out) from=20n to=400n",
-                                          "print orest", "print olow"])
-        return (self.value(out, "orest") - self.value(out, "olow")) * 1e3
+    def shot(self, q_fc: float, code: int, whole: bool = False) -> Shot:
+        """One charge at CODE: whether HIT fires, OUT's rest and the DAC's voltage at t = 0, and with
+        WHOLE, OUT's peak. Without it the transient halts once HIT is high, because that decides it."""
+        names = ("hmax", "hend", "orest", "trest", "olow", "oend", "vthmv")
+        halt = () if whole else (f"stop when v(hit) > {0.7 * self.vdd:.6g}",)
+        for stop in (self.SHOT_STOP, self.LONG_STOP):
+            out = self.transient(q_fc, code, [
+                "meas tran hmax max v(hit)",
+                "meas tran orest find v(out) at=19n",
+                "meas tran trest find v(xfe.vthr) at=19n",
+                "meas tran olow min v(out) from=20n",
+                "let hend = v(hit)[length(v(hit)) - 1]",
+                "let oend = v(out)[length(v(out)) - 1]",
+                "let vthmv = (v(xfe.vtop)[0] - v(xfe.vthr)[0]) * 1e3",
+                *(f"print {n}" for n in names)], stop=stop, before=halt)
+            v = {n: self.value(out, n) for n in names}
+            halted = any("condition met" in ln for ln in out)
+            if any("simulation interrupted" in ln for ln in out) and not halted:
+                raise TrimError(f"the transient of {q_fc:g} fC at code {code} stopped early; see the log")
+            fired = fire_decision(v["hmax"], v["hend"], v["orest"], v["olow"], v["oend"], self.vdd)
+            if halted and not fired:
+                raise TrimError(f"the transient of {q_fc:g} fC at code {code} halted with HIT at {v['hmax']:.4g} V")
+            if stop == self.LONG_STOP:
+                fired = v["hmax"] > 0.5 * self.vdd
+            if fired is not None:
+                break
+            self.reruns += 1
+        peak = None if halted else (v["orest"] - v["olow"]) * 1e3
+        return Shot(fired, peak, (v["orest"] - v["trest"]) * 1e3, v["vthmv"])
+
+    def fires(self, q_fc: float, code: int) -> bool:
+        """Does q_fc at CODE give a HIT pulse (HIT above half the supply at any time in 400 ns)?"""
+        out = self.transient(q_fc, code, ["meas tran hmax max v(hit)", "print hmax"], stop=self.LONG_STOP)
+        return self.value(out, "hmax") > 0.5 * self.vdd
 
     def tot_ns(self, q_fc: float, code: int) -> float:
         """HIT's pulse width for q_fc at CODE, from v(hit) written by wrdata. The transient runs
@@ -279,25 +469,63 @@ def nearest_code(s: Session, cache: dict[int, Threshold]) -> tuple[int, dict[int
 
 
 def search(s: Session, nominal: int) -> dict[str, float]:
-    cache: dict[int, Threshold] = {}
-    t_nom = threshold_at(s, nominal, cache)
-    chosen, thr = nearest_code(s, cache)
-    vth = {c: s.threshold_mv(c) for c in (0, nominal, CODES - 1)}
-    p_lo, p_hi = (s.peak_mv(q, nominal) for q in SLOPE_Q)
+    decisions: dict[int, dict[float, bool]] = {}
+    vth_seen: dict[int, float] = {}
+
+    def shot(q: float, code: int, whole: bool = False) -> Shot:
+        result = s.shot(q, code, whole)
+        decisions.setdefault(code, {})[q] = result.fires
+        vth_seen.setdefault(code, result.vth_mv)
+        return result
+
+    def fires(q: float, code: int) -> bool:
+        known = decisions.get(code, {})
+        return known[q] if q in known else shot(q, code).fires
+
+    # SLOPE AND DAC AT TRIM_TT
+    low, high = (shot(q, nominal, whole=True) for q in SLOPE_Q)
+    p_lo, p_hi = low.peak_mv, high.peak_mv
     slope = (p_hi - p_lo) / (SLOPE_Q[1] - SLOPE_Q[0])
+    vth = {c: s.threshold_mv(c) for c in (0, nominal, CODES - 1)}
+
+    # UNTRIMMED THRESHOLD
+    # The estimate is the charge whose peak reaches VTHR; the discriminator's own offset is not in it.
+    cache: dict[int, Threshold] = {}
+    rest_estimate = charge_at_peak(low.rest_mv, {SLOPE_Q[0]: p_lo, SLOPE_Q[1]: p_hi})
+    cache[nominal] = locate_threshold(lambda q: fires(q, nominal), rest_estimate, decisions[nominal],
+                                      span=SPAN_NOMINAL)
+    t_nom = cache[nominal]
+
+    # CODE SEARCH FROM THE PREDICTED CODE
+    estimate = code_estimate(nominal, t_nom.fc, {**vth_seen, **vth}, slope)
+    guess = predict_last_code(estimate)
+    c_lo = last_code_from(lambda c: fires(TARGET_FC, c), guess)
+    # each estimate starts from the nearest code already measured
+    for c in (c_lo, c_lo + 1):
+        if 0 <= c < CODES and c not in cache:
+            anchor = min((a for a in cache if not cache[a].bracket), key=lambda a: abs(a - c), default=nominal)
+            near = code_estimate(anchor, cache[anchor].fc, {**vth_seen, **vth}, slope)
+            cache[c] = locate_threshold(lambda q, code=c: fires(q, code), near(c), decisions.get(c),
+                                        span=SPAN_CODE)
+    thr = {c: cache[c].fc for c in (c_lo, c_lo + 1) if 0 <= c < CODES}
+    chosen = choose_code(thr)
+
     tot_lo, tot_hi = (s.tot_ns(q, chosen) for q in GAIN_Q)
     gain = tot_gain_ns(tot_lo, tot_hi)
     for c in sorted(cache):
         t = cache[c]
         note = f" ({t.bracket})" if t.bracket else ""
         print(f"  code {c:2d}: threshold {t.fc:.3f} fC, bracket {t.low:.3f}..{t.high:.3f}{note}")
-    print(f"  DAC threshold VREST - VTHR: code 0 {vth[0]:.3f} mV, code {nominal} {vth[nominal]:.3f} mV, "
+    print(f"  DAC threshold VTOP - VTHR: code 0 {vth[0]:.3f} mV, code {nominal} {vth[nominal]:.3f} mV, "
           f"code 63 {vth[CODES - 1]:.3f} mV; CSA slope at threshold {slope:.3f} mV/fC "
           f"(peaks {p_lo:.3f} and {p_hi:.3f} mV at {SLOPE_Q[0]} and {SLOPE_Q[1]} fC)")
+    print(f"  estimates: {rest_estimate:.3f} fC at code {nominal} from OUT's rest; code {guess} as the "
+          f"last to fire at {TARGET_FC:g} fC, found {c_lo}")
     print(f"  ToT at code {chosen}: {tot_lo:.3f} ns at {GAIN_Q[0]:g} fC, {tot_hi:.3f} ns at "
           f"{GAIN_Q[1]:g} fC, gain {gain:.3f} ns")
-    print(f"  nominal code {nominal}, chosen code {chosen}, {s.runs} ngspice commands, "
-          f"{s.retries} transients rerun with a finer step")
+    shots = sum(len(d) for d in decisions.values())
+    print(f"  nominal code {nominal}, chosen code {chosen}, {shots} shots ({s.reruns} rerun to "
+          f"{s.LONG_STOP}s), {s.runs} ngspice commands, {s.retries} transients rerun with a finer step")
     return {
         "dev_fc": abs(thr[chosen] - TARGET_FC),
         "untrimmed_fc": t_nom.fc,

@@ -119,3 +119,268 @@ def test_tot_gain_known_and_sign():
         trim.tot_gain_ns(850.0, 250.0)
     with pytest.raises(trim.TrimError):
         trim.tot_gain_ns(400.0, 400.0)
+
+
+# SEARCH FROM AN ESTIMATE
+
+def counted(fn):
+    calls = []
+
+    def wrapped(x):
+        calls.append(x)
+        return fn(x)
+    return wrapped, calls
+
+
+def test_grid_step_known_and_off_grid():
+    assert trim.grid_step(2.0) == 128
+    assert trim.grid_step(0.0) == 0
+    assert trim.grid_step(8.0) == 512
+    assert trim.grid_step(1.5 + 1 / 64) == 97
+    for bad in (1.5 + 1 / 128, -1 / 64, 8.0 + 1 / 64):
+        with pytest.raises(ValueError):
+            trim.grid_step(bad)
+
+
+def test_locate_gives_the_bisection_answer_for_any_estimate():
+    for true in (0.3, 1.7, 1.8671875, 2.0, 2.01, 3.41, 7.99):
+        expected = trim.bisect_threshold(lambda q: q >= true)
+        for estimate in (0.0, 0.5, true - 0.05, true, true + 0.03, 4.0, 8.0):
+            for span in (2, 4, 64):
+                got = trim.locate_threshold(lambda q: q >= true, estimate, span=span)
+                assert (got.fc, got.low, got.high, got.bracket) == \
+                    (expected.fc, expected.low, expected.high, expected.bracket)
+
+
+def test_locate_good_estimate_is_cheap():
+    fires, calls = counted(lambda q: q >= 2.02)
+    t = trim.locate_threshold(fires, 2.03, span=4)
+    assert (t.low, t.high) == (2.015625, 2.03125)
+    assert len(calls) <= 4
+
+
+def test_locate_wrong_estimate_still_finds_the_true_bracket():
+    # the estimate is 3 fC low, then 3 fC high: the bracket widens until it holds 4.3 fC
+    for estimate in (1.3, 7.3):
+        fires, calls = counted(lambda q: q >= 4.3)
+        t = trim.locate_threshold(fires, estimate, span=4)
+        assert t.low < 4.3 <= t.high and t.high - t.low == pytest.approx(1 / 64)
+        assert t.bracket == ""
+        assert len(calls) < 20
+
+
+def test_locate_uses_known_decisions():
+    fires, calls = counted(lambda q: q >= 1.9)
+    t = trim.locate_threshold(fires, 1.9, known={1.5: False, 2.5: True}, span=64)
+    assert t.low < 1.9 <= t.high
+    assert 1.5 not in calls and 2.5 not in calls
+    assert len(calls) == 6
+
+
+def test_locate_widens_no_further_than_a_known_decision():
+    # the estimate is 0.6 fC high: the lower end moves down to 1.5 fC, known not to fire, and stops
+    fires, calls = counted(lambda q: q >= 1.57)
+    t = trim.locate_threshold(fires, 2.184, known={1.5: False, 2.5: True}, span=16)
+    assert (t.low, t.high) == (1.5625, 1.578125)
+    assert min(calls) > 1.5
+    assert len(calls) <= 7
+
+
+def test_locate_ends_of_the_range():
+    assert trim.locate_threshold(lambda q: True, 3.0).bracket == "fires at rest"
+    assert trim.locate_threshold(lambda q: True, 3.0).fc == 0.0
+    assert trim.locate_threshold(lambda q: False, 3.0).bracket == "no fire at qmax"
+    assert trim.locate_threshold(lambda q: False, 3.0).fc == 8.0
+
+
+def test_locate_garbled_known_fails():
+    with pytest.raises(ValueError):
+        trim.locate_threshold(lambda q: q >= 2.0, 2.0, known={2.5: False, 1.5: True})
+    with pytest.raises(ValueError):
+        trim.locate_threshold(lambda q: q >= 2.0, 2.0, known={2.001: True})
+    with pytest.raises(ValueError):
+        trim.locate_threshold(lambda q: q >= 2.0, 2.0, span=1)
+
+
+def test_last_code_from_agrees_with_the_binary_search_for_any_guess():
+    for first in (0.5, 1.95, 2.5):
+        thr = [first + 0.06 * c for c in range(64)]
+        expected = trim.last_code_below(lambda c: thr[c] < 2.0)
+        for guess in (-5, -1, 0, 10, expected, expected + 1, 40, 63, 80):
+            assert trim.last_code_from(lambda c: thr[c] < 2.0, guess) == expected
+
+
+def test_last_code_from_right_guess_costs_two_runs():
+    thr = [0.5 + 0.06 * c for c in range(64)]       # 2 fC between codes 24 and 25
+    fires, calls = counted(lambda c: thr[c] < 2.0)
+    assert trim.last_code_from(fires, 24) == 24
+    assert sorted(calls) == [24, 25]
+    fires, calls = counted(lambda c: thr[c] < 2.0)
+    assert trim.last_code_from(fires, 30) == 24
+    assert len(calls) <= 6
+
+
+def test_charge_at_peak_known_in_both_orders():
+    assert trim.charge_at_peak(8.0, {1.5: 6.0, 2.5: 10.0}) == pytest.approx(2.0)
+    assert trim.charge_at_peak(8.0, {2.5: 10.0, 1.5: 6.0}) == pytest.approx(2.0)
+    assert trim.charge_at_peak(4.0, {1.5: 6.0, 2.5: 10.0}) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        trim.charge_at_peak(8.0, {1.5: 10.0, 2.5: 6.0})
+    with pytest.raises(ValueError):
+        trim.charge_at_peak(8.0, {1.5: 6.0})
+
+
+def test_code_estimate_known():
+    # 0.33 mV a code, 4.4 mV/fC, 1.8 fC at code 32
+    vth = {0: -2.0, 32: 8.56, 63: 18.79}
+    est = trim.code_estimate(32, 1.8, vth, 4.4)
+    assert est(32) == pytest.approx(1.8)
+    assert est(34) == pytest.approx(1.8 + 2 * 0.33 / 4.4)
+    assert est(0) == pytest.approx(1.8 - 10.56 / 4.4)
+    assert est(63) == pytest.approx(1.8 + 10.23 / 4.4)
+    # extended past the codes that are known
+    assert trim.code_estimate(32, 1.8, {32: 8.56, 34: 9.22}, 4.4)(36) == pytest.approx(1.8 + 4 * 0.33 / 4.4)
+    assert trim.predict_last_code(est) == 32 + int(0.2 / (0.33 / 4.4))
+    assert trim.predict_last_code(lambda c: 5.0) == -1
+    assert trim.predict_last_code(lambda c: 0.0) == 63
+    with pytest.raises(ValueError):
+        trim.code_estimate(32, 1.8, vth, -4.4)
+    with pytest.raises(ValueError):
+        trim.code_estimate(32, 1.8, {0: -2.0, 63: 18.79}, 4.4)
+
+
+def test_fire_decision():
+    # rest 0.811 V, lowest 0.803 V
+    assert trim.fire_decision(1.2, 0.0, 0.811, 0.803, 0.806, 1.2) is True
+    assert trim.fire_decision(1e-5, 0.0, 0.811, 0.803, 0.808, 1.2) is False
+    # OUT still less than half way back, or HIT rising at the end: undecided
+    assert trim.fire_decision(1e-5, 0.0, 0.811, 0.803, 0.806, 1.2) is None
+    assert trim.fire_decision(0.3, 0.3, 0.811, 0.803, 0.808, 1.2) is None
+    with pytest.raises(trim.TrimError):
+        trim.fire_decision(float("nan"), 0.0, 0.811, 0.803, 0.808, 1.2)
+    with pytest.raises(trim.TrimError):
+        trim.fire_decision(1e-5, 0.0, 0.811, 0.803, 0.808, 0.0)
+
+
+# THE WHOLE SEARCH ON A MADE-UP CHANNEL
+
+class FakeSession:
+    """Threshold of code c: base + 0.075 fC a code from TRIM_TT; OUT's rest puts the first estimate
+    OFFSET fC off, as the discriminator's offset does."""
+    LONG_STOP = "400n"
+
+    def __init__(self, base, offset, nominal=32, fc_per_code=0.075):
+        self.base, self.offset, self.nominal, self.step = base, offset, nominal, fc_per_code
+        self.runs = self.retries = self.reruns = 0
+        self.shots = []
+
+    def vth(self, code):
+        return 10.0 + 0.33 * (code - self.nominal)
+
+    def threshold(self, code):
+        return self.base + self.step * (code - self.nominal)
+
+    def shot(self, q, code, whole=False):
+        self.shots.append((q, code))
+        self.runs += 1
+        fired = q >= self.threshold(code)
+        peak = None if fired and not whole else 4.4 * q
+        rest = 4.4 * (self.threshold(code) - self.offset)
+        return trim.Shot(fired, peak, rest, self.vth(code))
+
+    def fires(self, q, code):
+        return self.shot(q, code).fires
+
+    def threshold_mv(self, code):
+        return self.vth(code)
+
+    def tot_ns(self, q, code):
+        return 160.0 + 20.0 * q
+
+
+# the DAC's step in fC differs from the voltage over the slope in the last cases, so the code's
+# estimates are wrong too
+@pytest.mark.parametrize("base, offset, step", [(1.867, 0.0, 0.075), (1.867, 0.4, 0.075), (0.648, -0.8, 0.075),
+                                                (3.414, 0.7, 0.075), (2.0, 0.0, 0.075), (5.5, 0.0, 0.075),
+                                                (1.93, 0.2, 0.075), (0.648, 0.0, 0.09), (3.414, 0.0, 0.06)])
+def test_search_agrees_with_the_full_bisection(base, offset, step, capsys):
+    fake = FakeSession(base, offset, fc_per_code=step)
+    figs = trim.search(fake, 32)
+    reference = FakeSession(base, offset, fc_per_code=step)
+    cache = {}
+    untrimmed = trim.threshold_at(reference, 32, cache).fc
+    chosen, thr = trim.nearest_code(reference, cache)
+    assert figs["chosen_code"] == chosen
+    assert figs["untrimmed_fc"] == untrimmed
+    assert figs["trimmed_fc"] == thr[chosen]
+    assert figs["slope_mv_per_fc"] == pytest.approx(4.4)
+    assert figs["tot_gain_ns"] == pytest.approx(600.0)
+    assert len(fake.shots) < len(reference.shots)
+    assert "chosen code" in capsys.readouterr().out
+
+
+# A SHOT FROM NGSPICE'S OUTPUT
+
+def shot_session(outputs):
+    """A Session whose transients answer with OUTPUTS in turn, and note their stop times."""
+    s = object.__new__(trim.Session)
+    s.vdd, s.runs, s.retries, s.reruns = 1.2, 0, 0, 0
+    s.stops = []
+
+    def transient(q_fc, code, measures, stop="400n", before=()):
+        s.stops.append((stop, before))
+        return outputs.pop(0)
+    s.transient = transient
+    return s
+
+
+def printed(hmax, hend, orest, olow, oend, trest=0.805, vthmv=8.2, extra=()):
+    return list(extra) + [f"hmax = {hmax}", f"hend = {hend}", f"orest = {orest}", f"trest = {trest}",
+                          f"olow = {olow}", f"oend = {oend}", f"vthmv = {vthmv}"]
+
+
+def test_shot_halted_at_the_pulse():
+    s = shot_session([printed(0.889, 0.889, 0.811, 0.8045, 0.805,
+                              extra=["1 : condition met: stop  when v(hit) > 0.84", "tran simulation interrupted"])])
+    r = s.shot(1.9, 32)
+    assert r.fires is True and r.peak_mv is None
+    assert r.rest_mv == pytest.approx(6.0)
+    assert s.stops == [("250n", ("stop when v(hit) > 0.84",))]
+
+
+def test_shot_whole_gives_the_peak_and_no_halt():
+    s = shot_session([printed(1e-5, 0.0, 0.811, 0.803, 0.809)])
+    r = s.shot(1.5, 32, whole=True)
+    assert r.fires is False
+    assert r.peak_mv == pytest.approx(8.0)
+    assert s.stops == [("250n", ())]
+
+
+def test_shot_not_settled_is_rerun_over_400ns():
+    # OUT only a quarter of the way back at 250 ns; the 400 ns run fires late
+    s = shot_session([printed(1e-5, 0.0, 0.811, 0.803, 0.805), printed(1.2, 1.2, 0.811, 0.803, 0.809)])
+    assert s.shot(2.0, 32).fires is True
+    assert [stop for stop, _ in s.stops] == ["250n", "400n"] and s.reruns == 1
+
+
+def test_shot_interrupted_without_its_condition_fails():
+    s = shot_session([printed(1e-5, 0.0, 0.811, 0.803, 0.809, extra=["tran simulation interrupted"])])
+    with pytest.raises(trim.TrimError):
+        s.shot(2.0, 32)
+
+
+def test_shot_halted_without_a_pulse_fails():
+    s = shot_session([printed(0.1, 0.1, 0.811, 0.803, 0.809, extra=["1 : condition met: stop  when v(hit) > 0.84"])])
+    with pytest.raises(trim.TrimError):
+        s.shot(2.0, 32)
+
+
+def test_shot_garbled_or_missing_output_fails():
+    bad = printed(1e-5, 0.0, 0.811, 0.803, 0.809)
+    bad[2] = "orest = abc"
+    with pytest.raises(trim.TrimError):
+        shot_session([bad]).shot(2.0, 32)
+    with pytest.raises(trim.TrimError):
+        shot_session([printed(1e-5, 0.0, 0.811, 0.803, 0.809)[:-1]]).shot(2.0, 32)
+    with pytest.raises(trim.TrimError):
+        shot_session([printed("nan", 0.0, 0.811, 0.803, 0.809)]).shot(2.0, 32)

@@ -84,7 +84,7 @@ every corner.
 | disc | knit_frontend; a slow bench current into the strip ramps OUT through VTHR | edges, hys_ramp_mv, hys_static_mv, the edges' delays |
 | trimdac | the four blocks, the discriminator on a supply branch of its own; codes 63, 0, 32 and 31 | vtop_shift_mv, vrest_shift_mv, supply_shift_pct, the thresholds, lsb_mv, dnl_msb_lsb |
 | supply | knit_frontend; VDDA steps of +/-20 mV with 10 ns edges, and an ac sweep from VDDA | false_hits, margin_min_mv, psr_max |
-| trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge, then a binary search over the code | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns |
+| trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge from an estimate, then a search over the code from the one that the DAC's voltages predict | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns |
 | threshold (knit.threshold) | knit_frontend at TRIM_TT, no mismatch | threshold_fc, rest_offset_mv |
 | core (knit_core.toml) | knit_frontend without the strip, an ac drive in the IN-INA joint | gain_db, rest_offset_mv |
 | trimcodes | knit_frontend at rest; every trim code from 63 down to 0 | dac_lsb_mv, dac_nonmonotonic_steps, and VTOP - VTHR at each code (codes.txt) |
