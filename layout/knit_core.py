@@ -305,14 +305,41 @@ def sink_array(channel):
 
 
 # M1 (MIDDLE), MREP (P) AND THRESHOLD TOP (T) UNITS: PMOS W=2U L=2U
+# Each unit's source runs up to its series switch (2U/0.13U) in the row above: HOLD gates M1's,
+# VSSA the always-on twins of Mrep and MT.
 PMOS_ROW = 'DTPTPTPTPTP1PTPTPTPTPTD'
-PMOS_UNIT = {'1': (['OUT', 'IN'], 'VG'), 'P': (['VREST', 'VGR'], 'VGR'), 'T': (['VTOP', 'X'], 'VGT'),
-             'D': (['VDDA', 'VDDA'], 'VDDA')}
+PMOS_UNIT = {'1': ('S1', 'IN', 'VG', 'OUT', 'HOLD'), 'P': ('SP', 'VGR', 'VGR', 'VREST', 'VSSA'),
+             'T': ('ST', 'X', 'VGT', 'VTOP', 'VSSA')}
+UNIT_PITCH, UNIT_Y, SWITCH_Y = 3.2, 83.5, 94.4
+
+
+def unit_row(channel):
+    units = {net: bus(net, 86.4 + i * BUS_PITCH)
+             for i, net in enumerate(['OUT', 'IN', 'VG', 'VREST', 'VGR', 'VTOP', 'X', 'VGT', 'VDDA'])}
+    gates = {'VSSA': bus('VSSA', 97.4), 'HOLD': bus('HOLD', 98.2)}
+    count = {'P': 0, 'T': 0}
+    for i, kind in enumerate(PMOS_ROW):
+        x = 2 + i * UNIT_PITCH
+        if kind == 'D':
+            mos('pmos', x, UNIT_Y, dict(w='2u', l='2u', ng=1), ['VDDA', 'VDDA'], ['VDDA'], units)
+            continue
+        inner, drain, gate, rail, switch_gate = PMOS_UNIT[kind]
+        if kind in count:
+            count[kind] += 1
+            inner = f'{inner}{count[kind]}'
+        routes = dict(units, INNER=bus(inner, 93.6), **gates)
+        mos('pmos', x, UNIT_Y, dict(w='2u', l='2u', ng=1), ['INNER', drain], [gate], routes)
+        mos('pmos', x, SWITCH_Y, dict(w='2u', l='0.13u', ng=1), ['INNER', rail], [switch_gate], routes)
+    rect(PSD, 1.82, UNIT_Y - 0.3, 2 + (len(PMOS_ROW) - 1) * UNIT_PITCH + 2.86, UNIT_Y + 2.3)
+    for i, net in enumerate(units):
+        join(net, 66.0 + i * BUS_PITCH, units[net], channel[net])
+    join('VSSA', 65.0, gates['VSSA'], channel['VSSA'])
+    label('HOLD', M2, gates['HOLD'].xs[0], gates['HOLD'].y)
 
 
 def pmos_zone(channel):
-    rect(NWELL, 0, 62.0, 94.0, 95.2)
-    ring(0.5, 62.5, 93.5, 94.7, 'n')
+    rect(NWELL, 0, 62.0, 94.0, 99.7)
+    ring(0.5, 62.5, 93.5, 99.2, 'n')
     ring_drop(40.0, 62.8)
     channel['VDDA'].drop(40.0)
     drop('VDDA', 40.0, channel['VDDA'].y, 62.8)
@@ -342,15 +369,7 @@ def pmos_zone(channel):
     join('VBP', 85.0, ends['VBP'], channel['VBP'])
     join('VBPF', 86.0, ends['VBPF'], channel['VBPF'])
 
-    # M1 AND ITS TWINS
-    units = {net: bus(net, 86.4 + i * BUS_PITCH)
-             for i, net in enumerate(['OUT', 'IN', 'VG', 'VREST', 'VGR', 'VTOP', 'X', 'VGT', 'VDDA'])}
-    for i, kind in enumerate(PMOS_ROW):
-        diffs, gate = PMOS_UNIT[kind]
-        mos('pmos', 2 + i * 3.2, 83.5, dict(w='2u', l='2u', ng=1), diffs, [gate], units)
-    rect(PSD, 1.82, 83.2, 2 + (len(PMOS_ROW) - 1) * 3.2 + 2.86, 85.8)
-    for i, net in enumerate(units):
-        join(net, 66.0 + i * BUS_PITCH, units[net], channel[net])
+    unit_row(channel)
 
 
 # P-SUBSTRATE FILTER RESISTORS
@@ -433,9 +452,9 @@ def main():
     drop('VSSA', 30.0, 18.9, channel['VSSA'].y)
 
     # THRESHOLD SHUNT
-    shunt = {'VTOP': bus('VTOP', 10.5), 'VSSA': bus('VSSA', 11.3), 'X': bus('X', 12.1)}
-    mos('nmos', 53, 9.0, dict(w='0.6u', l='0.5u', ng=1), ['VTOP', 'VSSA'], ['X'], shunt)
-    join('VTOP', 55.2, shunt['VTOP'], channel['VTOP'])
+    # Its drain VSH is a port of its own, joined to VTOP a level up, where a probe can break the loop.
+    shunt = {'VSH': bus('VSH', 10.5), 'VSSA': bus('VSSA', 11.3), 'X': bus('X', 12.1)}
+    mos('nmos', 53, 9.0, dict(w='0.6u', l='0.5u', ng=1), ['VSH', 'VSSA'], ['X'], shunt)
     join('X', 56.0, shunt['X'], channel['X'])
     shunt['VSSA'].tap(56.6)
 
@@ -447,6 +466,7 @@ def main():
     for b in buses:
         if b.xs:
             b.draw()
+    label('VSH', M2, min(shunt['VSH'].xs), shunt['VSH'].y)
     for i, net in enumerate(['VSSA', 'IN', 'INA', 'OUT', 'VREST', 'IDIS', 'VTOP', 'VBP', 'VBPC', 'VBN',
                              'VBNC', 'VDDA']):
         label(net, M2, min(channel[net].xs) - 0.1, channel[net].y)
