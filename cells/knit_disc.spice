@@ -63,12 +63,20 @@ XMRN2 WAIT RB   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * HOLD LOGIC
-* ARM is set once OUT has stayed near its rest with HIT low, and cleared by HOLD. HOLD is set when
-* HIT rises with ARM set, and cleared when HIT falls. A current that M1 cannot carry then gives one
-* held pulse, and HIT stays high after it, as it would with no hold.
+* ARM is charged once OUT has stayed near its rest with HIT low, and cleared by HOLD. It is a node
+* on a cap, not a latch, so it holds through a leading edge and leaks away under a held HIT: with
+* the channel fired at rest (a trim code under the rest) the only state is HIT high and no hold.
+* HOLD is set when HIT rises with ARM set, and cleared when HIT falls. A current that M1 cannot
+* carry then gives one held pulse, and HIT stays high after it, as it would with no hold.
 XN1 SETA  WAIT  HIT   VDDA VSSA knit_nor2
-XN2 ARM   HOLDD ARMB  VDDA VSSA knit_nor2
-XN3 ARMB  SETA  ARM   VDDA VSSA knit_nor2
+XMSN  SETAB SETA  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMSP  SETAB SETA  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMAP  ARM   SETAB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMAN  ARM   HOLDD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMAL  ARM   IDISC VSSA VSSA sg13_lv_nmos w=0.3u l=10u       ; ~70 nA: ARM lasts ~400 ns once its set ends
+XCAR  ARM   VSSA cap_cmim w=6u l=6u                       ; ~50 fF
+XMBN  ARMB  ARM   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMBP  ARMB  ARM   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XN4 SETH  HITB  ARMB  VDDA VSSA knit_nor2
 XN5 HOLDB SETH  HOLDI VDDA VSSA knit_nor2
 XN6 HOLDI HITB  HOLDB VDDA VSSA knit_nor2
@@ -92,8 +100,8 @@ XWO  O2    VSSA cparasitic c=2f
 XWQ  NEARB VSSA cparasitic c=2f
 XWI  IDISC VSSA cparasitic c=3f     ; bias rail along the tail sources
 XWL1 SETA  VSSA cparasitic c=2f     ; logic nets, ~20 um each
-XWL2 ARM   VSSA cparasitic c=2f
 XWL3 ARMB  VSSA cparasitic c=2f
+XWL11 SETAB VSSA cparasitic c=1f
 XWL4 SETH  VSSA cparasitic c=2f
 XWL5 HOLDB VSSA cparasitic c=2f
 XWL6 HOLDI VSSA cparasitic c=2f

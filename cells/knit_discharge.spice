@@ -132,8 +132,8 @@ XMKC10 X VGN2 NK10 VSSA sg13_lv_nmos w=5u l=1u
 * SHUNT
 * It takes what the DAC and the top leave of ITOP. At MI's current density, so X sits near IN and the sink units see M2's drain.
 XMSH  VSH X VSSA VSSA sg13_lv_nmos w=0.6u l=0.5u    ; VSH is joined to VTOP outside, so a probe can break the shunt's loop
-* R and C at X cancel the pole of VTOP, so the shunt's loop crosses at 1.5-2.5 MHz with 72-87 deg of margin.
-XRX   X XZ VSSA rppd w=0.5u l=48u b=11
+* R and C at X cancel the pole of VTOP, so the shunt's loop crosses near 1 MHz with one pole.
+XRX   X XZ VSSA rppd w=0.5u l=24u b=11                 ; ~150 kOhm, zero ~480 kHz: X's wiring pole stays past the crossover
 XCX   XZ VSSA cap_cmim w=38u l=38u
 XCT   VTOP VSSA cap_cmim w=54u l=54u                ; holds VTOP and VTHR against the discriminator's input kick
 .ends knit_discharge

@@ -380,7 +380,7 @@ def resistors(channel):
     for i, (left, right) in enumerate(RESISTORS):
         x = 96 + i * 9.2
         ends = {left: bus(left, 64.3), right: bus(right, 65.1)}
-        resistor(x, 66.3, dict(w='0.5u', l='48u', b=11), [left, right], ends)
+        resistor(x, 66.3, dict(w='0.5u', l='24u' if left == 'X' else '48u', b=11), [left, right], ends)
         join(left, x + 5.0, ends[left], channel[left])
         join(right, x + 6.0, ends[right], channel[right])
 
