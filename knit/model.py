@@ -10,14 +10,21 @@ from pathlib import Path
 from knit import waves
 from knit.trim import ROOT, Session, TrimError, deck, signoff_env, trim_tt
 
-Q_CAL = 25.0            # fC, the pulse that gives Cf_eff, eta and the rise
-Q_TEST = (10.0, 40.0)   # fC, where the model is held to the transistors
-Q_FLOOR = 100.0         # fC, past the CSA's clipping
+Q_CAL = 25.0                # fC, the pulse that gives Cf_eff and the rise
+Q_BALANCE = (25.0, 60.0)    # fC, the charge balances that give eta and the hold's charge
+Q_TEST = (10.0, 40.0)       # fC, where the model is held to the transistors
+Q_FLOOR = 100.0             # fC, past the CSA's clipping
 DC_STOP, DC_STEP = 100e-9, 0.5e-9
+DC_FINE = 200               # steps of the second DC sweep, across the knee's far end
 KNEE_FIT = (0.002, 0.150)   # V of x = rest - OUT used in the knee's fit
+X_OFF = 0.3                 # V under the rest, where M1 carries ~1e-4 of ID, so the DC current there is ID
 RAMP = (0.7, 0.35)          # fractions of the peak excursion that bound the ramp's slope
 T0 = 20e-9                  # s, the charge's start in the trim bench's deck
 PULSE_STEP = 4              # every 4th point of the pulse goes into its fit
+SHOLD = 0.01                # V, the width of the model's step in HOLD (shold)
+THOLD = 5e-9                # s, the model's time to pass the hold's charge (thold)
+HELD = 0.99                 # HOLD's level above which M1 counts as cut
+EDGE = 5e-9                 # s, how far HOLD's edges may trail HIT's
 
 
 class ModelError(RuntimeError):
@@ -35,6 +42,9 @@ class Params:
     vtop: float
     vin: float
     vfloor: float
+    qhold: float = 0.0    # C
+    thold: float = THOLD  # s
+    shold: float = SHOLD  # V
 
     def model_line(self, name: str) -> str:
         values = " ".join(f"{k}={v:.6g}" for k, v in asdict(self).items())
@@ -43,18 +53,20 @@ class Params:
 
 # FITS
 
-def knee_fit(x: list[float], i: list[float]) -> tuple[float, float, float]:
+def knee_fit(x: list[float], i: list[float], idis: float | None = None) -> tuple[float, float, float]:
     """ID and a of i = ID (1 - exp(-x/a)) by least squares over a log grid of a (0.5 mV to
-    0.5 V, 0.2% steps), ID in closed form at each a. Returns (ID, a, rms residual)."""
+    0.5 V, 0.2% steps), ID in closed form at each a, or held at IDIS when given. Returns (ID, a,
+    rms residual)."""
     if len(x) != len(i) or len(x) < 3:
         raise ModelError(f"the knee's fit needs at least 3 points, got {len(x)}")
     if any(v <= 0 for v in x):
         raise ModelError("the knee's fit takes points below the rest only (x > 0)")
+    held = idis
     best = None
     a = 0.5e-3
     while a < 0.5:
         f = [knee(v, a) for v in x]
-        idis = sum(fi * ii for fi, ii in zip(f, i)) / sum(fi * fi for fi in f)
+        idis = held if held is not None else sum(fi * ii for fi, ii in zip(f, i)) / sum(fi * fi for fi in f)
         err = sum((ii - idis * fi) ** 2 for fi, ii in zip(f, i))
         if best is None or err < best[2]:
             best = (idis, a, err)
@@ -65,6 +77,14 @@ def knee_fit(x: list[float], i: list[float]) -> tuple[float, float, float]:
     if a <= 0.5e-3 * 1.002 or a >= 0.5 / 1.002:
         raise ModelError(f"the knee's fit ends at the edge of its range (a = {a:.3g} V)")
     return idis, a, math.sqrt(err / len(x))
+
+
+def current_at(i: list[float], x: list[float], level: float) -> float:
+    """The DC sweep's current I where OUT first stands LEVEL under its rest (X), interpolated."""
+    for k in range(1, len(x)):
+        if x[k - 1] < level <= x[k]:
+            return i[k - 1] + (i[k] - i[k - 1]) * (level - x[k - 1]) / (x[k] - x[k - 1])
+    raise ModelError(f"the DC sweep never takes OUT {1e3 * level:.4g} mV under its rest")
 
 
 def crossing(t: list[float], y: list[float], level: float, t_start: float, rising: bool) -> float:
@@ -78,10 +98,12 @@ def crossing(t: list[float], y: list[float], level: float, t_start: float, risin
     raise ModelError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {t_start:.4g} s")
 
 
-def ramp_slope(t: list[float], out: list[float], vrest: float, a: float) -> float:
-    """ID/Cf_eff in V/s from the recovery after a charge: OUT rises from x1 to x2 below its rest
-    (RAMP, fractions of the peak excursion) in a time that the knee's law fixes,
-    t2 - t1 = a (ln(e^(x1/a) - 1) - ln(e^(x2/a) - 1)) / S."""
+def ramp_slope(t: list[float], out: list[float], vrest: float, held: list[float]) -> float:
+    """ID/Cf_eff in V/s from the recovery after a charge while HOLD cuts M1 (HELD, its level at
+    each point): OUT rises straight from x1 to x2 below its rest (RAMP, fractions of the peak
+    excursion). A window that HOLD does not cover throughout would read the knee, so it raises."""
+    if len(held) != len(t):
+        raise ModelError(f"HOLD's record has {len(held)} points against OUT's {len(t)}")
     t_low, v_low = min(zip(t, out), key=lambda p: p[1])
     peak = vrest - v_low
     if not peak > 0:
@@ -89,27 +111,73 @@ def ramp_slope(t: list[float], out: list[float], vrest: float, a: float) -> floa
     x1, x2 = RAMP[0] * peak, RAMP[1] * peak
     t1 = crossing(t, out, vrest - x1, t_low, rising=True)
     t2 = crossing(t, out, vrest - x2, t1, rising=True)
-    span = a * (math.log(math.expm1(x1 / a)) - math.log(math.expm1(x2 / a)))
-    return span / (t2 - t1)
+    inside = [h for tk, h in zip(t, held) if t1 <= tk <= t2]
+    if not inside or min(inside) < HELD:
+        raise ModelError(f"HOLD does not cut M1 over the ramp's window {t1:.4g}..{t2:.4g} s")
+    return (x1 - x2) / (t2 - t1)
 
 
-def charge_gain(t: list[float], out: list[float], vrest: float, idis: float, a: float, q: float) -> float:
-    """eta from the charge balance of one pulse: integrated over a pulse that returns to its
-    rest, Cf dV/dt = -eta i_in + ID k(x) gives eta Q = the integral of ID k(x) dt."""
-    if not q > 0:
-        raise ModelError(f"the charge must be positive, got {q}")
+def discharged(t: list[float], out: list[float], vrest: float, idis: float, a: float,
+               held: list[float]) -> float:
+    """The charge that the model's discharge takes over a pulse that returns to its rest, the
+    integral of ID k dt on the transistors' OUT, with k = 1 where HOLD cuts M1 (HELD, its level
+    at each point). Cf dV/dt = -eta i_in - i_hold + ID k makes it eta Q + the hold's charge."""
+    if len(held) != len(t):
+        raise ModelError(f"HOLD's record has {len(held)} points against OUT's {len(t)}")
     if abs(out[-1] - vrest) > 0.01 * (vrest - min(out)):
         raise ModelError(f"OUT ends {1e3 * (vrest - out[-1]):.3g} mV from its rest: the pulse is not over")
     total = 0.0
     for k in range(1, len(t)):
         x = vrest - 0.5 * (out[k] + out[k - 1])
-        total += idis * knee(x, a) * (t[k] - t[k - 1])
-    return total / q
+        total += idis * held_knee(x, a, 0.5 * (held[k] + held[k - 1])) * (t[k] - t[k - 1])
+    return total
+
+
+def charge_line(balances: dict[float, float]) -> tuple[float, float]:
+    """(eta, the hold's charge in C) from the charge that two pulses discharge, {Q: charge} in C:
+    the slope and the intercept of the line through them."""
+    if len(balances) != 2:
+        raise ModelError(f"the charge line takes two pulses, got {len(balances)}")
+    (q1, b1), (q2, b2) = sorted(balances.items())
+    if not 0 < q1 < q2:
+        raise ModelError(f"the charge line needs two positive charges, got {q1:.4g} and {q2:.4g} C")
+    eta = (b2 - b1) / (q2 - q1)
+    qhold = b1 - eta * q1
+    if not eta > 0:
+        raise ModelError(f"the charge balances give eta = {eta:.4g}")
+    if qhold < 0:
+        raise ModelError(f"the charge balances give a negative hold charge ({qhold:.4g} C)")
+    return eta, qhold
 
 
 def knee(x: float, a: float) -> float:
     """k(x) = 1 - exp(-x/a) below the rest, its tangent x/a above it, as in the model."""
     return -math.expm1(-x / a) if x >= 0 else x / a
+
+
+def hold_level(v_hold: float, vdd: float, width: float = SHOLD) -> float:
+    """How far HOLD cuts M1, 0 to 1: the model's smooth step about half the supply."""
+    return 0.5 * (1 + math.tanh((v_hold - 0.5 * vdd) / (2 * width)))
+
+
+def held_knee(x: float, a: float, h: float) -> float:
+    """The share of ID that discharges Cf with M1 cut to 1 - H: h + (1 - h) k(x), as in the model."""
+    return h + (1 - h) * knee(x, a)
+
+
+def resample(t: list[float], y: list[float], dt: float, n: int) -> list[float]:
+    """Y at 0, DT, ... (N points), linear between samples and held beyond the record's ends."""
+    out = []
+    j = 0
+    for step in range(n):
+        now = step * dt
+        while j + 1 < len(t) and t[j + 1] <= now:
+            j += 1
+        if now <= t[0] or j + 1 >= len(t):
+            out.append(y[0] if now <= t[0] else y[-1])
+        else:
+            out.append(y[j] + (y[j + 1] - y[j]) * (now - t[j]) / (t[j + 1] - t[j]))
+    return out
 
 
 def charge_current(t: float, q: float, t0: float) -> float:
@@ -124,18 +192,27 @@ def charge_current(t: float, q: float, t0: float) -> float:
     return level * (t0 + 61e-9 - t) / 1e-9
 
 
-def pulse_response(p: Params, times: list[float], q: float, t0: float, dt: float = 0.2e-9) -> list[float]:
-    """OUT of the model's equation at TIMES for charge Q at T0, by explicit Euler steps of DT."""
+def pulse_response(p: Params, times: list[float], q: float, t0: float,
+                   hold: tuple[list[float], list[float]] | None = None, dt: float = 0.2e-9) -> list[float]:
+    """OUT of the model's equation at TIMES for charge Q at T0, by explicit Euler steps of DT.
+    HOLD, (times, level 0 to 1), is the hold to drive the model with; none leaves M1 on."""
+    steps = int(times[-1] / dt) + 2
+    held = resample(hold[0], hold[1], dt, steps) if hold else [0.0] * steps
     u = w = p.vrest
+    r = 0.0
     out: list[float] = []
     j = 0
-    for n in range(int(times[-1] / dt) + 2):
+    for n in range(steps):
         now = n * dt
         while j < len(times) and times[j] <= now:
             out.append(w)
             j += 1
-        u += dt * (-p.eta * charge_current(now, q, t0) + p.id * knee(p.vrest - w, p.a)) / p.cf
+        h = held[n]
+        k = held_knee(p.vrest - w, p.a, h)
+        leak = p.qhold * h * (h - r) / p.thold
+        u += dt * (-p.eta * charge_current(now, q, t0) - leak + p.id * k) / p.cf
         w += dt * (u - w) / p.tau
+        r += dt * (h - r) / p.thold
     return out
 
 
@@ -156,14 +233,15 @@ def golden(f, lo: float, hi: float, steps: int) -> float:
     return 0.5 * (lo + hi)
 
 
-def pulse_fit(p: Params, t: list[float], out: list[float], q: float, t0: float) -> tuple[float, float, float]:
+def pulse_fit(p: Params, t: list[float], out: list[float], q: float, t0: float,
+              hold: tuple[list[float], list[float]] | None = None) -> tuple[float, float, float]:
     """Cf_eff within 10% of P.cf, and the rise tau (5 to 150 ns), by least squares of the
-    model's pulse against OUT. Returns (cf, tau, rms error in V)."""
+    model's pulse against OUT, the model driven by the same HOLD. Returns (cf, tau, rms error in V)."""
     if len(t) != len(out) or len(t) < 10:
         raise ModelError(f"the pulse fit needs a waveform, got {len(t)} points")
 
     def error(cf: float, tau: float) -> float:
-        model_out = pulse_response(replace(p, cf=cf, tau=tau), t, q, t0)
+        model_out = pulse_response(replace(p, cf=cf, tau=tau), t, q, t0, hold)
         return sum((m - o) ** 2 for m, o in zip(model_out, out)) / len(out)
 
     def best_tau(cf: float) -> float:
@@ -175,6 +253,21 @@ def pulse_fit(p: Params, t: list[float], out: list[float], q: float, t0: float) 
         if not lo * 1.01 < value < hi * 0.99:
             raise ModelError(f"the pulse fit's {name} ends at the edge of its range ({value:.4g})")
     return cf, tau, math.sqrt(error(cf, tau))
+
+
+def held_width(hit: list[tuple[float, float | None]], hold: list[tuple[float, float | None]],
+               edge: float = EDGE) -> tuple[float, float]:
+    """(HIT's width, HOLD's width) in s for one charge, given each one's pulses as
+    knit.waves.pulses gives them. HOLD must rise and fall once, each edge within EDGE after
+    HIT's: a hold that did not follow HIT would leave the knee in the ToT."""
+    if len(hit) != 1 or hit[0][1] is None:
+        raise ModelError(f"expected one complete HIT pulse, saw {len(hit)}")
+    if len(hold) != 1 or hold[0][1] is None:
+        raise ModelError(f"expected one complete HOLD pulse within HIT's, saw {len(hold)}")
+    (h0, h1), (g0, g1) = hit[0], hold[0]
+    if not (0 <= g0 - h0 <= edge and 0 <= g1 - h1 <= edge):
+        raise ModelError(f"HOLD ({g0:.4g}..{g1:.4g} s) does not follow HIT ({h0:.4g}..{h1:.4g} s)")
+    return h1 - h0, g1 - g0
 
 
 def tot_err_pct(model_ns: dict[float, float], transistor_ns: dict[float, float]) -> float:
@@ -189,12 +282,62 @@ def tot_err_pct(model_ns: dict[float, float], transistor_ns: dict[float, float])
 
 # DECKS
 
+# the Verilog-A module's ports, in its order; VSH is joined to VTOP outside the core
+MODEL_PORTS = ("IN", "INA", "OUT", "VREST", "IDIS", "VTOP", "HOLD", "VBP", "VBPC", "VBN", "VBNC", "VDDA", "VSSA")
+
+
+def core_ports(text: str | None = None) -> list[str]:
+    """knit_core's ports from cells/knit_core.spice (or TEXT); each of the model's must be there."""
+    if text is None:
+        text = (ROOT / "cells" / "knit_core.spice").read_text()
+    m = re.search(r"^\.subckt\s+knit_core\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.I | re.M)
+    if not m:
+        raise ModelError("cells/knit_core.spice has no .subckt knit_core line")
+    ports = [p.upper() for p in m.group(1).replace("\n+", " ").split()]
+    missing = [p for p in MODEL_PORTS if p not in ports]
+    if missing:
+        raise ModelError(f"knit_core has no port {', '.join(missing)} for the model")
+    return ports
+
+
 def transistor_deck(header: Path, netlist: Path, code: int) -> str:
     text = deck(header, netlist, code)
     if not text.rstrip().endswith(".end") or "t0=20n" not in text:
         raise ModelError("the trim bench's deck no longer ends in .end with its charge at 20 ns")
     # a bench current into the strip's middle for the DC sweep, off in the transients
     return text.rstrip()[:-4] + "IX 0 mid dc 0\n.end\n"
+
+
+def swap_frontend(text: str, frontend: Path) -> str:
+    """A deck of the trim bench with FRONTEND included in place of cells/knit_frontend.spice."""
+    original = str(ROOT / "cells" / "knit_frontend.spice")
+    if original not in text:
+        raise ModelError("the trim bench's deck does not include cells/knit_frontend.spice")
+    return text.replace(original, str(frontend))
+
+
+def knee_frontend(source: str) -> str:
+    """The front end's text with the core's HOLD on VSSA, so M1's switch stays closed."""
+    ports = core_ports()
+    lines = source.splitlines()
+    found = [k for k, ln in enumerate(lines)
+             if ln.split() and ln.split()[0][0] in "xX" and ln.split()[-1].lower() == "knit_core"]
+    if len(found) != 1:
+        raise ModelError(f"the front end has {len(found)} knit_core instances, not one")
+    words = lines[found[0]].split()
+    if len(words) != len(ports) + 2:
+        raise ModelError("the front end's knit_core instance does not match the core's ports")
+    words[1 + ports.index("HOLD")] = words[1 + ports.index("VSSA")]
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def knee_deck(header: Path, netlist: Path, code: int, folder: Path) -> str:
+    """The channel of the transistor deck with M1's switch held closed, for the knee's DC sweep:
+    in the channel the hold cuts M1 once HIT rises, and a DC sweep finds no rest past that."""
+    source = (ROOT / "cells" / "knit_frontend.spice").read_text()
+    (folder / "frontend_knee.spice").write_text(knee_frontend(source))
+    return swap_frontend(transistor_deck(header, netlist, code), folder / "frontend_knee.spice")
 
 
 def model_deck(header: Path, netlist: Path, code: int, folder: Path, params: Params) -> str:
@@ -205,59 +348,135 @@ def model_deck(header: Path, netlist: Path, code: int, folder: Path, params: Par
         raise ModelError("cells/knit_frontend.spice has no single knit_core instance")
     (folder / "frontend_model.spice").write_text(core_line.sub(r"\1knit_core_model\2", source))
     text = deck(header, netlist, code)
-    original = str(ROOT / "cells" / "knit_frontend.spice")
-    if original not in text:
-        raise ModelError("the trim bench's deck does not include cells/knit_frontend.spice")
     osdi = ROOT / "build" / "model" / "knit_core.osdi"
     if not osdi.is_file():
         raise ModelError(f"{osdi} is missing: run `make model`")
     wrapper = "\n".join([
-        ".subckt knit_core_model IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA",
-        "N1 IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA knit_core_fit",
+        f".subckt knit_core_model {' '.join(core_ports())}",
+        f"N1 {' '.join(MODEL_PORTS)} knit_core_fit",
         ".ends knit_core_model",
         params.model_line("knit_core_fit"),
         ""])
-    text = text.replace(original, str(folder / "frontend_model.spice"))
+    hold_wired(source)
+    text = swap_frontend(text, folder / "frontend_model.spice")
     return text.rstrip()[:-4] + wrapper + ".end\n"
+
+
+def instance_nodes(source: str, cell: str) -> list[str]:
+    """The nodes of the one instance of CELL in a netlist's text (no continuation lines)."""
+    found = [ln.split()[1:-1] for ln in source.splitlines()
+             if ln.split() and ln.split()[0][0] in "xX" and ln.split()[-1].lower() == cell.lower()]
+    if len(found) != 1:
+        raise ModelError(f"the front end has {len(found)} instances of {cell}, not one")
+    return [n.upper() for n in found[0]]
+
+
+def hold_wired(source: str) -> None:
+    """The core's HOLD and the discriminator's HOLD on one net of the front end."""
+    disc = (ROOT / "cells" / "knit_disc.spice").read_text()
+    m = re.search(r"^\.subckt\s+knit_disc\s+(.*)$", disc, re.I | re.M)
+    if not m or "HOLD" not in m.group(1).upper().split():
+        raise ModelError("cells/knit_disc.spice has no knit_disc with a port HOLD")
+    disc_ports = m.group(1).upper().split()
+    ports = core_ports()
+    core, dsc = instance_nodes(source, "knit_core"), instance_nodes(source, "knit_disc")
+    if len(core) != len(ports) or len(dsc) != len(disc_ports):
+        raise ModelError("the front end's core or discriminator instance does not match its ports")
+    if core[ports.index("HOLD")] != dsc[disc_ports.index("HOLD")]:
+        raise ModelError("the front end does not wire the discriminator's HOLD to the core's")
 
 
 # BLOCK SIMULATIONS
 
-def block_params(s: Session, code: int, folder: Path) -> tuple[Params, dict[str, float]]:
+def shot(s: Session, q_fc: float, code: int, name: str) -> dict[str, list[float]]:
+    """A charge of Q_FC at CODE, OUT, HIT, HOLD and VDDA into NAME, run to 300 ns + q/(30 nA)
+    past the charge (as the trim bench's ToT)."""
+    (s.folder / name).unlink(missing_ok=True)
+    stop = 20e-9 + 300e-9 + q_fc * 1e-15 / 30e-9
+    s.transient(q_fc, code, ["set wr_singlescale", "set wr_vecnames",
+                             f"wrdata {name} v(out) v(hit) v(xfe.hold) v(vdda)"],
+                stop=f"{stop * 1e9:.0f}n")
+    return waves.read_wrdata(s.folder / name)
+
+
+def tot_ns(s: Session, q_fc: float, code: int, side: str) -> tuple[float, float]:
+    """(HIT's width, HOLD's width) in ns for a charge of Q_FC, its record named after SIDE."""
+    cols = shot(s, q_fc, code, f"{side}_{q_fc:g}fc.dat")
+    t = cols[next(iter(cols))]
+    level = (0.3 * s.vdd, 0.7 * s.vdd)
+    hit = waves.pulses(t, waves.column_any(cols, "v(hit)", "hit"), *level)
+    hold = waves.pulses(t, waves.column_any(cols, "v(xfe.hold)", "xfe.hold"), *level)
+    width, held = held_width(hit, hold)
+    return width * 1e9, held * 1e9
+
+
+def dc_sweep(s: Session, folder: Path, name: str, start: float, stop: float, step: float,
+             vrest: float) -> tuple[list[float], list[float]]:
+    """The bench current into the strip from START to STOP, and x = rest - OUT at each step."""
+    (folder / name).unlink(missing_ok=True)
+    s.command("set wr_singlescale", "set wr_vecnames", f"dc ix {start:.6g} {stop:.6g} {step:.6g}",
+              f"wrdata {name} v(out)")
+    cols = waves.read_wrdata(folder / name)
+    return cols[next(iter(cols))], [vrest - v for v in waves.column_any(cols, "v(out)", "out")]
+
+
+def rest(s: Session, code: int) -> tuple[float, float, float]:
+    """(OUT, VTOP, IN) at the operating point with no charge."""
     out = s.command(f"alterparam code={code}", "alterparam qin=0", "reset", "op",
                     "let vrest = v(out)", "let vtop = v(xfe.vtop)", "let vin = v(in)",
                     "print vrest", "print vtop", "print vin")
-    vrest, vtop, vin = (s.value(out, n) for n in ("vrest", "vtop", "vin"))
+    return tuple(s.value(out, n) for n in ("vrest", "vtop", "vin"))
 
-    (folder / "dc.dat").unlink(missing_ok=True)
-    s.command("set wr_singlescale", "set wr_vecnames", f"dc ix 0 {DC_STOP:g} {DC_STEP:g}",
-              "wrdata dc.dat v(out)")
-    cols = waves.read_wrdata(folder / "dc.dat")
-    i_dc = cols[next(iter(cols))]
-    v_dc = waves.column_any(cols, "v(out)", "out")
-    x = [vrest - v for v in v_dc]
+
+def knee_params(k: Session, code: int, folder: Path, vrest: float) -> tuple[float, float, float]:
+    """(ID, a, rms residual) from DC sweeps of the channel with M1's switch closed (KNEE)."""
+    if abs(rest(k, code)[0] - vrest) > 1e-4:
+        raise ModelError("OUT's rest moves when the core's HOLD is tied to VSSA")
+    i_dc, x = dc_sweep(k, folder, "dc.dat", 0.0, DC_STOP, DC_STEP, vrest)
+    # A DC step where HIT flips can land on a false solution with OUT at the rail, so the far
+    # end is looked for only above the last current that holds OUT on the knee.
+    near = max(ii for ii, xx in zip(i_dc, x) if xx <= KNEE_FIT[1])
+    far = [ii for ii, xx in zip(i_dc, x) if xx >= X_OFF and ii > near]
+    if not far:
+        raise ModelError(f"the DC sweep to {DC_STOP:g} A does not take OUT {X_OFF:g} V under its rest")
+    far = min(far)
+    i_fine, x_fine = dc_sweep(k, folder, "dc_far.dat", near, far, (far - near) / DC_FINE, vrest)
     pts = [(xx, ii) for xx, ii in zip(x, i_dc) if KNEE_FIT[0] <= xx <= KNEE_FIT[1]]
-    idis, a, rms = knee_fit([p[0] for p in pts], [p[1] for p in pts])
-    if not vrest - min(v_dc) > KNEE_FIT[1]:
-        raise ModelError(f"the DC sweep to {DC_STOP:g} A stays within {KNEE_FIT[1]:g} V of the rest")
+    return knee_fit([p[0] for p in pts], [p[1] for p in pts], current_at(i_fine, x_fine, X_OFF))
+
+
+def levels(cols: dict[str, list[float]]) -> list[float]:
+    """HOLD's level (0 to 1) at each point of a record with v(xfe.hold) and v(vdda)."""
+    hold = waves.column_any(cols, "v(xfe.hold)", "xfe.hold")
+    vdd = waves.column_any(cols, "v(vdda)", "vdda")
+    return [hold_level(h, d) for h, d in zip(hold, vdd)]
+
+
+def block_params(s: Session, code: int, folder: Path, knee: tuple[float, float, float]) -> Params:
+    """Every parameter but the knee's (KNEE, ID and a) from the channel as it is."""
+    vrest, vtop, vin = rest(s, code)
+    idis, a = knee
 
     # at DC the whole loop gives way past ID, so the floor comes from a charge past clipping
     out = s.transient(Q_FLOOR, code, ["meas tran vlow min v(out)", "print vlow"],
                       stop=f"{(20e-9 + Q_FLOOR * 1e-15 / 30e-9) * 1e9:.0f}n")
     vfloor = s.value(out, "vlow")
 
-    (folder / "cal.dat").unlink(missing_ok=True)
-    stop = 20e-9 + 300e-9 + Q_CAL * 1e-15 / 30e-9
-    s.transient(Q_CAL, code, ["set wr_singlescale", "set wr_vecnames", "wrdata cal.dat v(out)"],
-                stop=f"{stop * 1e9:.0f}n")
-    cols = waves.read_wrdata(folder / "cal.dat")
-    t, v = cols[next(iter(cols))], waves.column_any(cols, "v(out)", "out")
-    cf = idis / ramp_slope(t, v, vrest, a)
-    eta = charge_gain(t, v, vrest, idis, a, Q_CAL * 1e-15)
+    # PULSES, EACH FIT DRIVEN BY THE TRANSISTORS' OWN HOLD
+    records, balances = {}, {}
+    for q in Q_BALANCE:
+        cols = shot(s, q, code, f"cal_{q:g}fc.dat")
+        t, v = cols[next(iter(cols))], waves.column_any(cols, "v(out)", "out")
+        records[q] = (t, v, levels(cols))
+        balances[q * 1e-15] = discharged(t, v, vrest, idis, a, records[q][2])
+    eta, qhold = charge_line(balances)
 
-    first = Params(id=idis, cf=cf, eta=eta, a=a, tau=20e-9, vrest=vrest, vtop=vtop, vin=vin, vfloor=vfloor)
-    cf, tau, rms_pulse = pulse_fit(first, t[::PULSE_STEP], v[::PULSE_STEP], Q_CAL * 1e-15, T0)
-    return replace(first, cf=cf, tau=tau), {"knee_rms_na": rms * 1e9, "pulse_rms_mv": rms_pulse * 1e3}
+    t, v, held = records[Q_CAL]
+    cf = idis / ramp_slope(t, v, vrest, held)
+    first = Params(id=idis, cf=cf, eta=eta, a=a, tau=20e-9, vrest=vrest, vtop=vtop, vin=vin, vfloor=vfloor,
+                   qhold=qhold)
+    cf, tau, rms = pulse_fit(first, t[::PULSE_STEP], v[::PULSE_STEP], Q_CAL * 1e-15, T0, (t, held))
+    return replace(first, cf=cf, tau=tau), rms
 
 
 def main() -> int:
@@ -267,34 +486,43 @@ def main() -> int:
 
         s = Session(folder, transistor_deck(header, netlist, code), vdd, log_name="transistors")
         try:
-            params, fit = block_params(s, code, folder)
-            tr = {q: s.tot_ns(q, code) for q in Q_TEST}
+            vrest = rest(s, code)[0]
+            k = Session(folder, knee_deck(header, netlist, code, folder), vdd, log_name="knee")
+            try:
+                idis, a, knee_rms = knee_params(k, code, folder, vrest)
+            finally:
+                k.close()
+            params, pulse_rms = block_params(s, code, folder, (idis, a))
+            tr = {q: tot_ns(s, q, code, "transistors") for q in Q_TEST}
         finally:
             s.close()
 
         m = Session(folder, model_deck(header, netlist, code, folder, params), vdd, log_name="model")
         try:
-            mo = {q: m.tot_ns(q, code) for q in Q_TEST}
+            mo = {q: tot_ns(m, q, code, "model") for q in Q_TEST}
         finally:
             m.close()
-        err = tot_err_pct(mo, tr)
+        err = tot_err_pct({q: v[0] for q, v in mo.items()}, {q: v[0] for q, v in tr.items()})
     except (ModelError, TrimError, OSError, ValueError, waves.WaveError) as exc:
         print(f"knit.model: {exc}", file=sys.stderr)
         return 1
 
-    print("  model parameters from block simulations of the extracted core: " + ", ".join(
+    print("  model parameters from block simulations of the core: " + ", ".join(
         f"{k} {v:.5g}" for k, v in asdict(params).items()))
     for q in Q_TEST:
-        print(f"  {q:g} fC: ToT {tr[q]:.2f} ns on transistors, {mo[q]:.2f} ns on the model")
+        print(f"  {q:g} fC: ToT {tr[q][0]:.2f} ns on transistors (HOLD {tr[q][1]:.2f} ns), "
+              f"{mo[q][0]:.2f} ns on the model (HOLD {mo[q][1]:.2f} ns)")
     print(f"tot_err_pct = {err:.4g}")
-    print(f"model_tot_gain_ns_per_fc = {(mo[Q_TEST[1]] - mo[Q_TEST[0]]) / (Q_TEST[1] - Q_TEST[0]):.5g}")
+    gain = (mo[Q_TEST[1]][0] - mo[Q_TEST[0]][0]) / (Q_TEST[1] - Q_TEST[0])
+    print(f"model_tot_gain_ns_per_fc = {gain:.5g}")
     print(f"model_id_na = {params.id * 1e9:.5g}")
     print(f"model_cf_ff = {params.cf * 1e15:.5g}")
     print(f"model_eta = {params.eta:.5g}")
     print(f"model_knee_mv = {params.a * 1e3:.5g}")
     print(f"model_rise_ns = {params.tau * 1e9:.5g}")
-    print(f"model_knee_rms_na = {fit['knee_rms_na']:.4g}")
-    print(f"model_pulse_rms_mv = {fit['pulse_rms_mv']:.4g}")
+    print(f"model_hold_fc = {params.qhold * 1e15:.5g}")
+    print(f"model_knee_rms_na = {knee_rms * 1e9:.4g}")
+    print(f"model_pulse_rms_mv = {pulse_rms * 1e3:.4g}")
     return 0
 
 

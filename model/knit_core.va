@@ -2,16 +2,21 @@
 
 `include "disciplines.vams"
 
-module knit_core_model(IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VDDA, VSSA);
-  inout IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VDDA, VSSA;
-  electrical IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VDDA, VSSA;
-  electrical U, W;
+module knit_core_model(IN, INA, OUT, VREST, IDIS, VTOP, HOLD, VBP, VBPC, VBN, VBNC, VDDA, VSSA);
+  inout IN, INA, OUT, VREST, IDIS, VTOP, HOLD, VBP, VBPC, VBN, VBNC, VDDA, VSSA;
+  electrical IN, INA, OUT, VREST, IDIS, VTOP, HOLD, VBP, VBPC, VBN, VBNC, VDDA, VSSA;
+  electrical U, W, R;
 
   // CHARGE AND DISCHARGE
   parameter real id = 50e-9 from (0:inf);       // discharge current, A
   parameter real cf = 125e-15 from (0:inf);     // effective feedback capacitance, F
   parameter real eta = 0.95 from (0:inf);       // charge into Cf over charge into IN
   parameter real a = 0.03 from (0:inf);         // knee of M1's turn-off, V
+
+  // HOLD
+  parameter real shold = 0.01 from (0:inf);     // width of HOLD's switching about half the supply, V
+  parameter real qhold = 0 from [0:inf);        // charge that M1 and its switch pass into IN once HOLD opens, C
+  parameter real thold = 5e-9 from (0:inf);     // time in which they pass it, s
 
   // LEVELS
   parameter real vrest = 0.8;                   // OUT at rest, V
@@ -27,7 +32,7 @@ module knit_core_model(IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VD
   parameter real rtop = 100 from (0:inf);
   parameter real ridis = 1e6 from (0:inf);      // keeps the bias's IDIS copy out of its rail
 
-  real iin, x, k, z, target;
+  real iin, x, k, h, ihold, z, target;
 
   analog begin
     iin = V(IN, VSSA) / rin - vin / rin;
@@ -40,8 +45,19 @@ module knit_core_model(IN, INA, OUT, VREST, IDIS, VTOP, VBP, VBPC, VBN, VBNC, VD
     else
       k = x / a;
 
-    // Cf dV/dt = -eta i_in + ID k(VREST - V), on U scaled to volts
-    I(U, VSSA) <+ cf * ddt(V(U, VSSA)) + eta * iin - id * k;
+    // HOLD: M1's share of ID, 1 - k, is cut while HOLD is high
+    // HOLD is read through a smooth step, not an if, so the equations stay continuous as the
+    // model must. HOLD swings rail to rail in ~0.1 ns, so the step's width adds no delay.
+    h = 0.5 * (1 + tanh((V(HOLD, VSSA) - 0.5 * V(VDDA, VSSA)) / (2 * shold)));
+    k = h + (1 - h) * k;
+
+    // The switch's channel and M1's source still pass qhold into IN once HOLD opens. R lags h by
+    // thold, and i_hold = qhold h dR/dt is zero at DC and while HOLD closes, when h is already 0.
+    I(R, VSSA) <+ (V(R, VSSA) - h) * 1e-6 + thold * 1e-6 * ddt(V(R, VSSA));
+    ihold = qhold * h * ddt(V(R, VSSA));
+
+    // Cf dV/dt = -eta i_in - i_hold + ID k(VREST - V), on U scaled to volts
+    I(U, VSSA) <+ cf * ddt(V(U, VSSA)) + eta * iin + ihold - id * k;
 
     // SOFT FLOOR, THEN THE RISE'S POLE
     z = (V(U, VSSA) - vfloor) / sfloor;

@@ -9,17 +9,26 @@ from knit import model, spice
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def pulse(eta=1.0, q=25e-15, idis=50e-9, cf=150e-15, a=0.03, dt=0.1e-9, stop=1.4e-6):
-    """OUT of the paper model for a rectangular 60 ns charge at 20 ns, by Euler steps."""
-    t, out, v = [], [], 0.8
+def pulse(eta=1.0, q=25e-15, idis=50e-9, cf=150e-15, a=0.03, dt=0.1e-9, stop=1.4e-6, hold=True, leak=0.0):
+    """OUT of the paper model for a rectangular 60 ns charge at 20 ns, by Euler steps, and
+    HOLD's level. With HOLD, M1 is cut from OUT 8 mV under the rest until OUT is back 4 mV
+    under it, and LEAK (C) passes into IN over the hold's first 5 ns."""
+    t, out, held, v, on, since = [], [], [], 0.8, False, 0.0
     i_q = q / 60e-9
     for n in range(int(stop / dt)):
         now = n * dt
+        if hold and not on and v < 0.792:
+            on, since = True, now
+        elif on and v > 0.796:
+            on = False
         i_in = i_q if 20e-9 <= now < 80e-9 else 0.0
+        i_leak = leak / 5e-9 if on and now - since < 5e-9 else 0.0
         t.append(now)
         out.append(v)
-        v += dt * (-eta * i_in + idis * model.knee(0.8 - v, a)) / cf
-    return t, out
+        held.append(1.0 if on else 0.0)
+        k = 1.0 if on else model.knee(0.8 - v, a)
+        v += dt * (-eta * i_in - i_leak + idis * k) / cf
+    return t, out, held
 
 
 # KNEE
@@ -31,6 +40,16 @@ def test_knee_fit_known_answer():
     assert idis == pytest.approx(52e-9, rel=2e-3)
     assert a == pytest.approx(0.031, rel=3e-3)
     assert rms < 1e-11
+
+
+def test_knee_fit_with_id_held():
+    x = [0.002 * k for k in range(1, 76)]
+    i = [52e-9 * (1 - math.exp(-v / 0.031)) for v in x]
+    idis, a, rms = model.knee_fit(x, i, 52e-9)
+    assert idis == 52e-9
+    assert a == pytest.approx(0.031, rel=3e-3)
+    # a wrong ID is kept, and the residual shows it
+    assert model.knee_fit(x, i, 26e-9)[2] > 1e-9
 
 
 def test_knee_fit_needs_points_below_the_rest():
@@ -46,6 +65,50 @@ def test_knee_is_the_model_law_with_its_tangent_above_the_rest():
     assert model.knee(0.0, 0.03) == 0.0
 
 
+def test_current_at_the_far_end():
+    i = [40e-9, 45e-9, 50e-9, 51e-9]
+    x = [0.05, 0.10, 0.25, 0.45]
+    assert model.current_at(i, x, 0.3) == pytest.approx(50.25e-9)
+    with pytest.raises(model.ModelError):
+        model.current_at(i, x, 0.5)
+
+
+# HOLD
+
+def test_hold_level_about_half_the_supply():
+    assert model.hold_level(0.6, 1.2) == pytest.approx(0.5)
+    assert model.hold_level(1.2, 1.2) > 0.999
+    assert model.hold_level(0.0, 1.2) < 0.001
+    assert model.hold_level(0.54, 1.08) == pytest.approx(0.5)
+
+
+def test_held_knee_cuts_m1():
+    assert model.held_knee(0.01, 0.03, 1.0) == 1.0
+    assert model.held_knee(-0.01, 0.03, 1.0) == 1.0
+    assert model.held_knee(0.01, 0.03, 0.0) == pytest.approx(model.knee(0.01, 0.03))
+
+
+def test_held_width_follows_hit():
+    hit = [(100e-9, 400e-9)]
+    assert model.held_width(hit, [(100.3e-9, 400.2e-9)]) == pytest.approx((300e-9, 299.9e-9))
+
+
+@pytest.mark.parametrize("hold", [[], [(100.3e-9, None)], [(100.3e-9, 200e-9), (210e-9, 400.2e-9)],
+                                  [(99e-9, 400.2e-9)], [(100.3e-9, 420e-9)]])
+def test_held_width_needs_hold_with_hit(hold):
+    with pytest.raises(model.ModelError):
+        model.held_width([(100e-9, 400e-9)], hold)
+
+
+def test_held_width_needs_one_hit():
+    with pytest.raises(model.ModelError):
+        model.held_width([], [(100.3e-9, 400.2e-9)])
+
+
+def test_resample_holds_the_ends():
+    assert model.resample([1.0, 3.0], [0.0, 1.0], 1.0, 5) == pytest.approx([0.0, 0.0, 0.5, 1.0, 1.0])
+
+
 # CROSSINGS AND RAMP
 
 def test_crossing_direction():
@@ -59,43 +122,95 @@ def test_crossing_direction():
 
 
 def test_ramp_slope_known_answer():
-    t, out = pulse(idis=50e-9, cf=150e-15, a=0.03)
-    assert model.ramp_slope(t, out, 0.8, 0.03) == pytest.approx(50e-9 / 150e-15, rel=5e-3)
+    t, out, held = pulse(idis=50e-9, cf=150e-15, a=0.03)
+    assert model.ramp_slope(t, out, 0.8, held) == pytest.approx(50e-9 / 150e-15, rel=1e-3)
+
+
+def test_ramp_slope_needs_the_hold():
+    # without the hold the window lies in the knee, where OUT rises slower than ID/Cf
+    t, out, held = pulse(hold=False)
+    with pytest.raises(model.ModelError):
+        model.ramp_slope(t, out, 0.8, held)
+    with pytest.raises(model.ModelError):
+        model.ramp_slope(t, out, 0.8, held[:-1])
 
 
 def test_ramp_slope_needs_a_pulse():
     with pytest.raises(model.ModelError):
-        model.ramp_slope([0, 1, 2], [0.8, 0.8, 0.8], 0.8, 0.03)
+        model.ramp_slope([0, 1, 2], [0.8, 0.8, 0.8], 0.8, [1.0, 1.0, 1.0])
 
 
-# CHARGE GAIN
+# CHARGE BALANCE
 
 @pytest.mark.parametrize("eta", [0.9, 1.0])
-def test_charge_gain_known_answer(eta):
-    t, out = pulse(eta=eta)
-    assert model.charge_gain(t, out, 0.8, 50e-9, 0.03, 25e-15) == pytest.approx(eta, rel=3e-3)
+def test_discharged_known_answer(eta):
+    t, out, held = pulse(eta=eta, leak=2e-15)
+    assert model.discharged(t, out, 0.8, 50e-9, 0.03, held) == pytest.approx(eta * 25e-15 + 2e-15, rel=3e-3)
 
 
-def test_charge_gain_needs_the_pulse_over():
-    t, out = pulse(stop=0.5e-6)
+def test_discharged_needs_the_pulse_over():
+    t, out, held = pulse(stop=0.3e-6)
     with pytest.raises(model.ModelError):
-        model.charge_gain(t, out, 0.8, 50e-9, 0.03, 25e-15)
+        model.discharged(t, out, 0.8, 50e-9, 0.03, held)
+    t, out, held = pulse()
     with pytest.raises(model.ModelError):
-        model.charge_gain(t, out, 0.8, 50e-9, 0.03, 0.0)
+        model.discharged(t, out, 0.8, 50e-9, 0.03, held[1:])
+
+
+def test_charge_line_known_answer_in_both_orders():
+    balances = {25e-15: 0.98 * 25e-15 + 1.5e-15, 60e-15: 0.98 * 60e-15 + 1.5e-15}
+    for order in (balances, dict(reversed(balances.items()))):
+        eta, qhold = model.charge_line(order)
+        assert eta == pytest.approx(0.98)
+        assert qhold == pytest.approx(1.5e-15)
+
+
+def test_charge_line_from_pulses():
+    balances = {q: model.discharged(*pulse(q=q, leak=2e-15)[:2], 0.8, 50e-9, 0.03, pulse(q=q, leak=2e-15)[2])
+                for q in (25e-15, 40e-15)}
+    eta, qhold = model.charge_line(balances)
+    assert eta == pytest.approx(1.0, rel=5e-3)
+    assert qhold == pytest.approx(2e-15, rel=0.05)
+
+
+@pytest.mark.parametrize("balances", [{25e-15: 26e-15}, {25e-15: 26e-15, 0.0: 1e-15},
+                                      {25e-15: 20e-15, 60e-15: 60e-15}, {25e-15: 26e-15, 60e-15: 20e-15}])
+def test_charge_line_bad_inputs(balances):
+    with pytest.raises(model.ModelError):
+        model.charge_line(balances)
 
 
 # PULSE FIT
 
 def test_pulse_fit_known_answer():
     p = model.Params(id=50e-9, cf=150e-15, eta=1.0, a=0.03, tau=45e-9, vrest=0.8, vtop=0.8, vin=0.3,
-                     vfloor=0.2)
+                     vfloor=0.2, qhold=1.5e-15)
     t = [k * 2e-9 for k in range(600)]
-    out = model.pulse_response(p, t, 25e-15, 20e-9)
+    hold = ([0.0, 60e-9, 60.2e-9, 700e-9, 700.2e-9, 1.2e-6], [0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    out = model.pulse_response(p, t, 25e-15, 20e-9, hold)
     start = model.replace(p, cf=140e-15, tau=20e-9)
-    cf, tau, rms = model.pulse_fit(start, t, out, 25e-15, 20e-9)
+    cf, tau, rms = model.pulse_fit(start, t, out, 25e-15, 20e-9, hold)
     assert cf == pytest.approx(150e-15, rel=5e-3)
     assert tau == pytest.approx(45e-9, rel=2e-2)
     assert rms < 1e-4
+
+
+def test_pulse_response_ramps_at_id_over_cf_while_held():
+    p = model.Params(id=50e-9, cf=125e-15, eta=1.0, a=0.03, tau=1e-9, vrest=0.8, vtop=0.8, vin=0.3,
+                     vfloor=0.2)
+    t = [0.0, 100e-9, 200e-9]
+    out = model.pulse_response(p, t, 0.0, 0.0, ([0.0, 1e-9, 1.2e-9], [0.0, 0.0, 1.0]))
+    assert (out[2] - out[1]) / 100e-9 == pytest.approx(50e-9 / 125e-15, rel=1e-3)
+    assert model.pulse_response(p, t, 0.0, 0.0) == pytest.approx([0.8] * 3)
+
+
+def test_pulse_response_passes_the_hold_charge_once():
+    p = model.Params(id=1e-18, cf=100e-15, eta=1.0, a=0.03, tau=1e-9, vrest=0.8, vtop=0.8, vin=0.3,
+                     vfloor=0.2, qhold=2e-15)
+    hold = ([0.0, 50e-9, 50.2e-9, 150e-9, 150.2e-9], [0.0, 0.0, 1.0, 1.0, 0.0])
+    out = model.pulse_response(p, [0.0, 140e-9, 300e-9], 0.0, 0.0, hold)
+    assert out[0] - out[1] == pytest.approx(0.02, rel=1e-2)
+    assert out[2] == pytest.approx(out[1], abs=2e-4)
 
 
 def test_pulse_response_falls_by_the_charge_over_cf():
@@ -110,6 +225,38 @@ def test_pulse_fit_needs_a_waveform():
                      vfloor=0.2)
     with pytest.raises(model.ModelError):
         model.pulse_fit(p, [0.0, 1e-9], [0.8, 0.8], 25e-15, 20e-9)
+
+
+# DECKS
+
+def test_core_ports_from_the_subckt():
+    text = ".subckt knit_core IN INA OUT VREST IDIS VTOP VSH HOLD VBP\n+ VBPC VBN VBNC VDDA VSSA\n.ends\n"
+    assert model.core_ports(text)[6:9] == ["VSH", "HOLD", "VBP"]
+    assert len(model.core_ports(text)) == 14
+    with pytest.raises(model.ModelError):
+        model.core_ports(text.replace(" HOLD", ""))
+    with pytest.raises(model.ModelError):
+        model.core_ports("* nothing here\n")
+
+
+def test_knee_frontend_ties_only_the_core_hold_to_vssa():
+    source = (ROOT / "cells" / "knit_frontend.spice").read_text()
+    ports = model.core_ports()
+    core = model.instance_nodes(source, "knit_core")
+    knee = model.instance_nodes(model.knee_frontend(source), "knit_core")
+    assert knee[ports.index("HOLD")] == core[ports.index("VSSA")]
+    assert [n for k, n in enumerate(knee) if k != ports.index("HOLD")] == \
+        [n for k, n in enumerate(core) if k != ports.index("HOLD")]
+    assert model.instance_nodes(model.knee_frontend(source), "knit_disc") == model.instance_nodes(source, "knit_disc")
+
+
+def test_hold_wired_from_the_discriminator():
+    source = (ROOT / "cells" / "knit_frontend.spice").read_text()
+    model.hold_wired(source)
+    with pytest.raises(model.ModelError):
+        model.hold_wired(model.knee_frontend(source))
+    with pytest.raises(model.ModelError):
+        model.hold_wired(source.replace("knit_disc", "knit_nothing"))
 
 
 # THE ROW'S FIGURE
@@ -137,14 +284,16 @@ def osdi(tmp_path_factory):
     return out
 
 
-def step_deck(osdi: Path, current: str, analysis: str) -> str:
+def step_deck(osdi: Path, current: str, analysis: str, hold: str = "0", extra: str = "") -> str:
     return "\n".join([
         "model step",
         ".model km knit_core_model id=50n cf=125f eta=0.95 a=0.03 vrest=0.8 vtop=0.8 vin=0.4"
-        " vfloor=0.2 tau=10n",
-        "N1 in in out vr idis vtop vbp vbpc vbn vbnc vdd 0 km",
+        f" vfloor=0.2 tau=10n {extra}",
+        "N1 in in out vr idis vtop hold vbp vbpc vbn vbnc vdd 0 km",
         f"Ii 0 in {current}",
-        "Rb vr 0 1G", "Rb1 vbp 0 1G", "Rb2 vbpc 0 1G", "Rb3 vbn 0 1G", "Rb4 vbnc 0 1G", "Rb5 vdd 0 1G",
+        f"Vh hold 0 {hold}",
+        "Vd vdd 0 1.2",
+        "Rb vr 0 1G", "Rb1 vbp 0 1G", "Rb2 vbpc 0 1G", "Rb3 vbn 0 1G", "Rb4 vbnc 0 1G",
         ".control",
         f"pre_osdi {osdi}",
         analysis,
@@ -152,11 +301,12 @@ def step_deck(osdi: Path, current: str, analysis: str) -> str:
         ".end", ""])
 
 
-def run_step(osdi: Path, folder: Path, current: str, analysis: str) -> dict[str, float]:
-    log = spice.run(step_deck(osdi, current, analysis), folder, "step", timeout=120)
+def run_step(osdi: Path, folder: Path, current: str, analysis: str, hold: str = "0",
+             extra: str = "") -> dict[str, float]:
+    log = spice.run(step_deck(osdi, current, analysis, hold, extra), folder, "step", timeout=120)
     values = {}
     for line in log.splitlines():
-        if "=" in line and line.split("=")[0].strip() in ("slope", "vdc", "vlow"):
+        if "=" in line and line.split("=")[0].strip() in ("slope", "below", "above", "vdc", "vlow", "drop", "back"):
             values[line.split("=")[0].strip()] = float(line.split("=")[1].split()[0])
     return values
 
@@ -180,3 +330,26 @@ def test_model_floor(osdi, tmp_path):
     v = run_step(osdi, tmp_path, "pwl(0 0 100n 0 101n 1u)",
                  "tran 1n 1u\nmeas tran vlow min v(out)\nprint vlow")
     assert v["vlow"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_model_ramp_held_is_id_over_cf(osdi, tmp_path):
+    # HOLD high from 1 ns: 300 nA for 50 ns takes OUT ~74 mV under the rest, and it comes back
+    # through the rest (near 295 ns) and past it at ID/Cf = 0.4 mV/ns, with no knee on either side
+    v = run_step(osdi, tmp_path, "pwl(0 0 50n 0 51n 300n 100n 300n 101n 0)",
+                 "tran 0.5n 500n\nmeas tran v1 find v(out) at=200n\nmeas tran v2 find v(out) at=260n\n"
+                 "meas tran v3 find v(out) at=320n\nmeas tran v4 find v(out) at=380n\n"
+                 "let below = (v2 - v1) / 60n\nlet above = (v4 - v3) / 60n\nprint below\nprint above",
+                 hold="pwl(0 0 1n 0 1.1n 1.2)")
+    assert v["below"] == pytest.approx(50e-9 / 125e-15, rel=5e-3)
+    assert v["above"] == pytest.approx(50e-9 / 125e-15, rel=5e-3)
+
+
+def test_model_passes_the_hold_charge_as_hold_opens(osdi, tmp_path):
+    # no ID to speak of: OUT falls qhold/Cf = 12 mV when HOLD opens, and stays when it closes
+    v = run_step(osdi, tmp_path, "dc 0",
+                 "tran 0.5n 600n\nmeas tran v0 find v(out) at=90n\nmeas tran v1 find v(out) at=300n\n"
+                 "meas tran v2 find v(out) at=550n\nlet drop = v0 - v1\nlet back = v2 - v1\n"
+                 "print drop\nprint back",
+                 hold="pwl(0 0 100n 0 100.1n 1.2 400n 1.2 400.1n 0)", extra="id=1e-15 qhold=1.5f")
+    assert v["drop"] == pytest.approx(1.5e-15 / 125e-15, rel=0.01)
+    assert v["back"] == pytest.approx(0.0, abs=1e-4)
