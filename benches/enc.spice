@@ -29,18 +29,18 @@ noise v(out, xfe.vthr) VBPL dec 20 1k 1G 1
 setplot noise4
 print onoise_total > jnoise2.txt
 setplot
-save hit out vdda
+save hit out vdda xfe.xdisc.da xfe.xdisc.db
 tran 0.5n 1.5u 0 1n
 let vsup = v(vdda)[0]
 echo "vdd $&vsup" > manifest.txt
 echo "noise noise2.txt" >> manifest.txt
 echo "jnoise jnoise2.txt" >> manifest.txt
-wrdata shot_10.dat v(hit) v(out)
+wrdata shot_10.dat v(hit) v(out) v(xfe.xdisc.da) v(xfe.xdisc.db)
 echo "shot enc 10 100e-9 shot_10.dat" >> manifest.txt
 alterparam qin = 40
 reset
 tran 0.5n 1.5u 0 1n
-wrdata shot_40.dat v(hit) v(out)
+wrdata shot_40.dat v(hit) v(out) v(xfe.xdisc.da) v(xfe.xdisc.db)
 echo "shot enc 40 100e-9 shot_40.dat" >> manifest.txt
 .endc
 .end

@@ -296,18 +296,31 @@ def post_enc(m: Manifest) -> dict[str, float]:
     figs = {"enc_e": tot.enc_electrons(vn, r10.peak_mv * 1e-3, r10.q_fc * 1e-15),
             "onoise_mv": vn * 1e3, "gain_mv_per_fc": r10.peak_mv / r10.q_fc}
 
-    # trailing-edge jitter: noise on OUT - VTHR over OUT's slope where HIT falls
+    # TRAILING-EDGE JITTER
+    # The slope is taken where the first stage balances before HIT falls, because HIT itself
+    # falls ~20 ns later, when OUT may already be in M1's knee.
     vj = read_noise(m.need("jnoise"))["onoise_total"]
     gain = (r40.tot_ns - r10.tot_ns) * 1e-9 / ((r40.q_fc - r10.q_fc) * 1e-15)
     t = r10.cols[next(iter(r10.cols))]
     out = waves.column_any(r10.cols, "v(out)", "out")
-    fall = r10.t0 + (r10.lead_ns + r10.tot_ns) * 1e-9
-    slope = slope_at(t, out, fall)
-    ramp = slope_at(t, out, fall - 0.3 * r10.tot_ns * 1e-9)
+    da = waves.column_any(r10.cols, "v(xfe.xdisc.da)", "xfe.xdisc.da")
+    db = waves.column_any(r10.cols, "v(xfe.xdisc.db)", "xfe.xdisc.db")
+    rise = r10.t0 + r10.lead_ns * 1e-9
+    fall = rise + r10.tot_ns * 1e-9
+    balance = tot.last_balance(t, da, db, rise, fall)
+    slope = slope_at(t, out, balance)
     jit_ns, jit_e = tot.jitter(vj, slope, gain)
-    print(f"  OUT - VTHR noise {vj * 1e3:.4f} mV rms; OUT's slope {slope * 1e-6:.4f} mV/ns where HIT falls, "
-          f"{ramp * 1e-6:.4f} mV/ns on the ramp; ToT gain {gain * 1e-6:.3f} ns/fC")
-    figs.update({"jitter_ns": jit_ns, "jitter_e": jit_e, "release_slope_ratio": slope / ramp})
+
+    # the ramp's ID/Cf_eff: ID from the ToT gain, Cf_eff from the 40 fC shot's ramp
+    idis = 1 / gain
+    t40 = r40.cols[next(iter(r40.cols))]
+    out40 = waves.column_any(r40.cols, "v(out)", "out")
+    cf = idis / tot.ramp_slope(t40, out40, r40.rest_v)
+    print(f"  OUT - VTHR noise {vj * 1e3:.4f} mV rms; stage 1 balances {(fall - balance) * 1e9:.2f} ns before HIT "
+          f"falls, OUT's slope there {slope * 1e-6:.4f} mV/ns against ID/Cf_eff {idis / cf * 1e-6:.4f} mV/ns "
+          f"(ID {idis * 1e9:.2f} nA, Cf_eff {cf * 1e15:.1f} fF); ToT gain {gain * 1e-6:.3f} ns/fC")
+    figs.update({"jitter_ns": jit_ns, "jitter_e": jit_e, "release_slope_ratio": slope * cf / idis,
+                 "ramp_id_na": idis * 1e9, "ramp_cf_ff": cf * 1e15})
     return figs
 
 

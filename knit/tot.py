@@ -132,13 +132,50 @@ def largest_move(t: list[float], y: list[float], ref: float, t_start: float, t_e
     return max(abs(v - ref) for v in inside + ends)
 
 
+def last_balance(t: list[float], a: list[float], b: list[float], t_from: float, t_to: float) -> float:
+    """The last time within (T_FROM, T_TO] at which A and B cross (the discriminator's first stage
+    balances), interpolated; none raises."""
+    if not len(t) == len(a) == len(b) or len(t) < 2:
+        raise ValueError("the balance needs three equal-length vectors of at least two points")
+    found = None
+    for k in range(1, len(t)):
+        if t[k] <= t_from or t[k - 1] > t_to:
+            continue
+        d0, d1 = a[k - 1] - b[k - 1], a[k] - b[k]
+        if d0 != d1 and (d0 <= 0 <= d1 or d1 <= 0 <= d0):
+            when = t[k - 1] + (t[k] - t[k - 1]) * d0 / (d0 - d1)
+            if t_from < when <= t_to:
+                found = when
+    if found is None:
+        raise ValueError(f"the first stage does not balance between {t_from:.4g} and {t_to:.4g} s")
+    return found
+
+
+def ramp_slope(t: list[float], out: list[float], rest: float, high: float = 0.7, low: float = 0.3) -> float:
+    """OUT's mean slope on its way back to the rest, from HIGH to LOW of the peak excursion
+    under the rest, in V/s."""
+    k_low = min(range(len(out)), key=lambda k: out[k])
+    peak = rest - out[k_low]
+    if not peak > 0:
+        raise ValueError("OUT never falls under its rest")
+    times = []
+    for level in (rest - high * peak, rest - low * peak):
+        for k in range(max(k_low, 1), len(t)):
+            if out[k - 1] < level <= out[k]:
+                times.append(t[k - 1] + (t[k] - t[k - 1]) * (level - out[k - 1]) / (out[k] - out[k - 1]))
+                break
+        else:
+            raise ValueError(f"OUT does not climb back through {level:.4g} V")
+    return (high - low) * peak / (times[1] - times[0])
+
+
 def jitter(noise_rms_v: float, slope_v_per_s: float, gain_s_per_c: float) -> tuple[float, float]:
-    """ToT jitter from the noise on OUT - VTHR over OUT's slope where HIT falls: (ns rms, e- rms
+    """ToT jitter from the noise on OUT - VTHR over OUT's slope at the release: (ns rms, e- rms
     through the ToT gain dToT/dQ)."""
     if not (noise_rms_v > 0 and math.isfinite(noise_rms_v)):
         raise ValueError(f"noise must be positive and finite, got {noise_rms_v}")
     if not slope_v_per_s > 0:
-        raise ValueError(f"OUT must rise where HIT falls, got a slope of {slope_v_per_s} V/s")
+        raise ValueError(f"OUT must rise at the release, got a slope of {slope_v_per_s} V/s")
     if not gain_s_per_c > 0:
         raise ValueError(f"the ToT gain must be positive, got {gain_s_per_c} s/C")
     sigma_t = noise_rms_v / slope_v_per_s
