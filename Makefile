@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract model sweep
+.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract model sweep jitter
 
 all: gmid counter layout model
 
@@ -42,6 +42,11 @@ model: build/model/knit_core.osdi
 # the model over 1 to 130 fC at each corner, parameters from the model bench
 sweep: all
 	$(PY) -m knit.sweep --jobs $(or $(JOBS),4)
+
+# ToT jitter at typical from seeded transient noise against the enc bench's estimate, into
+# doc/jitter/; the core's schematic, or EXTRACTED=1 for the drawn core after `make extract`
+jitter:
+	$(PY) -m knit.jitter $(if $(EXTRACTED),--extracted) --jobs $(or $(JOBS),3)
 
 build/model/knit_core.osdi: model/knit_core.va
 	mkdir -p build/model
