@@ -50,7 +50,8 @@ RD5 l5 d5 1k
 
 .control
 save vtop vthr vrest i(vms)
-tran 5n 16u 0 10n
+* At code 0 the channel fires at rest and the hold switches, which 10 ns steps cannot follow.
+tran 1n 16u 0 2n
 meas tran vr63 avg v(vtop) from=3u to=4u
 meas tran vr0 avg v(vtop) from=7u to=8u
 meas tran vt63 avg v(vthr) from=3u to=4u
