@@ -15,8 +15,9 @@ trimmed by a 6-bit DAC, turns the pulse into HIT, and an 8-bit saturating counte
 strip  IN   |   Cf 125 fF                                                       |
 10 pF ->-+--[ knit_csa: NMOS-input folded cascode, CL ]--OUT--+--[ knit_disc ]--HIT--[ knit_counter ]--TOT0..7, VALID
   2 nbrs |  INA (input gate; joined to IN in knit_channel)    |   3 stages,       |  8 bit, saturating,
-         |      ^ M1 (PMOS, well at VDDA, gate VG): the rest   |   hysteresis      |  CLK 100 MHz, RST_N
-         +--<---+                                             VTHR               pin
+         |      ^ M1 (PMOS, well at VDDA, gate VG): the rest   |   hysteresis,     |  CLK 100 MHz, RST_N
+         +--<---+   its source switch opens on HOLD <---------|---the hold        pin
+         |                                                    VTHR
          |      v M2: self-cascoded NMOS ~50 nA sink           ^
          +-->---+     (knit_discharge)                 [ knit_trimdac: R_TH, C_TH, 6-bit mirror ]<-- D0..D5
                VREST, IDIS     VTOP = VGT + Vsg(MT) -------------^ the top of R_TH       ^ IDAC
@@ -31,12 +32,18 @@ knit_discharge takes what the DAC and MT leave of ITOP, so MT's current is set b
 units of the M2 pair. VTHR = VTOP - R_TH x (code x ILSB - ITHR): ITHR lifts code 0 ~2.4 mV over
 the rest, so the trim reaches past the rest for a channel whose offset puts its threshold high.
 
+While HIT is high, HOLD opens a switch in M1's source, so M1 carries nothing and OUT returns on
+the constant-current ramp at ID/Cf through the discriminator's release, not in M1's knee. The
+hold is armed once OUT has stayed near its rest for ~250 ns with HIT low, so a steady input
+current that M1 cannot carry gives one held pulse and then a held HIT, never a pulse train.
+Always-on twins of the switch sit in every Mrep and MT unit, so OUT's rest stays on VTOP.
+
 | cell (cells/) | ports | what it is |
 |---|---|---|
 | knit_csa | IN INA OUT VBP VBPC VBN VBNC VDDA VSSA | folded-cascode CSA, Cf, CL, bias-gate filters |
-| knit_discharge | IN OUT VREST IDIS VTOP VDDA VSSA | M2 (the constant discharge), its reference, M1, Mrep, VG filter, the threshold top MT with its shunt |
-| knit_core | IN INA OUT VREST IDIS VTOP VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge, the drawn block (layout/knit_core.py) |
-| knit_disc | INP INN HIT IDISC VDDA VSSA | discriminator with hysteresis |
+| knit_discharge | IN OUT VREST IDIS VTOP VSH HOLD VDDA VSSA | M2 (the constant discharge), its reference, M1 with its source switch (open while HOLD is high), Mrep, VG filter, the threshold top MT with its shunt (drain VSH) |
+| knit_core | IN INA OUT VREST IDIS VTOP VSH HOLD VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge, the drawn block (layout/knit_core.py) |
+| knit_disc | INP INN HIT HOLD IDISC VDDA VSSA | discriminator with hysteresis, and the hold: HOLD follows HIT when the hold is armed |
 | knit_trimdac | D0..D5 VTOP VTHR IDAC VDDA VSSA | R_TH, C_TH, binary-weighted mirror steered to VTHR or VTOP |
 | knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR VDDA VSSA | mirrors of IREF, cascode gates, VREST, the threshold top's feed ITOP, and ITHR, a standing 0.4 uA into VTHR |
 | knit_frontend | IN INA IREF D0..D5 OUT HIT VDDA VSSA | the analog blocks joined, with estimated wire loads between them |
@@ -76,13 +83,15 @@ every corner.
 | chain | knit_channel with the counter's RTL in Icarus (d_cosim); 6, 25 and 50 fC in one transient | code_error_lsb, the three codes |
 | inl | knit_frontend; eight charges from 6 to 50 fC, and 10 to 40 fC in 5 fC steps | inl_pct, inl_10_40_pct |
 | fire | knit_frontend; 13 charges from 4 to 50 fC | missed, nonmonotonic, top_slope_ratio |
-| enc | knit_frontend; .noise of OUT and of OUT - VTHR over 1 kHz to 1 GHz, transients at 10 and 40 fC | enc_e, jitter_ns, jitter_e, the top noise contributors |
+| enc | knit_frontend; .noise of OUT and of OUT - VTHR over 1 kHz to 1 GHz, transients at 10 and 40 fC | enc_e, jitter_ns (the noise of OUT - VTHR over OUT's slope where stage 1 balances as HIT releases), jitter_e, release_slope_ratio (that slope over ID/Cf_eff), the top noise contributors |
 | baseline | knit_frontend; 50 fC | residual_pct (OUT 2 us after the charge, in % of the peak), peak_mv, vthr_move_mv |
 | power | knit_channel with the synthesised counter at 100 MHz; 7 fC, mean over 0.05 to 0.5 us | total_mw, analog_mw, digital_mw, idle and hit currents |
 | loop | knit_frontend with Tian's probe in the IN-INA joint; replicas of four core devices at rest and at the lowest OUT of 50 fC | pm_deg, ugf_mhz, gain_db, loop_gain_lf_db, margin_min_mv |
 | shunt | the four blocks at rest with Tian's probe in the VSH-VTOP joint (the threshold top's shunt loop); 20 nA into VTOP for 10 us | pm_deg (the least over every unity crossing), ugf_mhz, loop_gain_lf_db; the shunt current's step_fallback_pct, step_overshoot_pct, step_settle_us (to 1 %) |
 | powerup | knit_frontend; supply and IREF ramped from 0 over 1 us, no charge | settle_us (from the supply at 90% until OUT stays within 1 mV of its final value and HIT stays low) |
-| disc | knit_frontend; a slow bench current into the strip ramps OUT through VTHR | edges, hys_ramp_mv, hys_static_mv, the edges' delays |
+| disc | knit_frontend; a slow, large charge (70 nA for 1.2 us) into the strip takes OUT through VTHR down and back on the held ramp | edges, hys_ramp_mv, hys_static_mv, the edges' delays and OUT's slopes |
+| hold | knit_frontend; charges from 2 to 4 fC in 0.25 fC steps; 10 fC alone and 1.5 us after 50 fC | near_pulses_max, near_fired, pileup_err_pct |
+| steady | knit_frontend; steady currents into the strip, steps to 15, 30 and 60 nA and a 3.75 nA/us ramp to 25 nA | steady_pulses_max (complete HIT pulses before HIT holds), hold_current_na |
 | trimdac | the four blocks, the discriminator on a supply branch of its own; codes 63, 0, 32 and 31 | vtop_shift_mv, vrest_shift_mv, supply_shift_pct, the thresholds, lsb_mv, dnl_msb_lsb |
 | supply | knit_frontend; VDDA steps of +/-20 mV with 10 ns edges, and an ac sweep from VDDA | false_hits, margin_min_mv, psr_max |
 | trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge from an estimate, then a search over the code from the one that the DAC's voltages predict | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns |
@@ -191,6 +200,7 @@ Make targets:
 | `make trim-nominal` | the code nearest 2 fC at typical without mismatch, on the extracted core, for TRIM_TT in benches/trim_tt.spice |
 | `make model` | build/model/knit_core.osdi from model/knit_core.va (OpenVAF) |
 | `make sweep` | the model in the channel from 1 to 130 fC in 0.5 fC steps at each corner, into doc/sweep/, outside CI (`JOBS=6` took ~40 minutes beside a whole sign-off run) |
+| `make jitter` | the ToT's spread at tt over 20 seeded transients each at 10 and 40 fC, one white source in the IN-INA joint sized from .noise, against the enc bench's estimate, into doc/jitter/, outside CI (~6 minutes with 3 jobs; `EXTRACTED=1` on the drawn core) |
 | `make counter-tb`, `make counter-reset` | the counter's Icarus benches |
 | `make counter-flow` | the counter through the kit's stock OpenROAD flow, in build/counter_flow/ |
 | `make clean` | removes build/ |

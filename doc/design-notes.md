@@ -149,6 +149,17 @@ bench and corner that showed them (`signoff sim signoff/knit.toml BENCH --corner
   reads the bench's own log. Its first records also named the commit at their end, not at their
   start; the sweep now stamps the tree as it starts, and the records were made again.
 
+42. **The trim bench took ~62 CPU-minutes for its 20 samples** (~47 ngspice commands a sample,
+    each a 400 ns transient; unchanged code, `signoff sim ... trim --corner tt -j 3`). Fix: each
+    bisection starts from a bracket about an estimate on the same 1/64 fC grid and widens until
+    its ends are on the right sides, so a wrong estimate costs runs and never the answer; the
+    code is predicted from the DAC's voltages and confirmed; fire decisions stop at 250 ns, or
+    at HIT's edge, and rerun over 400 ns if HIT or OUT is still moving then. 19.6 CPU-minutes
+    with every figure and bracket the same in all 21 runs. A first version widened past charges
+    already known to fire or not, which cost runs; it now stops at them. ngspice reports a
+    transient halted by `stop when` as 'Too many iterations without convergence': an early stop
+    counts only with its 'condition met' line and HIT high, and any other interruption fails.
+
 ## Threshold tied to the rest (the first cut's review, FC-1 to FC-5)
 
 We rebuilt the threshold's reference before drawing the core. OUT rests at VG + Vsg(M1), with VG
@@ -225,13 +236,75 @@ OUT rests, at every frequency that the filters pass, and at the same distance fr
     before, of which ~+1.4% came from the cells' own changes and ~+2.6% from the smaller share of
     the hit in the window). A 5 ns cap read the idle counter ~2% high and was no faster.
 
-FC-3, the trailing edge in M1's knee, was not repaired. Holding M1 off while HIT is high puts
-the release on the ramp, but it makes the channel a relaxation oscillator for any input current
-between ~0.3 ID and ID: HIT turns M1 off, the ramp lifts OUT through the release, M1 turns on,
-and the current pulls OUT back under the threshold. The slow ramps of the disc bench (DR-7) are
-such a current and would count many edges. The jitter is printed instead (tot_jitter, an
-estimate from .noise): 7.3 / 7.2 / 8.6 ns rms at tt / ss_cold / ff_hot, with OUT rising at 48%
-of the ramp's slope where HIT falls (enc bench, schematic). The aim of 3 ns is missed.
+FC-3, the trailing edge in M1's knee, was left open at first: holding M1 off while HIT is high
+puts the release on the ramp, but a steady input current that M1 cannot carry then makes a pulse
+train. The next section repairs it.
+
+## The trailing edge on the ramp (the landed design's review, R3-1 to R3-5)
+
+XSW, a 2/0.13 PMOS in series with M1's source, opens while HOLD is high, so OUT rises at the full
+ID/Cf through the release. Always-on twins of it sit in the source of every Mrep and MT unit, so
+its drop leaves OUT's rest on VTOP. HOLD comes from the discriminator: it is set when HIT rises
+with the hold armed, and cleared when HIT falls. The hold is armed once OUT has stayed within
+~4 mV of its rest (NEARB, a 0.9-ratio copy of stage 2 on stage 1's currents) for ~250 ns with
+HIT low. A steady current that M1 cannot carry pulls OUT back past VTHR within ~100 ns of a
+release and never re-arms it, so it gives one held pulse and then a held HIT. A timer alone would
+not do: near the current that just holds HIT, OUT lingers between the release and the threshold
+for any time, and re-arming after a fixed delay makes a slow train in a band of ~0.4 nA there.
+A level alone would need its ~4 mV placed to ~1 mV between the rest and the release, which
+stage 2's copies cannot hold over mismatch; with the timer the level may sit anywhere between
+the rest and ~0.5 mV under the threshold. Figures below are from `signoff sim` on the drawn
+core, extracted, 2026-12-22, unless a note says otherwise.
+
+31. **The hold was never set at ff_hot for 5, 6 and 12.3 fC** (ToT 276 / 298 / 299 ns, inl_pct
+    6.56%, fire nonmonotonic 1). Cause: ARM and HOLD were two NOR latches, ARM cleared by HOLD.
+    With the transient's 1 ns step cap ngspice resolved both latches in one step and landed in
+    the valid state with HOLD clear and ARM clear; with 0.05 ns steps the same deck set HOLD. A
+    steady-current step at tt failed the same way before the latch nets had wire loads. Fix: ARM
+    is cleared through an RC (~300 kOhm, ~37 fF) ~10 ns after HOLD is set, so HOLD's latch has
+    closed before its set input goes (inl_pct 0.65% at ff_hot).
+32. **The operating point failed with the channel fired at rest** (trimcodes bench at ss_cold,
+    codes 7 to 0; 3 of the trim bench's 20 samples at code 0). Cause: with HIT high at DC, the
+    ARM latch allowed ARM set, which sets HOLD, which leaves M1 no path and the core no DC
+    solution; the homotopy did not find the one valid state. Fix: ARM is a charged node on
+    ~50 fF, set while the arming condition holds and cleared by HOLD, with a ~70 nA leak, so it
+    lasts ~400 ns after its set ends and has one DC state (clear) once HIT is high at rest.
+33. **'Timestep too small' where HOLD closed the switch** (hold bench at tt, 2.5 fC, at the
+    release) and once at HIT's rise (inl and fire at tt, 15 fC). Cause: numerical, at the
+    fastest edges of the new logic (the same decks passed with other step sizes). Fix: HOLD is
+    driven by an inverter with L = 1 um (~1.5 ns edges, also a softer step onto OUT), and every
+    logic net of the discriminator has its estimated wire load. The trimdac bench ran at 10 ns
+    steps and stopped where code 0 fires the channel at rest; it now runs at 2 ns.
+34. **The pile-up row misses at ss_cold** (10 fC 1.5 us after 50 fC, 1.16% against 1%; tt 0.41%,
+    ff_hot 0.30%). Cause: while OUT ramps, the CSA's input sits ~0.15 mV under its rest (the
+    ramp over the loop's unity-gain frequency), ~1.5 fC on the strip's 10 pF. When M1 comes back
+    at the release that charge moves onto Cf: OUT overshoots its rest by ~8 mV and returns with
+    M1's knee (~100 ns). ToT(50 fC) is 1.19 us at ss_cold, so the second charge comes 0.28 us
+    after the release, with OUT still 1.2 mV high (~0.17 fC). Three attempts, scratch decks at
+    ss_cold on the extracted core: as built 1.15%; HOLD cleared from stage 2 (an inverter on
+    O2, 4 ns before HIT falls) 1.20%; ~1.25 fF from HOLD's complement into IN to return the lag
+    charge at the release 1.27% (it also moves every ToT by ~30 ns). Left open in the pending
+    list.
+35. **The shunt's step rang at ss_cold on the extracted core** (phase margin 61.5 deg, the
+    current fell back 12.1% of its move, 2 turning points; schematic 71.8 deg, 3.3%). Cause: X
+    carries ~120 fF of wiring in the drawn core (buses through the sink array and the PMOS row),
+    a pole near 4 MHz with XRX's ~300 kOhm, just over the ~2 MHz crossover. Fix: XRX halved
+    (l = 24 um), which halves the gain past the zero and doubles the wiring pole: 80.8 / 83.2 /
+    83.7 deg, no turning point, settling to 1% in ~1 us. The row on the step judges the largest fall back of the
+    shunt's current toward its start (10% at most, a damping of ~0.6); it first counted turning
+    points, and was changed on the schematic's ss_cold result (2 points on a response that never
+    passed its final value, the fast loop's own overshoot followed by the zero's slow tail).
+36. **The disc bench's slow ramps cannot cross VTHR both ways at ~0.1 mV/ns any more.** With the
+    hold, an input current between the current that holds HIT (~12 nA) and ID turns OUT back up
+    through the release once HIT rises, and then gives a second, held pulse by design. The bench
+    now drives a slow, large charge (70 nA for 1.2 us): OUT falls through VTHR at ~0.27 mV/ns and
+    comes back on the held ramp at ~0.34 mV/ns, two edges at every corner. The slow crossing
+    without the hold is covered by the steady bench's ramp, where a chattering edge would count.
+37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
+    patch to the working tree and checked the patched files out again, which also reverted the
+    uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
+    until a scratch copy rebuilt it from the script. Fix: the script was rewritten from the
+    change and committed before the faults were rebased again on it.
 
 ## Model (model/knit_core.va, knit/model.py)
 
@@ -262,6 +335,34 @@ extracted core, the model in the channel in the core's place at 10 and 40 fC.
     31.0 mV fitted at tt); a fit near the rest (2-40 mV) moved a by only 0.1-0.2 mV, and taking a
     from the DC resistance at rest raised ID by 4%. These were the three recorded attempts on
     this row; ff_hot is its thin corner.
+
+With M1 held off while HOLD is high, the model gained HOLD: a smooth step in V(HOLD) about half
+the supply cuts its knee term, and a charge qhold, spread over 5 ns, enters IN when HOLD opens.
+ID is now M2's own current, the DC bench current that holds OUT 300 mV under its rest, and a is
+fitted with ID held; both DC sweeps run with the core's HOLD tied low. Cf_eff comes from the
+straight ramp while HOLD is high, eta and qhold from the charge balances of 25 and 60 fC pulses.
+
+38. **With only the knee cut, the model's ToT was 5.8% off at tt** (16 ns short at 10 fC, 21 ns
+    long at 40 fC; eta 1.10; schematic). Cause: the knee's asymptote put ID 2.6% over M2's
+    current (51.34 against 50.06 nA), and the switch and M1's source pass ~1.7 fC into IN as
+    HOLD opens, a charge that does not scale with Q, which eta could only take in proportion.
+    Fix: ID from the knee's far end, a with ID held, eta and qhold from two charge balances:
+    1.81 / 1.28 / 2.80% (schematic).
+39. **The knee's DC sweep stopped at ss_cold** ('timestep too small' at 15 nA, OUT at the rail
+    from 11.5 nA). Cause: HIT rose during the sweep and the hold cut M1, so there was no rest
+    point. Fix: the sweeps run on a copy of the front end with the core's HOLD tied to VSSA, and
+    the fine sweep looks for the far end only above the last current that holds OUT on the knee.
+40. **The model's operating point went singular at its state node** with the hold charge first
+    written as qhold h (h - R)/thold, which is not zero while the solver iterates. Fix:
+    qhold h ddt(V(R)), exactly zero at DC.
+41. **The jitter figure took OUT's slope where HIT falls** (R3-2), 17-19 ns after the first stage
+    balances, and its ramp reference sat in the knee, so the printed ratio read 0.42 where the
+    true one was ~0.25. Fix: the slope is taken where stage 1 last balances before HIT falls,
+    against ID/Cf_eff from the enc bench's own shots (ID from the ToT gain, Cf_eff from the 40 fC
+    ramp). `make jitter` (knit/jitter.py) checks the estimate with 20 seeded transients each at
+    10 and 40 fC and one white source in the IN-INA joint sized from .noise; its first run gave
+    a false HIT before the charge, because the PWL's first point entered the operating point and
+    its step reached OUT ~80 times larger; the first point is now 0. Record: doc/jitter/.
 
 ## Corner crossings
 
