@@ -46,7 +46,6 @@ XMSW2 VDDA HITB HS VSSA sg13_lv_nmos w=0.3u l=0.13u
 * TRIM_TT), with IH out of DB. It shares stage 1 with HIT, so the trimmed offset is common to
 * both and only XMQB and XMQN differ. Set nearer the rest than the release, so OUT's overshoot
 * after a release under a steady current passes it in less than the rest timer's ~250 ns.
-XMQB and XMQN differ.
 XMQB  NEARB DB VDDA VDDA sg13_lv_pmos w=5u   l=0.5u
 XMQN  NEARB NA VSSA VSSA sg13_lv_nmos w=2.64u l=2u ng=2  ; 0.88 of XMNB
 
