@@ -12,6 +12,10 @@ XL hit vdda 0 knit_hitload
 
 * CODES 63 DOWN TO 0
 * Each operating point starts from the last, since at code 0 the threshold sits on OUT's rest.
+* Near code 8 VTHR sits on OUT's rest, and the discriminator, the hold and OUT make a DC loop
+* of high gain. The operating point's homotopy finds it from a first guess with HIT low.
+.nodeset v(hit)=0 v(xfe.xdisc.hitb)={vdd} v(xfe.xdisc.x)=0
+
 .control
 * op starts a new plot each time, so the running figures are kept in variables
 shell rm -f codes.txt

@@ -9,6 +9,10 @@ fails, with the fix and the test or run that covers it.
 - FC-1 to FC-5 come from the review of the first cut.
 - RV-1 comes from the review of the threshold top that answers FC-1 and FC-2, held on the
   changed cells by a reader with no part in them, by hand calculation and scratch decks.
+- R3-1 to R3-5 come from the review of the signed-off design, and PR-1 to PR-5 from the review of
+  the plan for the work after the specification (the plan's section 9): the channel with M1 held
+  off while HIT is high, a leakage-compensated mode on a pin, a second channel, and every block
+  drawn.
 
 Figures of DR-1 to R2-1 are from the schematic, as they stood before the core was drawn. Figures
 of FC-1 to RV-1 are from the whole sign-off run named in the README, with the drawn core
@@ -147,12 +151,9 @@ bench or log it comes from.
        7.7 to 9.8 ns rms at tt (2.5 to 3.2 ke-) and 11 to 18 ns at ff_hot, three times the ENC
        row's figure.
      - Degrades a figure (ToT resolution).
-     - Not repaired. Holding M1 off while HIT is high puts the release on the ramp, but turns
-       the channel into a relaxation oscillator for any input current between ~0.3 ID and ID,
-       which the slow ramps of DR-7's test are. Jitter 9.98 / 9.81 / 12.4 ns rms
-       (3232 / 2805 / 4626 e-), an estimate from .noise. The 3 ns aim is missed.
-     - Own reported row of the trailing-edge ToT jitter in ns and e-, estimated from .noise
-       over the slope at HIT's fall, every corner.
+     - Left open at first (holding M1 off made a steady input current into a pulse train);
+       repaired under R3-1 below.
+     - See R3-1.
    * - FC-4
      - VBPC feeds both the PMOS cascode's gate and the VREST follower, and the discriminator's
        tail kick reaches VREST through C_TH. With 50 fC at ff_hot, VTHR moves by -5.9 mV at
@@ -184,3 +185,97 @@ bench or log it comes from.
        (the fold source's gate filter, the cascode gates, CL's return) is not yet traced.
      - The ``supply`` bench's ``false_hits`` and ``psr_max``; the review's scratch decks at ff
        for larger steps.
+   * - R3-1
+     - FC-3 was left open on an argument that does not hold: the channel already held HIT high
+       from 12 nA of steady input current. HIT released 4.2 mV under OUT's rest, where OUT rose
+       at 0.080 mV/ns against 0.32 mV/ns on the ramp (tt, 10 fC): ToT resolution 3232 / 2805 /
+       4626 e-, 3.5 to 4 times the ENC.
+     - Degrades a figure (ToT resolution).
+     - Fixed. A 2/0.13 switch in M1's source opens while HOLD is high, with always-on twins in
+       every Mrep and MT unit; the discriminator sets HOLD with HIT once the hold is armed (the
+       design notes' section on the trailing edge). Jitter 2.18 / 2.28 / 2.25 ns rms
+       (669 / 627 / 775 e-), an estimate from .noise at the first stage's balance (enc bench,
+       extracted core, 2026-12-22); the 3 ns aim is met at tt. ``make jitter`` (20 seeded
+       transients, schematic, doc/jitter/) reads 1.88 ns at 10 fC against the 2.07 ns estimate.
+     - Own rows ``tot_jitter`` (at most 4 ns, every corner), ``near_threshold`` (one HIT pulse
+       at most for 2 to 4 fC in 0.25 fC steps), ``steady_current``, ``pileup``; reported
+       ``hold_current`` (12.3 / 12.0 / 11.5 nA); the ``disc`` bench driven by a slow, large
+       charge.
+   * - R3-2
+     - The jitter estimate took OUT's slope where HIT falls, ~19.6 ns after the comparator's
+       balance, and a ramp reference that was itself in the knee: the printed ratio read 0.42
+       where the true one was ~0.25.
+     - Hides a fault (the figure read ~16% low).
+     - Fixed. The slope is taken where stage 1 last balances before HIT falls and referred to
+       ID/Cf_eff from the enc bench's own shots: ratio 0.93 / 0.94 / 0.92 with the hold.
+     - A test on a synthetic knee record where the two rules differ (5.0 ns against ~37 ns);
+       ``make jitter`` against the estimate.
+   * - R3-3
+     - Power-up depends on the supply's ramp rate: at ss, 1.08 V, 85 C, wcs, 9.92 us at a 1 us
+       ramp, 10.25 us at 300 ns and 10.35 us at 100 ns (limit 10); the bench fixes 1 us.
+     - Fails a row at a faster ramp (powerup).
+     - Open, listed in signoff/pending with its figures. The ramp becomes a bench parameter and
+       a power-on assist is planned with the leakage mode, whose loop must start in the same
+       10 us.
+     - The ``powerup`` row at 100 ns and 1 us ramps, and an own row at the hot low-supply
+       crossing, with the leakage mode.
+   * - R3-4
+     - The VTOP shunt (XMSH, XRX, XCX) is a feedback loop with no stability bench; a voltage
+       injection at ff_hot showed a peak near 2 MHz and three unity crossings (inconclusive,
+       as XMSH's drain is a current source).
+     - Could hide a fault (stability).
+     - Fixed. The shunt's drain is the core's port VSH, joined to VTOP a level up, and the
+       ``shunt`` bench puts Tian's probe in that joint. On the drawn core the margin first read
+       61.5 deg at ss_cold with a 12% fall back after a 20 nA step (X's wiring pole, design
+       note 35); XRX halved: 83.2 / 80.8 / 83.7 deg, one unity crossing, no ringing.
+     - Own rows ``shunt_phase_margin`` (at least 60 deg) and ``shunt_ringing`` (the shunt
+       current's fall back at most 10% of its move), every corner.
+   * - R3-5
+     - signoff/pending omitted the threshold_held aim that three crossings miss (1.55, 1.68,
+       2.46 fC) and said "limit 10 met" for power-up where faster ramps miss it;
+       knit_disc and knit_trimdac carried no estimated wire loads.
+     - Hides a fault (the open list).
+     - Fixed. Both are listed with their figures; both blocks carry wire loads on their long
+       and logic nets.
+     - signoff/pending, read at each review.
+   * - PR-1
+     - Holding M1 off turns a steady input current that M1 cannot carry into a pulse train: at
+       tt and 20 nA, ~6 MHz of short hits; the disc bench's 40 nA plateau sits in that band.
+     - Fails a row (disc_edges) and the channel's behaviour.
+     - Fixed in this step. The hold re-arms only once OUT has stayed near its rest for ~250 ns
+       with HIT low, so a steady current gives one held pulse and then a held HIT, and a second
+       hit 1.5 us after 50 fC is held. At ss_cold the pile-up's ToT is 1.17% off its ToT alone
+       (limit 1%; tt 0.41%, ff_hot 0.33%): OUT's overshoot after the release (the CSA's input
+       lag on the ramp) has not decayed 0.28 us after the release. Listed, three attempts in
+       design note 34.
+     - Own rows ``steady_current`` (steps to 15, 30, 60 nA and a ramp to 25 nA: one complete
+       pulse at most before HIT holds), ``pileup``, ``disc_edges``.
+   * - PR-2
+     - The hold shortens every ToT by the knee's time, ~160 ns at 10 fC and ~180 ns at 40 fC,
+       but the model had the knee and no HIT: +80% and +24% against the model row's 3%.
+     - Fails a row (model).
+     - Fixed in this step. The model gains HOLD and cuts its knee term while HOLD is high, with
+       the charge the switch passes as it opens; its fits follow (design notes 38 to 40).
+     - Row ``model`` at every corner; a model test with HOLD high giving a pure ramp at ID/Cf.
+   * - PR-3
+     - The leakage loop's zero point was unsized: forcing OUT onto VTOP needs a sink of either
+       sign at zero leakage (sigma ~3.2 nA over mismatch), and a loop started from a discharged
+       integrator adds its settling to power-up.
+     - Fails rows over mismatch (leakage shifts) and power-up.
+     - Planned for the leakage mode: a fixed share moved out of M2 into the sink, the loop
+       trimming both ways around it.
+     - The leakage rows over 20 mismatch samples with the sink current printed; powerup in
+       both modes.
+   * - PR-4
+     - The crosstalk aim cannot be met in range (~7 fC reaches B for 50 fC on A), and overload
+       on A was not considered (a ghost of tens of fC on B at 200 fC).
+     - Fails an aim; an overload case unplanned.
+     - Planned for the second channel: the silent limit printed against a 25 fC aim, the 50 fC
+       aim recorded as out of reach, overload rows on B.
+     - The pair benches at 4 to 50, 100 and 200 fC on A.
+   * - PR-5
+     - The later work about doubles the sign-off load (~126 CPU-minutes, 81 in the trim search).
+     - Fails the CI time budget.
+     - In this step the trim search went from ~62 to ~20 CPU-minutes for its 20 samples with the
+       same figures (design note 42).
+     - Each step's clean-clone CI time and its benches' CPU seconds in its closing note.

@@ -11,7 +11,9 @@ from knit import waves
 from knit.trim import ROOT, Session, TrimError, deck, signoff_env, trim_tt
 
 Q_CAL = 25.0                # fC, the pulse that gives Cf_eff and the rise
-Q_BALANCE = (25.0, 60.0)    # fC, the charge balances that give eta and the hold's charge
+# The switch's source node droops while HOLD is high, and returns a charge that grows with the
+# hold's length, so the balances are taken on pulses of the model row's lengths.
+Q_BALANCE = (15.0, 25.0)    # fC, the charge balances that give eta and the hold's charge
 Q_TEST = (10.0, 40.0)       # fC, where the model is held to the transistors
 Q_FLOOR = 100.0             # fC, past the CSA's clipping
 DC_STOP, DC_STEP = 100e-9, 0.5e-9

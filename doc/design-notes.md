@@ -300,6 +300,25 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     now drives a slow, large charge (70 nA for 1.2 us): OUT falls through VTHR at ~0.27 mV/ns and
     comes back on the held ramp at ~0.34 mV/ns, two edges at every corner. The slow crossing
     without the hold is covered by the steady bench's ramp, where a chattering edge would count.
+43. **The steady bench's ramp gave a train of four held pulses at ff_hot** (every ~350 ns near
+    11.5 nA). Cause: after each release OUT overshot its rest (note 34), so it stayed within the
+    rest detect's level, then ~3.8 mV under the rest, for ~240 ns, longer than the rest timer's
+    ~200 ns at ff_hot, before the steady current pulled it back past VTHR; the hold re-armed.
+    Fix: the rest detect's ratio from 0.9 to 0.88 (~3 mV under the rest at tt), which the
+    overshoot passes in less time; the ramp now ends with HIT held and no complete pulse, and
+    the pile-up still re-arms at ss_cold (the 10 fC ToT as before). A longer timer was not an
+    option: at ss_cold the pile-up's second charge comes 0.28 us after the release.
+44. **Operating points and DC sweeps failed near the discriminator's trip** (trimcodes at
+    ss_cold, code 8, where VTHR sits on OUT's rest; the model bench's DC sweep at ss_cold,
+    11.5 nA). Cause: at the trip the discriminator, the hold logic and OUT form a DC loop of
+    high gain, which ngspice's homotopy did not resolve. Fix: 1 TOhm from every node to ground
+    (rshunt in the sign-off's options, 1 pA a volt), and a first guess with HIT low in the
+    trimcodes bench.
+45. **The model row read 3.17% at ff_hot on the extracted core** (2.15 / 1.61 / 3.17%; 2.80%
+    at ff_hot on the schematic), its 10 fC ToT 8 ns long. Cause: the switch's source node
+    droops while HOLD is high and returns a charge that grows with the hold's length, so the
+    hold charge from the balances of 25 and 60 fC pulses (1.8 fC) was too large for a 10 fC
+    pulse. Fix: the balances of 15 and 25 fC pulses: 1.39 / 1.08 / 2.06% (extracted core).
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
