@@ -151,7 +151,7 @@ repeats one bench. doc/datasheet.md has every row with its curves.
 | tot_jitter (reported, FC-3; aim 3 ns at tt), an estimate from .noise | enc | 9.98 | 9.81 | 12.4 |
 | tot_jitter_charge (reported, FC-3), the same in e- | enc | 3232 | 2805 | 4626 |
 | model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.75 | 1.1 | 2.66 |
-| tot_gain (own, with the circuit fault): the model's ToT gain at tt (18-22 ns/fC) | model | 19.2 | - | - |
+| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 19.2 | - | - |
 | counter_bench, counter_bench_checks (0 failures, >= 500 checks) | counter_tb | 0, 23146 | - | - |
 | counter_reset, counter_reset_checked (0 unknown, >= 9 bits) | counter_reset | 0, 9 | - | - |
 | counter_route, counter_setup, counter_hold (0; >= 0 ns; >= 0 ns) | counter_flow | 0; 4.09 ns; 0.128 ns | - | - |

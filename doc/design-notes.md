@@ -319,6 +319,11 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     droops while HOLD is high and returns a charge that grows with the hold's length, so the
     hold charge from the balances of 25 and 60 fC pulses (1.8 fC) was too large for a 10 fC
     pulse. Fix: the balances of 15 and 25 fC pulses: 1.39 / 1.08 / 2.06% (extracted core).
+46. **The planted reference fault was no longer caught.** With the hold, the model's gain at tt
+    reads 20.03 ns/fC, and nine reference units in place of ten bring it to 18.05 (faults run
+    of signoff/knit.toml on the extracted core), inside the row's 18-22 ns/fC (1/ID for 50 nA
+    +/- 10%). Fix: the row holds the discharge mirror's ratio at typical without mismatch to
+    +/- 5% (19-21 ns/fC); the fit's own figure is 0.2% from 20 ns/fC.
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
