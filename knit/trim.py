@@ -58,10 +58,15 @@ def bisect_threshold(fires: Callable[[float], bool], qmax: float = QMAX_FC, step
 def last_code_below(fires_at_target: Callable[[int], bool], codes: int = CODES) -> int:
     """The largest code whose threshold is below the target (FIRES_AT_TARGET(code) true), by
     binary search over a threshold that rises with the code; -1 if no code fires."""
-    lo, hi = -1, codes  # invariant: fires(lo) (or lo = -1), not fires(hi) (or hi = codes)
+    return halve(fires_at_target, -1, codes)
+
+
+def halve(fires: Callable[[int], bool], lo: int, hi: int) -> int:
+    """The last code that fires between LO, which fires (or is -1), and HI, which does not (or is
+    the code count), by halving."""
     while hi - lo > 1:
         mid = (lo + hi) // 2
-        if fires_at_target(mid):
+        if fires(mid):
             lo = mid
         else:
             hi = mid
@@ -149,13 +154,7 @@ def last_code_from(fires_at_target: Callable[[int], bool], guess: int, codes: in
         while hi - step >= 0 and not test(hi - step):
             hi, step = hi - step, 2 * step
         lo = max(hi - step, -1)
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if test(mid):
-            lo = mid
-        else:
-            hi = mid
-    return lo
+    return halve(test, lo, hi)
 
 
 def charge_at_peak(peak_mv: float, peaks: dict[float, float]) -> float:

@@ -24,8 +24,14 @@ IN ->-----+--[ CSA, folded cascode ]--OUT--+--[ discriminator ]--HIT--[ 8-bit co
 
 OUT rests at the level that M1 sets from VREST. A charge pulls OUT down by about Q/Cf; M1 turns
 off and M2 discharges Cf at a constant current, so OUT ramps back and HIT stays high for a time
-proportional to the charge. The threshold VTHR hangs from VTOP, a copy of OUT's rest, by the trim
-DAC's drop across R_TH.
+proportional to the charge. While HIT is high a switch holds M1 off, so the ramp keeps its full
+slope through the point where HIT falls. The threshold VTHR hangs from VTOP, a copy of OUT's
+rest, by the trim DAC's drop across R_TH.
+
+A steady input current that M1 cannot carry (more than ~12 nA at typical, the hold_current row)
+gives one HIT pulse and then holds HIT high for as long as it flows: the hold is armed again
+only once OUT has stayed near its rest for ~250 ns. A DC-coupled strip's leakage adds to that
+current.
 
 ## Pins
 
@@ -90,8 +96,8 @@ place, with its parameters fitted to the extracted core at the same corner. The 
 
 ### Transfer
 
-ToT is the width of HIT. It rises by 1/ID per unit of charge above an offset of ~175 ns, which
-the threshold, the collection time and the knee of M1 make together. The counter's code is the
+ToT is the width of HIT. It rises by 1/ID per unit of charge above an offset, which the
+threshold, the collection time and the discriminator's delays make together. The counter's code is the
 ToT in 10 ns periods, and it saturates at 255.
 
 | figure | tt | ss_cold | ff_hot | from |
@@ -132,10 +138,11 @@ Each channel is trimmed by its own code, chosen by a search at typical.
 ### Noise and ToT jitter
 
 ENC is an estimate from .noise of OUT over 1 kHz to 1 GHz with the discriminator as load,
-divided by the transient charge gain at 10 fC. The trailing-edge jitter of the design review's
-FC-3 is an estimate from .noise of OUT - VTHR divided by OUT's slope where HIT falls. M1 is not
-held off while HIT is high, because that made the channel relax-oscillate for slow input currents
-(doc/design-notes.md, FC-3), so the jitter stays above its 3 ns aim.
+divided by the transient charge gain at 10 fC. The trailing-edge ToT jitter is an estimate from
+.noise of OUT - VTHR (at rest) divided by OUT's slope where the discriminator's first stage
+balances as HIT releases, which the hold keeps on the ramp. `make jitter` checks it with 20
+seeded transients each at 10 and 40 fC and one white noise source in the IN-INA joint sized
+from .noise (doc/jitter/, schematic).
 
 | figure | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|
@@ -220,11 +227,15 @@ The noise density at OUT (enc bench).
 ## Model
 
 model/knit_core.va is the core's equation,
-Cf dV/dt = -eta i_in + ID k(VREST - V), k(x) = 1 - exp(-x/a) for x >= 0 (its tangent above the
-rest), with one pole of rise on OUT and a soft floor. The model bench fits it at each corner to
-block simulations of the extracted core (an operating point, a DC sweep of a bench current into
-the strip, a 100 fC charge for the floor and a 25 fC pulse for Cf_eff, eta and the rise) and
-then runs the channel with the model in the core's place.
+Cf dV/dt = -eta i_in - i_hold + ID k(VREST - V), k(x) = 1 - exp(-x/a) for x >= 0 (its tangent
+above the rest), with the knee term cut while HOLD is high (a smooth step about half the supply),
+i_hold the charge qhold that the switch passes as HOLD opens (spread over 5 ns), one pole of rise
+on OUT and a soft floor. The model bench fits it at each corner to block simulations of the
+extracted core: an operating point, DC sweeps of a bench current into the strip with M1's switch
+closed (ID, M2's current, where OUT stands 300 mV under its rest, and a with ID held), a 100 fC
+charge for the floor, the charge balances of 15 and 25 fC pulses for eta and qhold, and the
+25 fC pulse, driven by the transistors' own HOLD, for Cf_eff and the rise. It then runs the
+channel with the model in the core's place, HOLD from the discriminator.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
