@@ -36,7 +36,8 @@ While HIT is high, HOLD opens a switch in M1's source, so M1 carries nothing and
 the constant-current ramp at ID/Cf through the discriminator's release, not in M1's knee. The
 hold is armed once OUT has stayed near its rest for ~250 ns with HIT low, so a steady input
 current that M1 cannot carry gives one held pulse and then a held HIT, never a pulse train.
-Always-on twins of the switch sit in every Mrep and MT unit, so OUT's rest stays on VTOP.
+Always-on twins of the switch sit in every Mrep and MT unit, so OUT's rest stays on VTOP. A hold
+lasts ~2.5 us at most, past the counter's full scale; a longer pulse ends in M1's knee.
 
 | cell (cells/) | ports | what it is |
 |---|---|---|

@@ -324,6 +324,13 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     of signoff/knit.toml on the extracted core), inside the row's 18-22 ns/fC (1/ID for 50 nA
     +/- 10%). Fix: the row holds the discharge mirror's ratio at typical without mismatch to
     +/- 5% (19-21 ns/fC); the fit's own figure is 0.2% from 20 ns/fC.
+47. **A trim sample's operating point failed at code 0 in the whole run** (sample 18 of 20,
+    clean-clone CI run of e15c638; 'Transient op failed'). Cause: HOLD was still a NOR latch,
+    and with HIT high at DC its state with HOLD set leaves the core no DC solution, which the
+    homotopy met on that sample. Fix: HOLD is a charged node like ARM (~0.3 pF, set while HIT
+    and ARM are high, cleared when HIT falls, ~70 nA of leak), so the channel fired at rest has
+    one DC state; the same op now converges with HIT high. The leak ends a hold ~2.5 us on,
+    past the counter's full scale: a longer pulse finishes in M1's knee.
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
