@@ -69,8 +69,7 @@ XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * on a cap, not a latch, so it holds through a leading edge and leaks away under a held HIT: with
 * the channel fired at rest (a trim code under the rest) the only state is HIT high and no hold.
 * HOLD is set when HIT rises with ARM set, and cleared when HIT falls. A current that M1 cannot
-* carry then gives one held pulse, and HIT stays high after it, as it would with no hold. Neither
-* ARM nor HOLD is a latch, so the channel fired at rest has one DC state: HIT high, no hold.
+* carry then gives one held pulse, and HIT stays high after it, as it would with no hold.
 XN1 SETA  WAIT  HIT   VDDA VSSA knit_nor2
 XMSN  SETAB SETA  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMSP  SETAB SETA  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
@@ -81,15 +80,9 @@ XCAR  ARM   VSSA cap_cmim w=6u l=6u                       ; ~50 fF
 XMBN  ARMB  ARM   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMBP  ARMB  ARM   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XN4 SETH  HITB  ARMB  VDDA VSSA knit_nor2
-XMTN  SETHB SETH  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMTP  SETHB SETH  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-* HOLDI is a charged node too: set while HIT and ARM are high, cleared when HIT falls, and its leak
-* ends a hold ~2.5 us on, past the counter's full scale. With HIT high at DC it has one state.
-XMGP  HOLDI SETHB VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
-XMGN  HOLDI HITB  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMGL  HOLDI IDISC VSSA VSSA sg13_lv_nmos w=0.3u l=10u        ; ~70 nA
-XCG   HOLDI VSSA cap_cmim w=14u l=14u                      ; ~0.3 pF
-* ARM is cleared ~10 ns after HOLD is set, so HOLD has settled before its set input goes.
+XN5 HOLDB SETH  HOLDI VDDA VSSA knit_nor2
+XN6 HOLDI HITB  HOLDB VDDA VSSA knit_nor2
+* ARM is cleared ~10 ns after HOLD is set, so HOLD's latch has closed before its set input goes.
 XRA   HOLDI HOLDD VSSA rppd w=0.5u l=48u b=11           ; ~300 kOhm
 XCA   HOLDD VSSA cap_cmim w=5u l=5u                      ; ~37 fF
 
@@ -112,7 +105,7 @@ XWL1 SETA  VSSA cparasitic c=2f     ; logic nets, ~20 um each
 XWL3 ARMB  VSSA cparasitic c=2f
 XWL11 SETAB VSSA cparasitic c=1f
 XWL4 SETH  VSSA cparasitic c=2f
-XWL5 SETHB VSSA cparasitic c=1f
+XWL5 HOLDB VSSA cparasitic c=2f
 XWL6 HOLDI VSSA cparasitic c=2f
 XWL7 HN    VSSA cparasitic c=1f
 XWL8 NEAR  VSSA cparasitic c=1f

@@ -555,7 +555,7 @@ def main(argv: list[str] | None = None) -> int:
                 f".lib {models / 'cornerMOSlv.lib'} mos_tt",
                 f".lib {models / 'cornerRES.lib'} res_typ",
                 f".lib {models / 'cornerCAP.lib'} cap_typ",
-                ".option method=gear reltol=1e-4 rshunt=1e12", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""]))
+                ".option method=gear reltol=1e-4 rshunt=1e10", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""]))
             # the drawn core as extracted (make extract), the other blocks as schematics
             core = ROOT / "build" / "extracted" / "knit_core.spice"
             if not core.is_file():

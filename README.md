@@ -36,8 +36,7 @@ While HIT is high, HOLD opens a switch in M1's source, so M1 carries nothing and
 the constant-current ramp at ID/Cf through the discriminator's release, not in M1's knee. The
 hold is armed once OUT has stayed near its rest for ~250 ns with HIT low, so a steady input
 current that M1 cannot carry gives one held pulse and then a held HIT, never a pulse train.
-Always-on twins of the switch sit in every Mrep and MT unit, so OUT's rest stays on VTOP. A hold
-lasts ~2.5 us at most, past the counter's full scale; a longer pulse ends in M1's knee.
+Always-on twins of the switch sit in every Mrep and MT unit, so OUT's rest stays on VTOP.
 
 | cell (cells/) | ports | what it is |
 |---|---|---|
@@ -59,7 +58,7 @@ that holds the analog blocks once, for the benches that need the channel without
 
 The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 152 x
 156 um, the discharge sinks in one common-centroid array with dummies, M1 in the middle of one
-PMOS row with Mrep's and MT's units, MI and MIC interdigitated, the caps above the devices.
+PMOS row with Mrep's and MT's units and each unit's series switch in the row above it, MI and MIC interdigitated, the caps above the devices.
 
 ![knit_core layout](doc/knit_core_layout.png)
 

@@ -271,7 +271,7 @@ summary beside it):
 
 The core (knit_csa and knit_discharge) is drawn by layout/knit_core.py with the kit's PCells:
 152 x 156 um, the discharge sinks and their reference in one common-centroid array with dummies,
-M1 in the middle of one PMOS row with Mrep's and MT's units, MI and MIC interdigitated, the
+M1 in the middle of one PMOS row with Mrep's and MT's units and each unit's series switch in the row above it, MI and MIC interdigitated, the
 capacitors above the devices. signoff/knit_core.toml finds zero DRC errors and an LVS match on it.
 
 ![knit_core layout](knit_core_layout.png)

@@ -311,9 +311,9 @@ core, extracted, 2026-12-22, unless a note says otherwise.
 44. **Operating points and DC sweeps failed near the discriminator's trip** (trimcodes at
     ss_cold, code 8, where VTHR sits on OUT's rest; the model bench's DC sweep at ss_cold,
     11.5 nA). Cause: at the trip the discriminator, the hold logic and OUT form a DC loop of
-    high gain, which ngspice's homotopy did not resolve. Fix: 1 TOhm from every node to ground
-    (rshunt in the sign-off's options, 1 pA a volt), and a first guess with HIT low in the
-    trimcodes bench.
+    high gain, which ngspice's homotopy did not resolve. Fix: a resistance from every node to
+    ground (rshunt in the sign-off's options, 1 TOhm at first, 10 GOhm since note 47), and a
+    first guess with HIT low in the trimcodes bench.
 45. **The model row read 3.17% at ff_hot on the extracted core** (2.15 / 1.61 / 3.17%; 2.80%
     at ff_hot on the schematic), its 10 fC ToT 8 ns long. Cause: the switch's source node
     droops while HOLD is high and returns a charge that grows with the hold's length, so the
@@ -325,12 +325,13 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     +/- 10%). Fix: the row holds the discharge mirror's ratio at typical without mismatch to
     +/- 5% (19-21 ns/fC); the fit's own figure is 0.2% from 20 ns/fC.
 47. **A trim sample's operating point failed at code 0 in the whole run** (sample 18 of 20,
-    clean-clone CI run of e15c638; 'Transient op failed'). Cause: HOLD was still a NOR latch,
-    and with HIT high at DC its state with HOLD set leaves the core no DC solution, which the
-    homotopy met on that sample. Fix: HOLD is a charged node like ARM (~0.3 pF, set while HIT
-    and ARM are high, cleared when HIT falls, ~70 nA of leak), so the channel fired at rest has
-    one DC state; the same op now converges with HIT high. The leak ends a hold ~2.5 us on,
-    past the counter's full scale: a longer pulse finishes in M1's knee.
+    clean-clone CI run of e15c638; 'Transient op failed'). Cause: with HIT high at DC the HOLD
+    latch also has a state with HOLD set, which leaves the core no DC solution, and the homotopy
+    met it on that sample with 1 TOhm of rshunt. Two attempts: HOLD as a charged node with a
+    leak (one DC state; the op converged, but the whole run of d401700 then stopped twice on
+    'timestep too small', at a powerup transient at tt and a 2 fC shot at ff_hot); 10 GOhm of
+    rshunt with the latch (the same op converges). The second is kept: 100 pA a volt, under
+    0.1% of the smallest bias current (ID, ~50 nA at IN's ~0.3 V gives 30 pA).
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
