@@ -15,6 +15,7 @@ XL hit vdda 0 knit_hitload
 * Near code 8 VTHR sits on OUT's rest, and the discriminator, the hold and OUT make a DC loop
 * of high gain. The operating point's homotopy finds it from a first guess with HIT low.
 .nodeset v(hit)=0 v(xfe.xdisc.hitb)={vdd} v(xfe.xdisc.x)=0
+.nodeset v(xfe.xdisc.holdi)=0 v(xfe.xdisc.holdb)={vdd} v(xfe.xdisc.arm)=0 v(xfe.xdisc.armb)={vdd}
 
 .control
 * op starts a new plot each time, so the running figures are kept in variables

@@ -103,7 +103,7 @@ def header() -> str:
         f".lib {models / 'cornerMOSlv.lib'} mos_tt",
         f".lib {models / 'cornerRES.lib'} res_typ",
         f".lib {models / 'cornerCAP.lib'} cap_typ",
-        ".option method=gear reltol=1e-4 rshunt=1e10", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""])
+        ".option method=gear reltol=1e-4 rshunt=1e12", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""])
 
 
 def cells(extracted: bool) -> tuple[str, str]:

@@ -307,6 +307,9 @@ def deck(header: Path, netlist: Path, code: int) -> str:
         "XQ mid 0 knit_charge q={qin*1e-15} t0=20n",
         "XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
+        # at code 0 the channel fires at rest; the operating point finds that state from a first
+        # guess with the hold clear, which a latch's other state (no DC solution) would hide
+        ".nodeset v(xfe.xdisc.holdi)=0 v(xfe.xdisc.holdb)={vdd} v(xfe.xdisc.arm)=0 v(xfe.xdisc.armb)={vdd}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -555,7 +558,7 @@ def main(argv: list[str] | None = None) -> int:
                 f".lib {models / 'cornerMOSlv.lib'} mos_tt",
                 f".lib {models / 'cornerRES.lib'} res_typ",
                 f".lib {models / 'cornerCAP.lib'} cap_typ",
-                ".option method=gear reltol=1e-4 rshunt=1e10", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""]))
+                ".option method=gear reltol=1e-4 rshunt=1e12", ".temp 27", ".param vdd=1.2", ".param vddd=1.2", ""]))
             # the drawn core as extracted (make extract), the other blocks as schematics
             core = ROOT / "build" / "extracted" / "knit_core.spice"
             if not core.is_file():

@@ -312,8 +312,8 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     ss_cold, code 8, where VTHR sits on OUT's rest; the model bench's DC sweep at ss_cold,
     11.5 nA). Cause: at the trip the discriminator, the hold logic and OUT form a DC loop of
     high gain, which ngspice's homotopy did not resolve. Fix: a resistance from every node to
-    ground (rshunt in the sign-off's options, 1 TOhm at first, 10 GOhm since note 47), and a
-    first guess with HIT low in the trimcodes bench.
+    ground (rshunt in the sign-off's options, 1 TOhm, 1 pA a volt), and a first guess with
+    HIT low in the trimcodes bench.
 45. **The model row read 3.17% at ff_hot on the extracted core** (2.15 / 1.61 / 3.17%; 2.80%
     at ff_hot on the schematic), its 10 fC ToT 8 ns long. Cause: the switch's source node
     droops while HOLD is high and returns a charge that grows with the hold's length, so the
@@ -327,11 +327,12 @@ core, extracted, 2026-12-22, unless a note says otherwise.
 47. **A trim sample's operating point failed at code 0 in the whole run** (sample 18 of 20,
     clean-clone CI run of e15c638; 'Transient op failed'). Cause: with HIT high at DC the HOLD
     latch also has a state with HOLD set, which leaves the core no DC solution, and the homotopy
-    met it on that sample with 1 TOhm of rshunt. Two attempts: HOLD as a charged node with a
-    leak (one DC state; the op converged, but the whole run of d401700 then stopped twice on
-    'timestep too small', at a powerup transient at tt and a 2 fC shot at ff_hot); 10 GOhm of
-    rshunt with the latch (the same op converges). The second is kept: 100 pA a volt, under
-    0.1% of the smallest bias current (ID, ~50 nA at IN's ~0.3 V gives 30 pA).
+    met it on that sample. Three attempts: HOLD as a charged node with a leak (one DC state; the
+    op converged, but the whole run of d401700 stopped twice on 'timestep too small', at a
+    powerup transient at tt and a 2 fC shot at ff_hot); 10 GOhm of rshunt with the latch (the op
+    converged, but the whole run of ff27fba moved OUT's rest 0.6-0.8 mV off VTOP, over the
+    rest_offset row); a first guess with the hold clear (.nodeset of ARM and HOLD's latch) in
+    the trim bench's deck and the trimcodes bench, with the latch and 1 TOhm, kept.
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
