@@ -109,62 +109,58 @@ mismatch sample holds for the whole search.
 
 ## Results
 
-Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit 9bde39d
-(2026-12-22, an empty HOME, 53 minutes on 8 cores with the model's sweep on six of them beside
-it), whose `make test` runs `signoff run` on every configuration. Both ended in SIGNOFF PASS:
-signoff/knit.toml with every row met and its three planted faults caught, and
-signoff/knit_core.toml with zero DRC errors, an LVS match, 1477 fF of extracted wiring,
-core_gain 61.99 / 61.09 / 62.60 dB and its layout fault caught. The drawn core is simulated as
-extracted in every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC,
-bias and the counter's cells are schematics with estimated wire loads; the model rows come from
+Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit ec5741d
+(2026-12-22, an empty HOME, 14 minutes on 8 cores with nothing else running), whose `make test`
+runs `signoff run` on every configuration. signoff/knit.toml ended in SIGNOFF FAIL on three
+items, each now in signoff/pending: the own row pileup at ss_cold, and the trim row with its goal
+trim_span_sigmas, because one of the 20 mismatch samples (18) stopped on an operating point that
+ngspice did not find at trim code 0; every other row was met and the three planted faults were
+caught. make stopped there, so signoff/knit_core.toml did not run in that run; it was run on the
+same clone afterwards (figures in the datasheet). The drawn core is simulated as extracted in
+every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC, bias and the
+counter's cells are schematics with estimated wire loads; the model rows come from
 model/knit_core.va fitted to the extracted core. `signoff sim signoff/knit.toml BENCH --corner C`
-repeats one bench. doc/datasheet.md has every row with its curves.
+repeats one bench.
 
 | row (limit) | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.759 | 0.6 | 0.753 |
-| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.367 | 0.379 | 0.458 |
-| inl_10_40, stretch (<= 0.5 %) | inl | 0.269 | 0.188 | 0.43 |
-| fire_missed, fire_monotonic (0, 0) | fire | 0, 0 | 0, 0 | 0, 0 |
-| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.12 | 1.11 | 1.14 |
-| enc (<= 1200 e-) | enc | 932 | 852 | 1105 |
-| baseline: residual at 2 us (<= 1 %) | baseline | 0.0384 | 0.052 | 0.0278 |
-| loop_phase_margin (>= 60 deg) | loop | 73.0 | 75.1 | 70.2 |
-| loop_gain (>= 60 dB) | loop | 62.0 | 61.1 | 62.6 |
-| powerup (<= 10 us) | powerup | 7.94 | 9.34 | 6.80 |
-| power, tt (<= 1.2 mW) | power | 0.537 | - | - |
-| trim: trimmed within 0.25 fC of 2 fC, 20 samples at tt | trim | 0.055 worst | - | - |
-| trim_untrimmed (reported): range and sigma over 20 samples | trim | 0.65-3.41 fC, sigma 0.68 fC | - | - |
-| trim_half_span (reported); goal trim_span_sigmas >= 3 | trim | 2.31 fC; 3.41 sigma | - | - |
-| trim_tt_mid (28..36), trim_tt_current (0), own, DR-5 | trim | 32, 0 | - | - |
-| trim_gain_spread (reported): sigma/mean of ToT(40 fC) - ToT(10 fC) | trim | 0.073 | - | - |
-| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 22.3 | 19.0 | 27.1 |
-| loop_margin_hot_low (own, DR-1 at 1.08 V 85 C, ss and ff) (> 0 mV) | loop | ff 10.1, ss 22.4 | | |
-| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 106.6 | 105.3 | 104.9 |
-| disc_edges (own, DR-7, FC-5) (= 2) | disc | 2 | 2 | 2 |
-| trimdac_vtop (<= 1 mV), trimdac_supply (<= 1 %), own, DR-6 | trimdac | 0.0028 mV, 0.000323 % | 0.0021 mV, 0.000421 % | 0.0088 mV, 0.000123 % |
+| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.685 | 0.313 | 0.685 |
+| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.509 | 0.43 | 0.66 |
+| inl_10_40, stretch (<= 0.5 %) | inl | 0.223 | 0.2 | 0.324 |
+| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.09 | 1.08 | 1.1 |
+| enc (<= 1200 e-) | enc | 911 | 826 | 1105 |
+| baseline: residual at 2 us (<= 1 %) | baseline | 0.0377 | 0.0481 | 0.0274 |
+| loop_phase_margin (>= 60 deg) | loop | 73 | 75.1 | 70.2 |
+| loop_gain (>= 60 dB) | loop | 62 | 61.1 | 62.7 |
+| powerup (<= 10 us) | powerup | 7.94 | 9.33 | 6.81 |
+| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 22 | 18.8 | 26.9 |
+| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 107 | 105 | 105 |
+| disc_edges (own, DR-7, FC-5): a slow, large charge (= 2) | disc | 2 | 2 | 2 |
 | false_hits (own, FC-1): no charge, VDDA +/-20 mV steps (0) | supply | 0 | 0 | 0 |
-| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.106 | 0.0974 | 0.171 |
-| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.104 | 0.307 | 0.119 |
-| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 2.01 | 2.12 | 1.82 |
-| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.524 | 0.425 | 0.647 |
-| tot_jitter (reported, FC-3; aim 3 ns at tt), an estimate from .noise | enc | 9.98 | 9.81 | 12.4 |
-| tot_jitter_charge (reported, FC-3), the same in e- | enc | 3232 | 2805 | 4626 |
-| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.75 | 1.1 | 2.66 |
-| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 19.2 | - | - |
-| counter_bench, counter_bench_checks (0 failures, >= 500 checks) | counter_tb | 0, 23146 | - | - |
-| counter_reset, counter_reset_checked (0 unknown, >= 9 bits) | counter_reset | 0, 9 | - | - |
-| counter_route, counter_setup, counter_hold (0; >= 0 ns; >= 0 ns) | counter_flow | 0; 4.09 ns; 0.128 ns | - | - |
+| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.147 | 0.118 | 0.213 |
+| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.0966 | 0.299 | 0.126 |
+| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 2.01 | 2.12 | 1.84 |
+| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.519 | 0.423 | 0.602 |
+| tot_jitter (own, R3-1): trailing-edge ToT jitter, an estimate from .noise (<= 4 ns; aim 3 ns at tt) | enc | 2.18 | 2.28 | 2.25 |
+| tot_jitter_charge (reported), the same in e- | enc | 669 | 627 | 775 |
+| near_threshold (own, R3-1): HIT pulses for 2 to 4 fC in 0.25 fC steps (<= 1) | hold | 1 | 1 | 1 |
+| pileup (own, PR-1): 10 fC 1.5 us after 50 fC, ToT against alone (<= 1 %) | hold | 0.444 | 1.16 | 0.341 |
+| steady_current (own, PR-1): complete HIT pulses before HIT holds (<= 1) | steady | 1 | 1 | 1 |
+| hold_current (reported, R3-1): DC current at which HIT first holds (nA) | steady | 12.3 | 12 | 11.5 |
+| shunt_phase_margin (own, R3-4): VTOP shunt loop (>= 60 deg) | shunt | 83.2 | 80.8 | 83.7 |
+| shunt_ringing (own, R3-4): fall back after a 20 nA step (<= 10 %) | shunt | 0.00271 | 0.00259 | 0.00157 |
+| shunt_crossover (reported, MHz) | shunt | 1.08 | 1.32 | 0.815 |
+| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.29 | 1.11 | 2.05 |
+| power, tt (<= 1.2 mW) | power | 0.543 | - | - |
+| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 20.03 | - | - |
 
-Other figures of the same run: codes 29, 65 and 115 for 6, 25 and 50 fC at tt (analog ToT 284,
-651 and 1142 ns; chain), 29/72/127 at ss_cold and 30/61/105 at ff_hot; CSA peak 292 mV for 50 fC
-at tt (baseline); leading-edge delay from 50 ns at 6 fC to 21 ns at 50 fC at tt (inl log); loop
-crossover 3.8 MHz at tt. The model over 1 to 130 fC (`make sweep` on commit 08bc8e9,
-doc/sweep/) reaches code 255 at 122.5 fC at tt and 108.5 fC at ss_cold, and not by 130 fC at
-ff_hot. Before the corners counted as closed, each block's shortest bench ran at twelve
-crossings of the supply and temperature ranges, process and passives, outside CI; every row was
-met there (doc/design-notes.md, "Corner crossings"). The aims that were missed, which gate
-nothing, stand in signoff/pending with their figures.
+The rows that the previous table held and this one does not print, each met at every corner:
+fire_missed and fire_monotonic (0), trimdac_vtop, trimdac_supply, trim_monotonic,
+loop_margin_hot_low, trim_tt_mid and trim_tt_current, and the counter's bench, reset and flow
+rows.
+The model over 1 to 130 fC (`make sweep` on commit 5c6031a, doc/sweep/) reaches code 255 at
+124 fC at tt and 111 fC at ss_cold, and not by 130 fC at ff_hot. The aims that were missed,
+which gate nothing, and the one open own row stand in signoff/pending with their figures.
 
 ## Commands
 

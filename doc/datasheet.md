@@ -85,6 +85,12 @@ sampled low at least once between them. Reset sets tot and valid to 0.
 
 ## Performance
 
+The channel now holds M1 off while HIT is high. The README's results table holds every row from
+the clean-clone CI run of ec5741d (2026-12-22, drawn core extracted), and the ToT and INL curve
+below is from that run. The tables in this section and the trim and noise curves still give the
+figures of the earlier run of 9bde39d, before the hold; they are not yet redone, and the ToT
+figures in them are those of the channel without the hold (ToT at 10 fC ~270 ns with it).
+
 Every figure in this section comes from one whole sign-off run, `bash .ci/run` on a clean clone
 of commit 9bde39d (2026-12-22, an empty HOME), which ends in `signoff run` on every configuration
 in signoff/; both gave SIGNOFF PASS. The core is simulated as extracted from its drawn layout; the discriminator, the DAC and the

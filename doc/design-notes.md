@@ -332,7 +332,9 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     powerup transient at tt and a 2 fC shot at ff_hot); 10 GOhm of rshunt with the latch (the op
     converged, but the whole run of ff27fba moved OUT's rest 0.6-0.8 mV off VTOP, over the
     rest_offset row); a first guess with the hold clear (.nodeset of ARM and HOLD's latch) in
-    the trim bench's deck and the trimcodes bench, with the latch and 1 TOhm, kept.
+    the trim bench's deck and the trimcodes bench, with the latch and 1 TOhm, kept. The last
+    converged in a scratch op of that sample, but the whole run of ec5741d still stopped there:
+    the sample stays open in signoff/pending.
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
