@@ -116,7 +116,8 @@ items, each now in signoff/pending: the own row pileup at ss_cold, and the trim 
 trim_span_sigmas, because one of the 20 mismatch samples (18) stopped on an operating point that
 ngspice did not find at trim code 0; every other row was met and the three planted faults were
 caught. make stopped there, so signoff/knit_core.toml did not run in that run; it was run on the
-same clone afterwards (figures in the datasheet). The drawn core is simulated as extracted in
+same clone afterwards and ended in SIGNOFF PASS (zero DRC errors, an LVS match, core_gain met at
+every corner, its layout fault caught). The drawn core is simulated as extracted in
 every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC, bias and the
 counter's cells are schematics with estimated wire loads; the model rows come from
 model/knit_core.va fitted to the extracted core. `signoff sim signoff/knit.toml BENCH --corner C`
