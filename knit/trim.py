@@ -253,6 +253,16 @@ def tot_gain_ns(width_low_ns: float, width_high_ns: float) -> float:
     return gain
 
 
+def settled_mv(early_mv: float, late_mv: float, tolerance_mv: float, where: str = "") -> float:
+    """LATE_MV, the mean over the last window, once it is within TOLERANCE_MV of EARLY_MV, the
+    window before it; a value still moving, or not a number, raises."""
+    if not (math.isfinite(early_mv) and math.isfinite(late_mv)):
+        raise TrimError(f"VTOP - VTHR is not a number {where}: {early_mv} then {late_mv} mV")
+    if abs(late_mv - early_mv) > tolerance_mv:
+        raise TrimError(f"VTOP - VTHR has not settled {where}: {early_mv:.4f} then {late_mv:.4f} mV")
+    return late_mv
+
+
 # NGSPICE SESSION
 
 @dataclass
@@ -302,8 +312,8 @@ def deck(header: Path, netlist: Path, code: int) -> str:
     lines = ["KNIT trim bench: threshold search on one mismatch sample"]
     lines += [f".include {p}" for p in inc]
     lines += [
-        f".param qin=0 code={code}",
-        "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={code}",
+        f".param qin=0 code={code} was=-1",
+        "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={code} was={was}",
         "XQ mid 0 knit_charge q={qin*1e-15} t0=20n",
         "XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
@@ -358,12 +368,14 @@ class Session:
     TRAN = ("tran 0.5n {stop} 0 1n", "tran 0.5n {stop} 0 0.5n", "tran 0.2n {stop} 0 0.2n")
 
     def transient(self, q_fc: float, code: int, measures: list[str], stop: str = "400n",
-                  before: tuple[str, ...] = ()) -> list[str]:
-        """A transient of q_fc at CODE; BEFORE goes in after the reset (which clears breakpoints)."""
+                  before: tuple[str, ...] = (), params: tuple[str, ...] = (),
+                  settings: tuple[str, ...] = TRAN) -> list[str]:
+        """A transient of q_fc at CODE; PARAMS go in before the reset, BEFORE after it (the reset
+        clears breakpoints)."""
         last: Exception | None = None
-        for tran in self.TRAN:
+        for tran in settings:
             try:
-                return self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", "reset", *before,
+                return self.command(f"alterparam qin={q_fc:.6g}", f"alterparam code={code}", *params, "reset", *before,
                                     tran.format(stop=stop), *measures)
             except TrimError as exc:
                 if "Timestep too small" not in str(exc):
@@ -444,6 +456,29 @@ class Session:
                            "let vthmv = (v(xfe.vtop) - v(xfe.vthr))*1e3", "print vthmv")
         return self.value(out, "vthmv")
 
+    # The DAC's top settles through the shunt loop in ~1 us (1 %), so the code steps at 20 ns and
+    # VTOP - VTHR is read over the last two 0.5 us of 3 us. The channel is at rest or holds HIT,
+    # so steps of up to 10 ns serve.
+    STEP_TRAN = ("tran 2n {stop} 0 10n", "tran 1n {stop} 0 2n")
+    STEP_STOP = 3e-6
+    STEP_WINDOW = 0.5e-6
+    STEP_SETTLED_MV = 0.01
+
+    def stepped_threshold_mv(self, code: int, start: int) -> float:
+        """VTOP - VTHR, mV, once the pins have stepped from code START, whose operating point the
+        transient starts from, to CODE: the state that a chip loading a new code reaches. A code
+        under the rest fires the channel, which an operating point solves poorly."""
+        stop, win = self.STEP_STOP, self.STEP_WINDOW
+        out = self.transient(0.0, code, [
+            "let vdac = v(xfe.vtop) - v(xfe.vthr)",
+            f"meas tran vlate avg vdac from={stop - win:g} to={stop:g}",
+            f"meas tran vearly avg vdac from={stop - 2 * win:g} to={stop - win:g}",
+            "print vlate vearly"], stop=f"{stop * 1e9:.0f}n",
+            params=(f"alterparam was={start}",), settings=self.STEP_TRAN)
+        self.command("alterparam was=-1")
+        return settled_mv(self.value(out, "vearly") * 1e3, self.value(out, "vlate") * 1e3,
+                          self.STEP_SETTLED_MV, f"{stop * 1e6:g} us after the step from code {start} to {code}")
+
     def close(self) -> None:
         try:
             self.proc.stdin.write("quit\n")
@@ -488,7 +523,9 @@ def search(s: Session, nominal: int) -> dict[str, float]:
     low, high = (shot(q, nominal, whole=True) for q in SLOPE_Q)
     p_lo, p_hi = low.peak_mv, high.peak_mv
     slope = (p_hi - p_lo) / (SLOPE_Q[1] - SLOPE_Q[0])
-    vth = {c: s.threshold_mv(c) for c in (0, nominal, CODES - 1)}
+    # the ends from a step of the pins, as a chip loads a code: code 0 fires most channels at rest
+    vth = {nominal: s.threshold_mv(nominal)}
+    vth.update({c: s.stepped_threshold_mv(c, nominal) for c in (0, CODES - 1)})
 
     # UNTRIMMED THRESHOLD
     # The estimate is the charge whose peak reaches VTHR; the discriminator's own offset is not in it.
@@ -537,6 +574,7 @@ def search(s: Session, nominal: int) -> dict[str, float]:
         "code_from_nominal": abs(chosen - nominal),
         "trimmed_fc": thr[chosen],
         "slope_mv_per_fc": slope,
+        "vth_code0_mv": vth[0],
         "tot_gain_ns": gain,
     }
 

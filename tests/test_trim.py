@@ -294,6 +294,9 @@ class FakeSession:
     def threshold_mv(self, code):
         return self.vth(code)
 
+    def stepped_threshold_mv(self, code, start):
+        return self.vth(code)
+
     def tot_ns(self, q, code):
         return 160.0 + 20.0 * q
 
@@ -384,3 +387,29 @@ def test_shot_garbled_or_missing_output_fails():
         shot_session([printed(1e-5, 0.0, 0.811, 0.803, 0.809)[:-1]]).shot(2.0, 32)
     with pytest.raises(trim.TrimError):
         shot_session([printed("nan", 0.0, 0.811, 0.803, 0.809)]).shot(2.0, 32)
+
+
+def test_settled_value_is_the_last_window():
+    assert trim.settled_mv(-2.5400, -2.5444, 0.01) == pytest.approx(-2.5444)
+    assert trim.settled_mv(19.06, 19.055, 0.01) == pytest.approx(19.055)
+
+
+def test_unsettled_or_garbled_step_fails():
+    with pytest.raises(trim.TrimError):
+        trim.settled_mv(-2.40, -2.54, 0.01)        # still falling
+    with pytest.raises(trim.TrimError):
+        trim.settled_mv(-2.54, -2.40, 0.01)        # still rising
+    with pytest.raises(trim.TrimError):
+        trim.settled_mv(float("nan"), -2.54, 0.01)
+
+
+def test_trim_deck_steps_the_code_from_was(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cells = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    cells.mkdir(parents=True)
+    (cells / "sg13g2_stdcell.spice").write_text("")
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("")
+    netlist.write_text("")
+    text = trim.deck(header, netlist, 32)
+    assert "was=-1" in text and "was={was}" in text
