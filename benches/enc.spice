@@ -15,13 +15,25 @@ XQ mid bpl knit_charge q={qin*1e-15} t0=100n
 XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
+* AC PROBES FOR THE DISCHARGE'S NOISE
+* Unit currents into IN, into M2's gate filter node (x2_vgn2, the drawn core's net) and into
+* IDIS. They are zero at DC and in every analysis but their own ac run, so they load nothing.
+IPIN 0 in dc 0 ac 0
+IPGATE 0 xfe.xcore.x2_vgn2 dc 0 ac 0
+IPIDIS 0 xfe.idis dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
-shell rm -f manifest.txt noise2.txt jnoise2.txt onoise.dat
+set filetype=binary
+shell rm -f manifest.txt noise2.txt jnoise2.txt onoise.dat onoise_devices.raw listing.txt gnoise.dat ac_in.dat ac_gate.dat ac_idis.dat
+listing e > listing.txt
+
+* OUTPUT NOISE, EVERY DEVICE'S SPECTRUM KEPT
 noise v(out) VBPL dec 20 1k 1G 1
 setplot noise1
 wrdata onoise.dat onoise_spectrum
+write onoise_devices.raw
 setplot noise2
 print all > noise2.txt
 setplot
@@ -29,12 +41,54 @@ noise v(out, xfe.vthr) VBPL dec 20 1k 1G 1
 setplot noise4
 print onoise_total > jnoise2.txt
 setplot
+
+* THE DISCHARGE'S NOISE: M2'S GATE NODE AND THREE TRANSFERS
+noise v(xfe.xcore.x2_vgn2) VBPL dec 20 1k 1G 1
+setplot noise5
+wrdata gnoise.dat onoise_spectrum
+setplot
+alter IPIN acmag=1
+ac dec 20 1k 1G
+let re_out = real(v(out))
+let im_out = imag(v(out))
+let re_gate = real(v(xfe.xcore.x2_vgn2))
+let im_gate = imag(v(xfe.xcore.x2_vgn2))
+let re_idis = real(v(xfe.idis))
+let im_idis = imag(v(xfe.idis))
+wrdata ac_in.dat re_out im_out re_gate im_gate re_idis im_idis
+alter IPIN acmag=0
+alter IPGATE acmag=1
+ac dec 20 1k 1G
+let re_out = real(v(out))
+let im_out = imag(v(out))
+let re_gate = real(v(xfe.xcore.x2_vgn2))
+let im_gate = imag(v(xfe.xcore.x2_vgn2))
+let re_idis = real(v(xfe.idis))
+let im_idis = imag(v(xfe.idis))
+wrdata ac_gate.dat re_out im_out re_gate im_gate re_idis im_idis
+alter IPGATE acmag=0
+alter IPIDIS acmag=1
+ac dec 20 1k 1G
+let re_out = real(v(out))
+let im_out = imag(v(out))
+let re_gate = real(v(xfe.xcore.x2_vgn2))
+let im_gate = imag(v(xfe.xcore.x2_vgn2))
+let re_idis = real(v(xfe.idis))
+let im_idis = imag(v(xfe.idis))
+wrdata ac_idis.dat re_out im_out re_gate im_gate re_idis im_idis
+alter IPIDIS acmag=0
+
+* TRANSIENTS AT 10 AND 40 FC
 save hit out vdda xfe.xdisc.da xfe.xdisc.db
 tran 0.5n 1.5u 0 1n
 let vsup = v(vdda)[0]
 echo "vdd $&vsup" > manifest.txt
 echo "noise noise2.txt" >> manifest.txt
 echo "jnoise jnoise2.txt" >> manifest.txt
+echo "spectra onoise_devices.raw listing.txt" >> manifest.txt
+echo "pair xfe.xcore.x2_vgn2 in" >> manifest.txt
+echo "gnoise gnoise.dat" >> manifest.txt
+echo "probes ac_in.dat ac_gate.dat ac_idis.dat" >> manifest.txt
 wrdata shot_10.dat v(hit) v(out) v(xfe.xdisc.da) v(xfe.xdisc.db)
 echo "shot enc 10 100e-9 shot_10.dat" >> manifest.txt
 alterparam qin = 40

@@ -12,12 +12,13 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from knit import post, spice, waves
+from knit import post, spice, tot, waves
 from knit.trim import ROOT, TrimError, pulse_width_ns
 
 CHARGES = (10.0, 40.0)  # fC
 SHOTS = 20              # noisy transients at each charge
 SEED = 1000             # shot k at charge index c draws from random.Random(SEED + 100 c + k)
+DISCHARGE_SEED = 5000   # and its discharge source from random.Random(DISCHARGE_SEED + 100 c + k)
 T0 = 500e-9             # s, the charge's start, so the noise has run for 0.5 us by then
 STOP = 2e-6             # s
 VDD = 1.2
@@ -26,8 +27,14 @@ BAND = (1e3, 1e9)       # Hz, the enc bench's .noise band
 # are 1 ns apart, which is white within 0.3% up to 20 MHz (five times the CSA's loop crossover)
 # and equals the transient's step cap, so the source adds no time points of its own.
 STEP = 1e-9
+# A current source at IN carries the discharge's noise, which M1 filters at rest and the ramp
+# integrates while M1 is held off. Its white part is independent points like the voltage
+# source's, and what the density has over that floor (1/f and M2's gate filter) is random-phase
+# tones at the .noise points up to TONE_TOP, where the PWL's points still follow a tone.
+TONE_TOP = 100e6        # Hz
 CELLS = ("knit_disc", "knit_trimdac", "knit_bias")
 SCHEMATIC_CORE = ("knit_csa", "knit_discharge")
+EXTRACTED_GATE, SCHEMATIC_GATE = "xfe.xcore.x2_vgn2", "xfe.xcore.x2.vgn2"   # M2's gate node
 
 
 class JitterError(RuntimeError):
@@ -72,6 +79,58 @@ def pwl(values: list[float], step: float = STEP) -> str:
     pairs = [f"{k * step:.6g} {v:.6e}" for k, v in enumerate(values)]
     lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
     return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def discharge_source(freq: list[float], density: list[float], top: float = TONE_TOP,
+                     step: float = STEP) -> tuple[float, list[tuple[float, float]]]:
+    """(rms of the white points, [(frequency, amplitude)] of the tones) for a current of the
+    one-sided DENSITY (A^2/Hz at FREQ). The white level is the density's least value up to TOP,
+    and each point up to TOP gives a tone for the excess over its share of the band (edges at
+    the geometric means of neighbouring points)."""
+    if len(freq) != len(density) or len(freq) < 2:
+        raise JitterError("the density needs two equal-length lists of at least two points")
+    if any(b <= a for a, b in zip(freq, freq[1:])) or not freq[0] > 0:
+        raise JitterError("the density's frequencies must be positive and rise")
+    if not all(d > 0 and math.isfinite(d) for d in density):
+        raise JitterError("the density must be positive and finite")
+    inside = [k for k, f in enumerate(freq) if f <= top]
+    if len(inside) < 2:
+        raise JitterError(f"the density has fewer than two points up to {top:g} Hz")
+    floor = min(density[k] for k in inside)
+    edges = [freq[0]] + [math.sqrt(a * b) for a, b in zip(freq, freq[1:])] + [freq[-1]]
+    tones = []
+    for k in inside:
+        excess = density[k] - floor
+        if excess > 0:
+            tones.append((freq[k], math.sqrt(2 * excess * (edges[k + 1] - edges[k]))))
+    return math.sqrt(floor / (2 * step)), tones
+
+
+def discharge_points(white: float, tones: list[tuple[float, float]], seed: int, stop: float = STOP,
+                     step: float = STEP) -> list[float]:
+    """The current's points STEP apart from STEP to STOP after a first point of 0: independent
+    Gaussian points of rms WHITE plus every tone at a phase drawn from SEED. Each tone's amplitude
+    is raised by 1/sinc^2(f step), the loss of a line drawn through its samples."""
+    rng = random.Random(seed)
+    phases = [rng.uniform(0.0, 2 * math.pi) for _ in tones]
+    gains = [amp / sinc4(f, step) ** 0.5 for f, amp in tones]
+    points = [0.0]
+    for j in range(1, int(round(stop / step)) + 1):
+        t = j * step
+        wave = sum(g * math.cos(2 * math.pi * f * t + ph) for (f, _), g, ph in zip(tones, gains, phases))
+        points.append(rng.gauss(0.0, white) + wave)
+    return points
+
+
+def source_charge_e(white: float, tones: list[tuple[float, float]], length: float, step: float = STEP) -> float:
+    """The spread in electrons that the source leaves on Cf over LENGTH seconds, by the enc bench's
+    rule: its white points' density 2 white^2 step sinc^4(f step) from 1 kHz to 0.5/step, and each tone's
+    power a^2/2 through |T sinc(pi f T)|^2."""
+    freq = [1e3 * 10 ** (k / 100) for k in range(571)]   # to 0.5 / step
+    shape = [2 * white * white * step * sinc4(f, step) for f in freq]
+    var = tot.charge_variance(freq, shape, length)
+    var += sum(0.5 * a * a * (math.sin(math.pi * f * length) / (math.pi * f)) ** 2 for f, a in tones)
+    return math.sqrt(var) / post.E
 
 
 # STATISTICS
@@ -120,17 +179,23 @@ def cells(extracted: bool) -> tuple[str, str]:
     return "".join(p.read_text() for p in parts), source
 
 
-def enc_deck(netlist: Path) -> str:
-    """benches/enc.spice as it stands, with the corner and the blocks in front."""
-    lines = (ROOT / "benches" / "enc.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
+def enc_deck(netlist: Path, extracted: bool = True) -> str:
+    """benches/enc.spice as it stands, with the corner and the blocks in front. The deck names
+    M2's gate node as the drawn core's extraction does; the schematic has it one level down."""
+    text = (ROOT / "benches" / "enc.spice").read_text().replace("$ROOT", str(ROOT))
+    if not extracted:
+        text = text.replace(EXTRACTED_GATE, SCHEMATIC_GATE)
+    lines = text.splitlines()
     body = [ln for ln in lines[1:] if not ln.strip().lower().endswith("/cells/knit_core.spice")]
     return "\n".join([lines[0], header(), f".include {netlist}"] + body) + "\n"
 
 
-def shot_deck(netlist: Path, control: list[str], source: str, q_fc: float = 0.0) -> str:
-    """The channel on the strip with a voltage source VN in the IN-INA joint."""
+def shot_deck(netlist: Path, control: list[str], source: str, q_fc: float = 0.0,
+              current: str | None = None) -> str:
+    """The channel on the strip with a voltage source VN in the IN-INA joint and, given CURRENT,
+    a current source IDN from IN."""
     return "\n".join([
-        "KNIT jitter shot: the channel with a noise source in the IN-INA joint",
+        "KNIT jitter shot: the channel with noise sources in the IN-INA joint and at IN",
         header(),
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'bench.spice'}",
@@ -138,6 +203,7 @@ def shot_deck(netlist: Path, control: list[str], source: str, q_fc: float = 0.0)
         f"XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={{trim_tt}}",
         f"XQ mid 0 knit_charge q={q_fc * 1e-15:.6g} t0={T0:.6g}",
         f"VN ina in {source}",
+        *([f"IDN in 0 {current}"] if current else []),
         "XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
         ".control", *control, ".endc", ".end", ""])
@@ -145,12 +211,13 @@ def shot_deck(netlist: Path, control: list[str], source: str, q_fc: float = 0.0)
 
 # RUNS
 
-def run_shot(job: tuple[Path, Path, float, int, float]) -> float:
-    """HIT's width in ns for one charge with the seeded source."""
-    folder, netlist, q_fc, seed, sigma = job
+def run_shot(job: tuple[Path, Path, float, int, float, int, float, list[tuple[float, float]]]) -> float:
+    """HIT's width in ns for one charge with the two seeded sources."""
+    folder, netlist, q_fc, seed, sigma, current_seed, white, tones = job
     control = ["set wr_singlescale", "set wr_vecnames", "save hit",
                f"tran 0.5n {STOP * 1e9:.0f}n 0 1n", "wrdata shot.dat v(hit)"]
-    text = shot_deck(netlist, control, pwl(noise_points(sigma, seed)), q_fc)
+    text = shot_deck(netlist, control, pwl(noise_points(sigma, seed)), q_fc,
+                     pwl(discharge_points(white, tones, current_seed)))
     try:
         spice.run(text, folder, "shot", timeout=900)
         cols = waves.read_wrdata(folder / "shot.dat")
@@ -183,8 +250,10 @@ def main(argv: list[str] | None = None) -> int:
         netlist.write_text(text)
 
         # the enc bench's estimate, by its own deck and rule
-        spice.run(enc_deck(netlist), build / "enc", "enc", timeout=900)
-        estimate = post.post_enc(post.read_manifest(build / "enc"))
+        spice.run(enc_deck(netlist, args.extracted), build / "enc", "enc", timeout=900)
+        manifest = post.read_manifest(build / "enc")
+        estimate = post.post_enc(manifest)
+        white, tones = discharge_source(*post.discharge_spectrum(manifest, estimate["ramp_id_na"] * 1e-9))
 
         # the source's size from .noise of OUT - VTHR with VN as the input
         control = ["set wr_singlescale", "set wr_vecnames",
@@ -196,8 +265,8 @@ def main(argv: list[str] | None = None) -> int:
         freq, gain2 = read_transfer(build / "size" / "transfer.dat")
         sigma = point_sigma(total, freq, gain2)
 
-        jobs = [(build / f"q{q:g}_{k}", netlist, q, SEED + 100 * c + k, sigma)
-                for c, q in enumerate(CHARGES) for k in range(SHOTS)]
+        jobs = [(build / f"q{q:g}_{k}", netlist, q, SEED + 100 * c + k, sigma, DISCHARGE_SEED + 100 * c + k,
+                 white, tones) for c, q in enumerate(CHARGES) for k in range(SHOTS)]
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             widths = list(pool.map(run_shot, jobs))
     except (JitterError, post.PostError, waves.WaveError, RuntimeError, OSError, ValueError) as exc:
@@ -207,21 +276,28 @@ def main(argv: list[str] | None = None) -> int:
     by_charge = {q: widths[c * SHOTS:(c + 1) * SHOTS] for c, q in enumerate(CHARGES)}
     stats = {q: spread(v) for q, v in by_charge.items()}
     gain = (stats[CHARGES[1]][0] - stats[CHARGES[0]][0]) / (CHARGES[1] - CHARGES[0])
-    density = sigma * math.sqrt(2 * STEP)
-    rows = [("estimate_ns", CHARGES[0], estimate["jitter_ns"], "enc bench's rule on .noise"),
-            ("estimate_e", CHARGES[0], estimate["jitter_e"], "enc bench's rule on .noise")]
+    rows = []
+    for q, suffix in zip(CHARGES, ("", "_40")):
+        rows += [("estimate_ns", q, estimate[f"jitter{suffix}_ns"], "enc bench's rule on .noise"),
+                 ("estimate_e", q, estimate[f"jitter{suffix}_e"], "enc bench's rule on .noise"),
+                 ("estimate_discharge_e", q, estimate[f"discharge{suffix}_e"], "its discharge term alone")]
     for q, (mean, sd, err) in stats.items():
         rows += [("tot_mean_ns", q, mean, f"{SHOTS} transients"),
                  ("tot_sigma_ns", q, sd, f"{SHOTS} transients"),
                  ("tot_sigma_stderr_ns", q, err, "standard error of the sigma"),
-                 ("tot_sigma_e", q, sd / gain * 1e-15 / post.E, "through the transients' ToT gain")]
+                 ("tot_sigma_e", q, sd / gain * 1e-15 / post.E, "through the transients' ToT gain"),
+                 ("source_discharge_e", q, source_charge_e(white, tones, mean * 1e-9),
+                  "the current source's own spread over the mean ToT")]
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     with open(args.out, "w", newline="") as f:
         f.write(f"# generated by knit/jitter.py (make jitter) on {made}; tt (1.2 V, 27 C), {source}\n")
-        f.write(f"# noise: one white source in the IN-INA joint, {density * 1e9:.4g} nV/rtHz "
-                f"({sigma * 1e6:.4g} uV rms points {STEP * 1e9:g} ns apart, seeds from {SEED}), sized to "
-                f"OUT - VTHR's {total * 1e3:.4g} mV rms over {BAND[0] * 1e-3:g} kHz to {BAND[1] * 1e-9:g} GHz at rest\n")
+        f.write(f"# noise, two sources: a white voltage source in the IN-INA joint, {sigma * math.sqrt(2 * STEP) * 1e9:.4g} "
+                f"nV/rtHz ({sigma * 1e6:.4g} uV rms points {STEP * 1e9:g} ns apart, seeds from {SEED}), sized to "
+                f"OUT - VTHR's {total * 1e3:.4g} mV rms over {BAND[0] * 1e-3:g} kHz to {BAND[1] * 1e-9:g} GHz at rest; "
+                f"a current source at IN with the discharge's density from the enc bench, white points of "
+                f"{white * 1e9:.4g} nA rms ({white * math.sqrt(2 * STEP) * 1e15:.4g} fA/rtHz, seeds from {DISCHARGE_SEED}) "
+                f"and {len(tones)} random-phase tones up to {TONE_TOP * 1e-6:g} MHz for the excess over that floor\n")
         w = csv.writer(f)
         w.writerow(["figure", "charge_fc", "value", "note"])
         for name, q, value, note in rows:

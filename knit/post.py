@@ -31,6 +31,10 @@ class Manifest:
     settle: tuple[Path, float] | None = None
     margins: list[tuple[str, float]] = None
     steps: list[tuple[Path, float, float]] = None
+    spectra: tuple[Path, Path] | None = None
+    pair: tuple[str, str] | None = None
+    gnoise: Path | None = None
+    probes: tuple[Path, Path, Path] | None = None
 
     def need(self, name: str):
         val = getattr(self, name)
@@ -58,6 +62,12 @@ def read_manifest(folder: Path) -> Manifest:
         step  <file> <t_step_s> <t_end_s>  one edge of a current step into VTOP, its record cut
                                            at t_end_s; <file> has the shunt's current ish and
                                            v(vtop) (shunt)
+        spectra <rawfile> <listing>        every device's noise spectrum at OUT (binary rawfile of
+                                           the noise1 plot) and `listing e` of the circuit (enc)
+        pair  <gate node> <drain node>     M2's gate node and IN, which find the M2 pair (enc)
+        gnoise <file>                      wrdata of the noise spectrum on M2's gate node (enc)
+        probes <in> <gate> <idis>          wrdata of three ac runs, a unit current into IN, M2's
+                                           gate node and IDIS, each with re_/im_ of out, gate, idis
 
     A line that does not parse, or a file it names that is missing, raises PostError."""
     path = folder / "manifest.txt"
@@ -93,8 +103,14 @@ def read_manifest(folder: Path) -> Manifest:
             if t_end is not None and not t_end > t0:
                 raise PostError(f"{path} line {k}: the shot ends before it starts")
             m.shots.append((f[1], num(f[2], k), t0, file(f[4], k), t_end))
-        elif key in ("noise", "jnoise") and len(f) == 2:
+        elif key in ("noise", "jnoise", "gnoise") and len(f) == 2:
             setattr(m, key, file(f[1], k))
+        elif key == "spectra" and len(f) == 3:
+            m.spectra = (file(f[1], k), file(f[2], k))
+        elif key == "pair" and len(f) == 3:
+            m.pair = (f[1].lower(), f[2].lower())
+        elif key == "probes" and len(f) == 4:
+            m.probes = (file(f[1], k), file(f[2], k), file(f[3], k))
         elif key == "ac" and len(f) == 3:
             m.ac = (file(f[1], k), file(f[2], k))
         elif key == "margin" and len(f) == 3:
@@ -310,27 +326,133 @@ def post_enc(m: Manifest) -> dict[str, float]:
     # falls ~20 ns later, when OUT may already be in M1's knee.
     vj = read_noise(m.need("jnoise"))["onoise_total"]
     gain = (r40.tot_ns - r10.tot_ns) * 1e-9 / ((r40.q_fc - r10.q_fc) * 1e-15)
-    t = r10.cols[next(iter(r10.cols))]
-    out = waves.column_any(r10.cols, "v(out)", "out")
-    da = waves.column_any(r10.cols, "v(xfe.xdisc.da)", "xfe.xdisc.da")
-    db = waves.column_any(r10.cols, "v(xfe.xdisc.db)", "xfe.xdisc.db")
-    rise = r10.t0 + r10.lead_ns * 1e-9
-    fall = rise + r10.tot_ns * 1e-9
-    balance = tot.last_balance(t, da, db, rise, fall)
-    slope = slope_at(t, out, balance)
-    jit_ns, jit_e = tot.jitter(vj, slope, gain)
+    slope, balance_ns = release_slope(r10)
+    slope40, balance40_ns = release_slope(r40)
+    vthr_ns, vthr_e = tot.jitter(vj, slope, gain)
+    vthr40_ns, vthr40_e = tot.jitter(vj, slope40, gain)
 
     # the ramp's ID/Cf_eff: ID from the ToT gain, Cf_eff from the 40 fC shot's ramp
     idis = 1 / gain
     t40 = r40.cols[next(iter(r40.cols))]
     out40 = waves.column_any(r40.cols, "v(out)", "out")
     cf = idis / tot.ramp_slope(t40, out40, r40.rest_v)
-    print(f"  OUT - VTHR noise {vj * 1e3:.4f} mV rms; stage 1 balances {(fall - balance) * 1e9:.2f} ns before HIT "
+    print(f"  OUT - VTHR noise {vj * 1e3:.4f} mV rms; stage 1 balances {balance_ns:.2f} ns before HIT "
           f"falls, OUT's slope there {slope * 1e-6:.4f} mV/ns against ID/Cf_eff {idis / cf * 1e-6:.4f} mV/ns "
           f"(ID {idis * 1e9:.2f} nA, Cf_eff {cf * 1e15:.1f} fF); ToT gain {gain * 1e-6:.3f} ns/fC")
-    figs.update({"jitter_ns": jit_ns, "jitter_e": jit_e, "release_slope_ratio": slope * cf / idis,
-                 "ramp_id_na": idis * 1e9, "ramp_cf_ff": cf * 1e15})
+    print(f"  at 40 fC: stage 1 balances {balance40_ns:.2f} ns before HIT falls, OUT's slope there "
+          f"{slope40 * 1e-6:.4f} mV/ns")
+
+    # THE DISCHARGE'S NOISE OVER THE TOT
+    # M1 is held off from HIT's rise to its fall, so M2's current noise integrates on Cf over the ToT.
+    freq, density = discharge_spectrum(m, idis)
+    figs.update({"jitter_vthr_ns": vthr_ns, "jitter_vthr_40_ns": vthr40_ns,
+                 "release_slope_ratio": slope * cf / idis, "ramp_id_na": idis * 1e9, "ramp_cf_ff": cf * 1e15})
+    for r, suffix, t_ns, t_e in ((r10, "", vthr_ns, vthr_e), (r40, "_40", vthr40_ns, vthr40_e)):
+        sigma_q = math.sqrt(tot.charge_variance(freq, density, r.tot_ns * 1e-9))
+        figs.update({f"jitter{suffix}_ns": math.hypot(t_ns, sigma_q * gain * 1e9),
+                     f"jitter{suffix}_e": math.hypot(t_e, sigma_q / E),
+                     f"discharge{suffix}_e": sigma_q / E,
+                     f"discharge_floor{suffix}_e": tot.shot_floor_e(r.q_fc * 1e-15)})
+        print(f"  {r.q_fc:g} fC: discharge {sigma_q / E:.1f} e- ({sigma_q * gain * 1e9:.3f} ns) over the ToT of "
+              f"{r.tot_ns:.1f} ns, floor sqrt(Q/q) {tot.shot_floor_e(r.q_fc * 1e-15):.1f} e-; OUT - VTHR "
+              f"{t_e:.1f} e- ({t_ns:.3f} ns)")
     return figs
+
+
+def release_slope(r: ShotResult) -> tuple[float, float]:
+    """(OUT's slope in V/s where stage 1 last balances before HIT falls, how long before HIT falls in ns)."""
+    t = r.cols[next(iter(r.cols))]
+    out = waves.column_any(r.cols, "v(out)", "out")
+    da = waves.column_any(r.cols, "v(xfe.xdisc.da)", "xfe.xdisc.da")
+    db = waves.column_any(r.cols, "v(xfe.xdisc.db)", "xfe.xdisc.db")
+    rise = r.t0 + r.lead_ns * 1e-9
+    fall = rise + r.tot_ns * 1e-9
+    balance = tot.last_balance(t, da, db, rise, fall)
+    return slope_at(t, out, balance), (fall - balance) * 1e9
+
+
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*([a-z]\.\S+)\s+(.*)$")
+
+
+def read_listing(path: Path) -> dict[str, list[str]]:
+    """Device name -> its words after the name (nodes first), from ngspice's `listing e`."""
+    devices = {}
+    for ln in path.read_text(errors="replace").splitlines():
+        mt = LISTING_LINE.match(ln.lower())
+        if mt:
+            devices[mt.group(1)] = mt.group(2).split()
+    if not devices:
+        raise PostError(f"{path} lists no devices")
+    return devices
+
+
+def pair_devices(devices: dict[str, list[str]], gate: str, drain: str) -> list[str]:
+    """The M2 pair: every MOS whose gate is GATE with a channel terminal on DRAIN (M2C's fingers),
+    and every MOS on GATE with a channel terminal on their other side (M2)."""
+    def channel(words):
+        return words[0], words[2]
+
+    mos = {n: w for n, w in devices.items() if len(w) >= 4 and w[1] == gate}
+    top = [n for n, w in mos.items() if drain in channel(w)]
+    inner = {t for n in top for t in channel(mos[n]) if t != drain}
+    if not top or not inner or inner & {drain, gate, "0"}:
+        raise PostError(f"no M2 pair on gate {gate} and drain {drain}: cascodes {top}, their other side {sorted(inner)}")
+    bottom = [n for n, w in mos.items() if n not in top and set(channel(w)) & inner]
+    if not bottom:
+        raise PostError(f"no M2 under the cascodes {top} on {sorted(inner)}")
+    return sorted(top) + sorted(bottom)
+
+
+def read_probe(path: Path, freq: list[float]) -> list[tuple[complex, complex, complex]]:
+    """(OUT, M2's gate, IDIS) at FREQ from one ac run's wrdata."""
+    cols = waves.read_wrdata(path)
+    check_grid(path, cols[next(iter(cols))], freq)
+    parts = [[complex(a, b) for a, b in zip(waves.column(cols, f"re_{n}"), waves.column(cols, f"im_{n}"))]
+             for n in ("out", "gate", "idis")]
+    return list(zip(*parts))
+
+
+def check_grid(path: Path, got: list[float], freq: list[float]) -> None:
+    if len(got) != len(freq) or any(abs(a - b) > 1e-6 * b for a, b in zip(got, freq)):
+        raise PostError(f"{path} is not on the output noise's frequency points")
+
+
+def discharge_spectrum(m: Manifest, idis: float) -> tuple[list[float], list[float]]:
+    """Frequencies and the one-sided density (A^2/Hz) of the discharge's current with M1 held off:
+    the M2 pair's own noise at OUT over the transimpedance from IN, and the noise on M2's gate node
+    through M2's transconductance. The gate's share is read on the gate node because at rest IDIS's
+    noise also reaches M1 through Mrep, and M1 cancels it at IN. The pair's own small share of the
+    gate node's noise is counted in both terms."""
+    raw, listing = m.need("spectra")
+    gate, drain = m.need("pair")
+    names, cols = waves.read_raw(raw)
+    if names[0] != "frequency":
+        raise PostError(f"{raw} does not start with frequency")
+    freq = cols[0]
+    pair = pair_devices(read_listing(listing), gate, drain)
+    pair_out2 = [0.0] * len(freq)
+    for dev in pair:
+        hits = [k for k, n in enumerate(names) if n.lower() == f"onoise_{dev}"]
+        if len(hits) != 1:
+            raise PostError(f"{raw} has {len(hits)} spectra of {dev}")
+        pair_out2 = [a + b * b for a, b in zip(pair_out2, cols[hits[0]])]
+
+    gcols = waves.read_wrdata(m.need("gnoise"))
+    check_grid(m.gnoise, gcols[next(iter(gcols))], freq)
+    gate2 = [v * v for v in waves.column(gcols, "onoise_spectrum")]
+    at_in, at_gate, at_idis = (read_probe(p, freq) for p in m.need("probes"))
+    try:
+        density, gm = tot.discharge_density([o for o, _, _ in at_in], at_gate, at_idis, pair_out2, gate2)
+    except ValueError as exc:
+        raise PostError(str(exc)) from None
+
+    shot = 2 * E * idis
+    for k in (0, min(range(len(freq)), key=lambda i: abs(math.log(freq[i] / 1e7)))):
+        own = pair_out2[k] / abs(at_in[k][0]) ** 2
+        print(f"  discharge noise at {freq[k]:.4g} Hz: {density[k]:.4g} A^2/Hz ({density[k] / shot:.3f} x 2qID), "
+              f"the pair's own {own / shot:.3f}, M2's gate {(density[k] - own) / shot:.3f} through {gm[k] * 1e6:.3f} uS")
+    print(f"  M2 pair: {', '.join(pair)}")
+    return freq, density
 
 
 def post_powerup(m: Manifest) -> dict[str, float]:

@@ -180,3 +180,69 @@ def jitter(noise_rms_v: float, slope_v_per_s: float, gain_s_per_c: float) -> tup
         raise ValueError(f"the ToT gain must be positive, got {gain_s_per_c} s/C")
     sigma_t = noise_rms_v / slope_v_per_s
     return sigma_t * 1e9, sigma_t / gain_s_per_c / E_CHARGE
+
+
+def charge_variance(freq: list[float], density: list[float], length: float) -> float:
+    """Variance in C^2 of the charge that a noise current of one-sided DENSITY (A^2/Hz at the
+    rising frequencies FREQ) leaves on a capacitor over a window of LENGTH seconds: the integral
+    of S(f) |T sinc(pi f T)|^2 df over the points' band. S is taken as a power law between points,
+    and every interval is cut fine enough to resolve the sinc's lobes (Simpson's rule)."""
+    if len(freq) != len(density) or len(freq) < 2:
+        raise ValueError("the density needs two equal-length lists of at least two points")
+    if not (length > 0 and math.isfinite(length)):
+        raise ValueError(f"the window must be positive, got {length} s")
+    if not all(f > 0 and math.isfinite(f) for f in freq) or any(b <= a for a, b in zip(freq, freq[1:])):
+        raise ValueError("the frequencies must be positive and rise")
+    if not all(s > 0 and math.isfinite(s) for s in density):
+        raise ValueError("the density must be positive and finite at every point")
+    total = 0.0
+    for k in range(1, len(freq)):
+        f0, f1, s0 = freq[k - 1], freq[k], density[k - 1]
+        power = math.log(density[k] / s0) / math.log(f1 / f0)
+        n = 2 * max(4, math.ceil((f1 - f0) * length * 8))
+        h = (f1 - f0) / n
+        acc = 0.0
+        for j in range(n + 1):
+            f = f0 + j * h
+            weight = (math.sin(math.pi * f * length) / (math.pi * f)) ** 2
+            acc += (1 if j in (0, n) else 4 if j % 2 else 2) * s0 * (f / f0) ** power * weight
+        total += acc * h / 3
+    return total
+
+
+def shot_floor_e(q_c: float) -> float:
+    """The spread in electrons that a constant current's shot noise leaves while it removes Q:
+    sqrt(Q/q)."""
+    if not (q_c > 0 and math.isfinite(q_c)):
+        raise ValueError(f"charge must be positive, got {q_c}")
+    return math.sqrt(q_c / E_CHARGE)
+
+
+def discharge_density(z_in: list[complex], gate_drive: list[tuple[complex, complex, complex]],
+                      idis_drive: list[tuple[complex, complex, complex]], pair_out2: list[float],
+                      gate_noise2: list[float]) -> tuple[list[float], list[float]]:
+    """(density in A^2/Hz, M2's transconductance in S) of the discharge's current with M1 held off,
+    at each frequency of the inputs:
+
+        z_in         OUT per unit current into IN at rest
+        gate_drive   (OUT, M2's gate, IDIS) for a unit current into M2's gate node
+        idis_drive   the same for a unit current into IDIS
+        pair_out2    the M2 pair's own noise at OUT, V^2/Hz
+        gate_noise2  the noise on M2's gate node, V^2/Hz
+
+    At rest IDIS also drives M1 through Mrep, so OUT alone cannot show what M2's gate passes on.
+    The two drives give IN's current as a V(gate) + b V(IDIS), and a is M2's transconductance."""
+    n = len(z_in)
+    if n < 1 or any(len(v) != n for v in (gate_drive, idis_drive, pair_out2, gate_noise2)):
+        raise ValueError("the discharge's inputs need equal, non-zero lengths")
+    density, gm = [], []
+    for z, (o1, g1, d1), (o2, g2, d2), p2, v2 in zip(z_in, gate_drive, idis_drive, pair_out2, gate_noise2):
+        det = g1 * d2 - g2 * d1
+        if z == 0 or abs(det) <= 1e-12 * abs(g1 * d2):
+            raise ValueError("the drives do not separate M2's gate from IDIS, or IN does not reach OUT")
+        if p2 < 0 or v2 < 0:
+            raise ValueError("a noise density is negative")
+        a = (o1 * d2 - o2 * d1) / (det * z)
+        gm.append(abs(a))
+        density.append(p2 / abs(z) ** 2 + abs(a) ** 2 * v2)
+    return density, gm

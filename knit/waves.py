@@ -1,6 +1,8 @@
 """Reading ngspice waveform files and measuring edges, peaks and levels on them."""
 from __future__ import annotations
 
+import math
+from array import array
 from pathlib import Path
 
 
@@ -36,6 +38,52 @@ def read_wrdata(path: str | Path) -> dict[str, list[float]]:
     if any(b < a for a, b in zip(t, t[1:])):
         raise WaveError(f"{p}: the scale {names[0]} is not monotonic")
     return cols
+
+
+def read_raw(path: str | Path) -> tuple[list[str], list[list[float]]]:
+    """(names, columns) of a real ngspice binary rawfile (`write` with filetype=binary).
+
+    Names keep their order and may repeat, because some compiled models give two noise parts one
+    name. The header's counts must match the data exactly."""
+    p = Path(path)
+    if not p.is_file():
+        raise WaveError(f"rawfile {p} is missing")
+    data = p.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise WaveError(f"{p} is not a binary rawfile (no 'Binary:' line)")
+    lines = data[:mark].decode("ascii", errors="replace").splitlines()
+    head = {}
+    for k, ln in enumerate(lines):
+        if ln == "Variables:":
+            variables = lines[k + 1:]
+            break
+        key, _, val = ln.partition(":")
+        head[key.strip().lower()] = val.strip()
+    else:
+        raise WaveError(f"{p} has no 'Variables:' line")
+    if head.get("flags", "").split() != ["real"]:
+        raise WaveError(f"{p}: only real data is read, the flags are {head.get('flags')!r}")
+    try:
+        nvars, npoints = int(head["no. variables"]), int(head["no. points"])
+    except (KeyError, ValueError):
+        raise WaveError(f"{p}: the header has no variable or point count") from None
+    names = []
+    for ln in variables:
+        fields = ln.strip("\t").split("\t")
+        if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            raise WaveError(f"{p}: cannot read the variable line {ln!r}")
+        names.append(fields[1])
+    if len(names) != nvars or nvars < 2 or npoints < 2:
+        raise WaveError(f"{p}: {len(names)} variables listed, {nvars} and {npoints} points in the header")
+    values = array("d")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * nvars * npoints:
+        raise WaveError(f"{p}: {len(body)} bytes of data, expected {8 * nvars * npoints}")
+    values.frombytes(body)  # ngspice writes the host's own doubles
+    if not all(math.isfinite(v) for v in values):
+        raise WaveError(f"{p} holds a value that is not finite")
+    return names, [list(values[k::nvars]) for k in range(nvars)]
 
 
 def column(cols: dict[str, list[float]], name: str) -> list[float]:

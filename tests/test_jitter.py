@@ -74,6 +74,66 @@ def test_read_transfer(tmp_path):
         jitter.read_transfer(path)
 
 
+# DISCHARGE SOURCE
+
+FREQ = [1e3 * 10 ** (k / 20) for k in range(121)]
+
+
+def test_discharge_source_flat_density_is_white_alone():
+    white, tones = jitter.discharge_source(FREQ, [1.6e-26] * len(FREQ))
+    assert tones == []
+    assert white == pytest.approx(math.sqrt(1.6e-26 / 2e-9), rel=1e-12)
+
+
+def test_discharge_source_excess_becomes_a_tone():
+    freq = [1e3, 1e4, 1e5, 1e6, 1e7]
+    density = [1e-26, 4e-26, 1e-26, 2e-26, 1e-26]
+    white, tones = jitter.discharge_source(freq, density)
+    assert white == pytest.approx(math.sqrt(1e-26 / 2e-9))
+    # bands from the geometric means of the neighbours
+    assert [f for f, _ in tones] == [1e4, 1e6]
+    assert [a for _, a in tones] == pytest.approx([math.sqrt(2 * 3e-26 * (math.sqrt(1e9) - math.sqrt(1e7))),
+                                                   math.sqrt(2 * 1e-26 * (math.sqrt(1e13) - math.sqrt(1e11)))])
+    # past TONE_TOP a rise is left to the white points
+    assert len(jitter.discharge_source(freq, density, top=1e5)[1]) == 1
+
+
+@pytest.mark.parametrize("freq, density", [([1e3], [1e-26]), ([1e3, 1e2], [1e-26, 1e-26]),
+                                           ([1e3, 1e4], [1e-26, 0.0]), ([1e9, 2e9], [1e-26, 1e-26])])
+def test_discharge_source_bad_inputs(freq, density):
+    with pytest.raises(jitter.JitterError):
+        jitter.discharge_source(freq, density)
+
+
+def test_discharge_points_seeded_white():
+    a = jitter.discharge_points(1e-9, [], 3, stop=20e-6)
+    assert a[0] == 0.0 and len(a) == 20001
+    assert a == jitter.discharge_points(1e-9, [], 3, stop=20e-6)
+    assert a != jitter.discharge_points(1e-9, [], 4, stop=20e-6)
+    assert statistics.pstdev(a[1:]) == pytest.approx(1e-9, rel=0.03)
+
+
+def test_discharge_points_tone_amplitude_and_phase():
+    points = jitter.discharge_points(0.0, [(250e6, 1e-9)], 5, stop=100e-9)
+    # a line through samples 1 ns apart loses sinc^2(0.25) of a 250 MHz tone, which is put back;
+    # four samples a period have the rms of the tone whatever its phase
+    rms = math.sqrt(statistics.fmean([v * v for v in points[1:]]))
+    assert rms == pytest.approx(1e-9 / (2 * math.sqrt(2) / math.pi) ** 2 / math.sqrt(2), rel=1e-9)
+    assert points != jitter.discharge_points(0.0, [(250e6, 1e-9)], 6, stop=100e-9)
+
+
+def test_source_charge_white_is_the_shot_floor():
+    # white points of 2qI density over T = Q/I: sqrt(Q/q) electrons, 10 fC at 50 nA
+    white = math.sqrt(2 * 1.602176634e-19 * 50e-9 / 2e-9)
+    assert jitter.source_charge_e(white, [], 200e-9) == pytest.approx(249.83, rel=1e-2)
+
+
+def test_source_charge_slow_tone_is_its_amplitude_over_the_window():
+    # a 1 kHz tone of amplitude a over 100 ns is a constant of rms a/sqrt(2)
+    e = jitter.source_charge_e(1e-15, [(1e3, 1e-9)], 100e-9)
+    assert e == pytest.approx(1e-9 / math.sqrt(2) * 100e-9 / 1.602176634e-19, rel=1e-3)
+
+
 # STATISTICS
 
 def test_spread_known_answer():
@@ -99,6 +159,9 @@ def test_enc_deck_is_the_bench_with_the_blocks_in_front(tmp_path):
     assert f".include {tmp_path / 'cells.spice'}" in lines
     assert "$ROOT" not in text and "/cells/knit_core.spice" not in text
     assert "noise v(out, xfe.vthr) VBPL" in text
+    assert "xfe.xcore.x2_vgn2" in text
+    schematic = jitter.enc_deck(tmp_path / "cells.spice", extracted=False)
+    assert "xfe.xcore.x2_vgn2" not in schematic and "noise v(xfe.xcore.x2.vgn2) VBPL" in schematic
 
 
 def test_shot_deck_splits_the_joint(tmp_path):
@@ -106,3 +169,5 @@ def test_shot_deck_splits_the_joint(tmp_path):
     assert "VN ina in dc 0" in text
     assert "XFE in ina iref" in text
     assert "q=1e-14" in text
+    assert "IDN" not in text
+    assert "IDN in 0 pwl(0 0" in jitter.shot_deck(tmp_path / "c.spice", ["op"], "dc 0", 10.0, "pwl(0 0 1e-9 1e-9)")

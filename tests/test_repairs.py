@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+import test_discharge
 from knit import post, threshold, tot, waves
 
 
@@ -102,8 +103,8 @@ def enc_folder(tmp_path, **shot):
     (tmp_path / "j.txt").write_text("onoise_total = 2.0e-3\n")
     enc_shot(tmp_path / "s10.dat", 10, **shot)
     enc_shot(tmp_path / "s40.dat", 40, **shot)
-    (tmp_path / "manifest.txt").write_text("vdd 1.2\nnoise n.txt\njnoise j.txt\n"
-                                           "shot enc 10 100e-9 s10.dat\nshot enc 40 100e-9 s40.dat\n")
+    (tmp_path / "manifest.txt").write_text("vdd 1.2\nnoise n.txt\njnoise j.txt\n" + test_discharge.discharge_files(tmp_path)
+                                           + "shot enc 10 100e-9 s10.dat\nshot enc 40 100e-9 s40.dat\n")
     return post.read_manifest(tmp_path)
 
 
@@ -111,9 +112,21 @@ def test_enc_jitter_takes_the_slope_at_the_balance(tmp_path):
     figs = post.post_enc(enc_folder(tmp_path))
     # 2 mV over the ramp's 0.4 mV/ns at the balance is 5 ns; where HIT falls, 20 ns into the
     # knee, OUT rises at 0.4 e^-2 mV/ns and the old rule gave ~37 ns
-    assert figs["jitter_ns"] == pytest.approx(5.0, rel=1e-2)
-    # ToT gain 20 ns/fC: 0.25 fC
-    assert figs["jitter_e"] == pytest.approx(0.25e-15 / tot.E_CHARGE, rel=1e-2)
+    assert figs["jitter_vthr_ns"] == pytest.approx(5.0, rel=1e-2)
+    assert figs["jitter_vthr_40_ns"] == pytest.approx(5.0, rel=1e-2)
+
+
+def test_enc_jitter_adds_the_discharge_in_quadrature(tmp_path):
+    figs = post.post_enc(enc_folder(tmp_path))
+    # 1.5 x 2qID over ToT = Q/ID (200 and 800 ns at 50 nA): sqrt(1.5) of the floor sqrt(Q/q)
+    for suffix, q_fc in (("", 10), ("_40", 40)):
+        floor = math.sqrt(q_fc * 1e-15 / tot.E_CHARGE)
+        held = math.sqrt(1.5) * floor
+        assert figs[f"discharge_floor{suffix}_e"] == pytest.approx(floor, rel=1e-9)
+        assert figs[f"discharge{suffix}_e"] == pytest.approx(held, rel=3e-3)
+        # ToT gain 20 ns/fC: 5 ns of OUT - VTHR is 0.25 fC
+        assert figs[f"jitter{suffix}_e"] == pytest.approx(math.hypot(0.25e-15 / tot.E_CHARGE, held), rel=1e-2)
+        assert figs[f"jitter{suffix}_ns"] == pytest.approx(math.hypot(5.0, held * tot.E_CHARGE * 2e7 * 1e9), rel=1e-2)
     # ID = 1 fC / 20 ns = 50 nA, Cf_eff = 50 nA / 0.4 mV/ns = 125 fF, the slope at the balance is ID/Cf_eff
     assert figs["ramp_id_na"] == pytest.approx(50.0, rel=1e-3)
     assert figs["ramp_cf_ff"] == pytest.approx(125.0, rel=1e-2)
@@ -159,8 +172,8 @@ def test_enc_garbled_record_fails(tmp_path):
 
 def test_enc_without_jitter_noise_or_second_charge_fails(tmp_path):
     enc_folder(tmp_path)
-    (tmp_path / "manifest.txt").write_text("vdd 1.2\nnoise n.txt\n"
-                                           "shot enc 10 100e-9 s10.dat\nshot enc 40 100e-9 s40.dat\n")
+    (tmp_path / "manifest.txt").write_text("vdd 1.2\nnoise n.txt\n" + test_discharge.discharge_files(tmp_path)
+                                           + "shot enc 10 100e-9 s10.dat\nshot enc 40 100e-9 s40.dat\n")
     with pytest.raises(post.PostError):
         post.post_enc(post.read_manifest(tmp_path))
     (tmp_path / "manifest.txt").write_text("vdd 1.2\nnoise n.txt\njnoise j.txt\nshot enc 10 100e-9 s10.dat\n")
