@@ -83,7 +83,7 @@ every corner.
 | chain | knit_channel with the counter's RTL in Icarus (d_cosim); 6, 25 and 50 fC in one transient | code_error_lsb, the three codes |
 | inl | knit_frontend; eight charges from 6 to 50 fC, and 10 to 40 fC in 5 fC steps | inl_pct, inl_10_40_pct |
 | fire | knit_frontend; 13 charges from 4 to 50 fC | missed, nonmonotonic, top_slope_ratio |
-| enc | knit_frontend; .noise of OUT and of OUT - VTHR over 1 kHz to 1 GHz, transients at 10 and 40 fC | enc_e, jitter_ns (the noise of OUT - VTHR over OUT's slope where stage 1 balances as HIT releases), jitter_e, release_slope_ratio (that slope over ID/Cf_eff), the top noise contributors |
+| enc | knit_frontend; .noise of OUT, of OUT - VTHR and of M2's gate node over 1 kHz to 1 GHz, ac transfers from IN, M2's gate node and IDIS, transients at 10 and 40 fC | enc_e; jitter_ns and jitter_40_ns (the noise of OUT - VTHR over OUT's slope where stage 1 balances as HIT releases, and in quadrature the discharge's current noise over the ToT), jitter_e, jitter_40_e; discharge_e and discharge_40_e beside the floor sqrt(Q/q); release_slope_ratio (that slope over ID/Cf_eff), the top noise contributors |
 | baseline | knit_frontend; 50 fC | residual_pct (OUT 2 us after the charge, in % of the peak), peak_mv, vthr_move_mv |
 | power | knit_channel with the synthesised counter at 100 MHz; 7 fC, mean over 0.05 to 0.5 us | total_mw, analog_mw, digital_mw, idle and hit currents |
 | loop | knit_frontend with Tian's probe in the IN-INA joint; replicas of four core devices at rest and at the lowest OUT of 50 fC | pm_deg, ugf_mhz, gain_db, loop_gain_lf_db, margin_min_mv |
@@ -155,6 +155,11 @@ repeats one bench.
 | power, tt (<= 1.2 mW) | power | 0.543 | - | - |
 | tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 20.03 | - | - |
 
+Since that run the jitter estimate carries the discharge's noise over the ToT (design note 48).
+tot_jitter then reads 2.36 / 2.49 / 2.41 ns, and the new own row tot_jitter_40 (at most 4 ns)
+2.75 / 3.00 / 2.63 ns, at tt / ss_cold / ff_hot (`signoff sim` at 21c2b5f, extracted core, an
+estimate from .noise); the whole run has not been repeated.
+
 The rows that the previous table held and this one does not print, each met at every corner:
 fire_missed and fire_monotonic (0), trimdac_vtop, trimdac_supply, trim_monotonic,
 loop_margin_hot_low, trim_tt_mid and trim_tt_current, and the counter's bench, reset and flow
@@ -197,7 +202,7 @@ Make targets:
 | `make trim-nominal` | the code nearest 2 fC at typical without mismatch, on the extracted core, for TRIM_TT in benches/trim_tt.spice |
 | `make model` | build/model/knit_core.osdi from model/knit_core.va (OpenVAF) |
 | `make sweep` | the model in the channel from 1 to 130 fC in 0.5 fC steps at each corner, into doc/sweep/, outside CI (`JOBS=6` took ~40 minutes beside a whole sign-off run) |
-| `make jitter` | the ToT's spread at tt over 20 seeded transients each at 10 and 40 fC, one white source in the IN-INA joint sized from .noise, against the enc bench's estimate, into doc/jitter/, outside CI (~6 minutes with 3 jobs; `EXTRACTED=1` on the drawn core) |
+| `make jitter` | the ToT's spread at tt over 20 seeded transients each at 10 and 40 fC, with a white voltage source in the IN-INA joint and a current source at IN with the discharge's density, both sized from .noise, against the enc bench's estimate, into doc/jitter/, outside CI; the core's schematic, or the drawn core with `EXTRACTED=1` (12 minutes with 3 jobs) |
 | `make counter-tb`, `make counter-reset` | the counter's Icarus benches |
 | `make counter-flow` | the counter through the kit's stock OpenROAD flow, in build/counter_flow/ |
 | `make clean` | removes build/ |

@@ -335,6 +335,30 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     the trim bench's deck and the trimcodes bench, with the latch and 1 TOhm, kept. The last
     converged in a scratch op of that sample, but the whole run of ec5741d still stopped there:
     the sample stays open in signoff/pending.
+48. **The jitter estimate left out the discharge's own noise** (R4-3). Cause: with M1 held
+    off, M2's current noise integrates on Cf over the whole ToT (a floor of sqrt(Q/q), 250 e- at
+    10 fC), while at rest M1's knee filters it, so .noise at rest did not see it, and `make
+    jitter` sized its one source from that same .noise. Fix: the enc bench adds the discharge's
+    charge over the ToT, the integral of S(f) |T sinc(pi f T)|^2 from 1 kHz to 1 GHz, in
+    quadrature at 10 and 40 fC (own row tot_jitter_40). S(f) is the M2 pair's own noise at OUT
+    over the transimpedance from IN, plus the noise on M2's gate node times M2's gm. The gate's
+    part must be read on the node itself: at rest IDIS also drives M1 through Mrep, and M1
+    cancels it at IN. Unit currents into the gate node and into IDIS separate M2's gm. At tt S
+    is 0.84 x 2qID at 10 MHz and 17 x 2qID at 1 kHz, two thirds of it through the gate. The
+    bench's CPU time went from 24.3 to 29.3 s at tt. Figures from `signoff sim ... enc` at
+    21c2b5f, extracted core:
+
+    | figure | tt | ss_cold | ff_hot |
+    |---|---|---|---|
+    | tot_jitter, 10 fC (ns) | 2.36 | 2.49 | 2.41 |
+    | tot_jitter_40, 40 fC (ns) | 2.75 | 3.00 | 2.63 |
+    | discharge term, 10 / 40 fC (e-) | 282 / 571 | 277 / 573 | 291 / 569 |
+
+    `make jitter` now adds a seeded current source at IN with that density (white points and
+    random-phase tones) beside the voltage source. Its record (doc/jitter/, `EXTRACTED=1` at
+    21c2b5f, tt) reads 2.10 +/- 0.34 ns at 10 fC and 2.69 +/- 0.44 ns at 40 fC against 2.36
+    and 2.75 ns estimated. Both count M2's share of the rest's noise twice, a few percent of the
+    OUT - VTHR term's power, and leave out flicker under 1 kHz, a slow drift of ID.
 37. **The drawn core's script was lost for an hour.** Rebasing the planted faults applied each
     patch to the working tree and checked the patched files out again, which also reverted the
     uncommitted layout script; the GDS in build/ was still the new one, so extraction matched
