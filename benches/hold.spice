@@ -32,7 +32,8 @@ foreach q 2 2.25 2.5 2.75 3 3.25 3.5 3.75 4
   echo "shot near $q 100e-9 near_{$q}.dat" >> manifest.txt
 end
 
-* 10 FC ALONE, THEN 1.5 US AFTER 50 FC
+* 10 FC ALONE, THEN 1.5 US AFTER 50 AND AFTER 56 FC
+* A slow channel's 50 fC pulse is as long as 56 fC here (the ToT gain's spread over mismatch).
 alterparam qin = 10
 reset
 tran 0.5n 0.7u 0 1n
@@ -43,7 +44,13 @@ alterparam qpile = 10
 reset
 tran 0.5n 2.2u 0 1n
 wrdata pile.dat v(hit) v(out)
-echo "shot first 50 100e-9 pile.dat 1.55e-6" >> manifest.txt
+echo "shot first 50 100e-9 pile.dat 1.6e-6" >> manifest.txt
 echo "shot pile 10 1.6e-6 pile.dat 2.2e-6" >> manifest.txt
+alterparam qin = 56
+reset
+tran 0.5n 2.2u 0 1n
+wrdata pile_56.dat v(hit) v(out)
+echo "shot first 56 100e-9 pile_56.dat 1.6e-6" >> manifest.txt
+echo "shot pile 10 1.6e-6 pile_56.dat 2.2e-6" >> manifest.txt
 .endc
 .end

@@ -436,31 +436,60 @@ def least_margin(margins: list[tuple[str, float]]) -> float:
     return min(v for _, v in margins)
 
 
+PILEUPS = {50.0: "pileup_err_pct", 56.0: "pileup56_err_pct"}   # first charge (fC): figure
+
+
 def post_hold(m: Manifest) -> dict[str, float]:
     """Charges near the threshold give one HIT pulse at most; 10 fC piled up 1.5 us behind
-    50 fC keeps the width it has alone."""
+    50 fC, and behind 56 fC, keeps the width it has alone."""
     rs = shots(m)
     report_shots(rs)
     near = [r for r in rs if r.set == "near"]
     if not near:
         raise PostError("the hold bench has no charges near the threshold")
-    by_set = {}
-    for r in rs:
-        if r.set in ("alone", "first", "pile"):
-            if r.set in by_set:
-                raise PostError(f"the hold bench has two '{r.set}' shots")
-            by_set[r.set] = r
-    missing = [k for k in ("alone", "first", "pile") if k not in by_set]
+    alone = [r for r in rs if r.set == "alone"]
+    if len(alone) != 1:
+        raise PostError(f"the hold bench has {len(alone)} 'alone' shots, not one")
+    unknown = {r.set for r in rs} - {"near", "alone", "first", "pile"}
+    if unknown:
+        raise PostError(f"the hold bench has an unknown shot set {sorted(unknown)}")
+
+    # PILE-UPS, A FIRST AND A PILED-UP CHARGE IN ONE RECORD
+    records: dict[Path, dict[str, ShotResult]] = {}
+    for (s_set, _, _, path, _), r in zip(m.shots, rs):
+        if s_set in ("first", "pile"):
+            pair = records.setdefault(path, {})
+            if s_set in pair:
+                raise PostError(f"{path.name} holds two '{s_set}' shots")
+            pair[s_set] = r
+    piles: dict[float, ShotResult] = {}
+    for path, pair in records.items():
+        if set(pair) != {"first", "pile"}:
+            raise PostError(f"{path.name} holds a '{next(iter(pair))}' shot alone, not a first and a piled-up charge")
+        q = pair["first"].q_fc
+        if q not in PILEUPS or q in piles:
+            raise PostError(f"the pile-up behind {q:g} fC is unexpected or given twice")
+        piles[q] = pair["pile"]
+        for k, r in pair.items():
+            if r.tot_ns is None:
+                raise PostError(f"the {k} charge of {r.q_fc:g} fC in {path.name} gave {r.pulses} pulses, not one complete pulse")
+    missing = [f"{q:g} fC" for q in PILEUPS if q not in piles]
     if missing:
-        raise PostError(f"the hold bench has no {', '.join(missing)} shot")
-    for k, r in by_set.items():
-        if r.tot_ns is None:
-            raise PostError(f"the {k} charge of {r.q_fc:g} fC gave {r.pulses} pulses, not one complete pulse")
-    alone, pile = by_set["alone"].tot_ns, by_set["pile"].tot_ns
-    return {"near_pulses_max": max(r.pulses for r in near),
-            "near_fired": sum(1 for r in near if r.pulses > 0),
-            "pileup_err_pct": pileup_error_pct(alone, pile),
-            "tot_alone_ns": alone, "tot_pile_ns": pile}
+        raise PostError(f"the hold bench has no pile-up behind {', '.join(missing)}")
+    if alone[0].tot_ns is None:
+        raise PostError(f"the alone charge of {alone[0].q_fc:g} fC gave {alone[0].pulses} pulses, not one complete pulse")
+
+    tot_alone = alone[0].tot_ns
+    figs = {"near_pulses_max": max(r.pulses for r in near),
+            "near_fired": sum(1 for r in near if r.pulses > 0)}
+    for q, name in PILEUPS.items():
+        if piles[q].q_fc != alone[0].q_fc:
+            raise PostError(f"the charge piled up behind {q:g} fC is {piles[q].q_fc:g} fC, alone {alone[0].q_fc:g} fC")
+        figs[name] = pileup_error_pct(tot_alone, piles[q].tot_ns)
+    figs["tot_alone_ns"] = tot_alone
+    figs["tot_pile_ns"] = piles[50.0].tot_ns
+    figs["tot_pile56_ns"] = piles[56.0].tot_ns
+    return figs
 
 
 def pileup_error_pct(alone_ns: float, pile_ns: float) -> float:

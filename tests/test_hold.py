@@ -17,7 +17,7 @@ def hit_file(path, edges, vdd=1.2, stop=6e-6):
     path.write_text("\n".join(lines) + "\n")
 
 
-def hold_manifest(tmp_path, near_extra=None, alone=260e-9, pile=262e-9):
+def hold_manifest(tmp_path, near_extra=None, alone=260e-9, pile=262e-9, pile56=263e-9, first56=56):
     man = ["vdd 1.2"]
     for q in (2, 3, 4):
         shot_file(tmp_path / f"n{q}.dat", width=100e-9, extra_pulse=(q == near_extra))
@@ -25,8 +25,11 @@ def hold_manifest(tmp_path, near_extra=None, alone=260e-9, pile=262e-9):
     shot_file(tmp_path / "a.dat", width=alone)
     man.append("shot alone 10 100e-9 a.dat")
     shot_file(tmp_path / "p.dat", width=pile)
-    man.append("shot first 50 100e-9 p.dat 1.55e-6")
+    man.append("shot first 50 100e-9 p.dat 1.6e-6")
     man.append("shot pile 10 100e-9 p.dat 2.2e-6")
+    shot_file(tmp_path / "p56.dat", width=pile56)
+    man.append(f"shot first {first56} 100e-9 p56.dat 1.6e-6")
+    man.append("shot pile 10 100e-9 p56.dat 2.2e-6")
     (tmp_path / "manifest.txt").write_text("\n".join(man) + "\n")
     return post.read_manifest(tmp_path)
 
@@ -40,9 +43,43 @@ def test_pileup_error_known_answers():
 
 
 def test_hold_figures(tmp_path):
-    figs = post.post_hold(hold_manifest(tmp_path, alone=260e-9, pile=262.6e-9))
+    figs = post.post_hold(hold_manifest(tmp_path, alone=260e-9, pile=262.6e-9, pile56=265.2e-9))
     assert figs["near_pulses_max"] == 1 and figs["near_fired"] == 3
     assert figs["pileup_err_pct"] == pytest.approx(1.0, abs=0.02)
+    assert figs["pileup56_err_pct"] == pytest.approx(2.0, abs=0.02)
+    assert figs["tot_pile56_ns"] == pytest.approx(265.2, abs=0.05)
+
+
+def test_pileups_keep_their_own_figures_in_either_order(tmp_path):
+    figs = post.post_hold(hold_manifest(tmp_path, alone=260e-9, pile=252.2e-9, pile56=260.52e-9))
+    assert figs["pileup_err_pct"] == pytest.approx(3.0, abs=0.02)
+    assert figs["pileup56_err_pct"] == pytest.approx(0.2, abs=0.02)
+    figs = post.post_hold(hold_manifest(tmp_path, alone=260e-9, pile=260.52e-9, pile56=252.2e-9))
+    assert figs["pileup_err_pct"] == pytest.approx(0.2, abs=0.02)
+    assert figs["pileup56_err_pct"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_hold_needs_the_56_fc_pileup(tmp_path):
+    m = hold_manifest(tmp_path)
+    m.shots = [s for s in m.shots if s[3].name != "p56.dat"]
+    with pytest.raises(post.PostError, match="56 fC"):
+        post.post_hold(m)
+    with pytest.raises(post.PostError, match="unexpected"):
+        post.post_hold(hold_manifest(tmp_path, first56=60))
+
+
+def test_hold_pileup_needs_both_shots_in_one_record(tmp_path):
+    m = hold_manifest(tmp_path)
+    m.shots = [s for s in m.shots if not (s[0] == "first" and s[1] == 56)]
+    with pytest.raises(post.PostError, match="alone, not a first"):
+        post.post_hold(m)
+
+
+def test_hold_pileup_must_be_one_pulse(tmp_path):
+    m = hold_manifest(tmp_path)
+    shot_file(tmp_path / "p56.dat", width=263e-9, extra_pulse=True)
+    with pytest.raises(post.PostError, match="pulses"):
+        post.post_hold(m)
 
 
 def test_hold_counts_a_second_pulse_near_threshold(tmp_path):
