@@ -284,8 +284,10 @@ def trim_tt() -> int:
     return code
 
 
-def deck(header: Path, netlist: Path, code: int) -> str:
-    """The bench: knit_frontend on the strip, a charge at 20 ns, HIT loaded by a kit buffer."""
+def deck(header: Path, netlist: Path, code: int, title: str = "KNIT trim bench: threshold search on one mismatch sample",
+         extra: tuple[str, ...] = ()) -> str:
+    """The bench: knit_frontend on the strip, a charge at 20 ns and the EXTRA lines, HIT loaded by
+    a kit buffer."""
     # ngspice reads the kit's standard cells through $PDK_ROOT in benches/stdcells.spice
     kit = os.environ.get("PDK_ROOT")
     if not kit:
@@ -299,12 +301,13 @@ def deck(header: Path, netlist: Path, code: int) -> str:
     # the drawn core comes in the netlist, extracted; its schematic level must not shadow it
     if re.search(r"^\.subckt\s+knit_core\s", Path(netlist).read_text(), re.I | re.M):
         inc.remove(ROOT / "cells" / "knit_core.spice")
-    lines = ["KNIT trim bench: threshold search on one mismatch sample"]
+    lines = [title]
     lines += [f".include {p}" for p in inc]
     lines += [
         f".param qin=0 code={code}",
         "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={code}",
         "XQ mid 0 knit_charge q={qin*1e-15} t0=20n",
+        *extra,
         "XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
         # at code 0 the channel fires at rest; the operating point finds that state from a first

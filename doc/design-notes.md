@@ -160,6 +160,18 @@ bench and corner that showed them (`signoff sim signoff/knit.toml BENCH --corner
     transient halted by `stop when` as 'Too many iterations without convergence': an early stop
     counts only with its 'condition met' line and HIT high, and any other interruption fails.
 
+48. **The dead-time search could not start its delays from one saved release.** The 50 fC pulse
+    is most of each run of the deadtime bench, so a first attempt ran it once, saved ngspice's
+    state at the release (snsave) and loaded that state for each delay (snload, resume).
+    ngspice-45 crashed with a segmentation fault on the first resume. Cause: the sign-off's
+    rshunt option. The same deck without it resumed, and so did a small inverter on the kit's
+    devices (scratch runs at tt). A 5 ns step limit, tried next to cheapen the runs, read the
+    error 250 ns after the release as +0.48 % against -1.03 % at 1 ns and -0.99 % at 0.5 ns. Fix:
+    every delay reruns the first pulse at the hold bench's 1 ns limit, halts just after the
+    release (`stop when`), places the second charge by altering its source, and halts again once
+    the second pulse has ended. The search spends its runs near the crossing: 4 or 5 delays and
+    66 to 82 CPU-s a corner (`signoff sim signoff/knit.toml deadtime`, extracted core).
+
 ## Threshold tied to the rest (the first cut's review, FC-1 to FC-5)
 
 We rebuilt the threshold's reference before drawing the core. OUT rests at VG + Vsg(M1), with VG
