@@ -160,7 +160,7 @@ bench and corner that showed them (`signoff sim signoff/knit.toml BENCH --corner
     transient halted by `stop when` as 'Too many iterations without convergence': an early stop
     counts only with its 'condition met' line and HIT high, and any other interruption fails.
 
-48. **The dead-time search could not start its delays from one saved release.** The 50 fC pulse
+49. **The dead-time search could not start its delays from one saved release.** The 50 fC pulse
     is most of each run of the deadtime bench, so a first attempt ran it once, saved ngspice's
     state at the release (snsave) and loaded that state for each delay (snload, resume).
     ngspice-45 crashed with a segmentation fault on the first resume. Cause: the sign-off's
