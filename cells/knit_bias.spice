@@ -15,8 +15,10 @@ XMNP  VBP  VBN  VSSA VSSA sg13_lv_nmos w=3.75u l=1u ng=3
 XMPB  VBP  VBP  VDDA VDDA sg13_lv_pmos w=10u l=1u ng=2    ; fold source's density, ratio 1:36
 
 * VBPC, WIDE-SWING CASCODE BIAS
-XMNPC VBPC VBN  VSSA VSSA sg13_lv_nmos w=1.25u l=1u
-XMPPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.6u        ; 1/90 of the cascode's W/L a uA
+* OUT's swing reaches VBPC through the cascode's 120 um of gate. At ~10 uA the diode's ~10 kOhm
+* settles that kick in ~40 ns, so it is gone when the next charge comes.
+XMNPC VBPC VBN  VSSA VSSA sg13_lv_nmos w=5u l=1u ng=4
+XMPPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=4u l=1.6u ng=4   ; 1/90 of the cascode's W/L a uA
 
 * VBNC
 XMPNC VBNC IREF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
