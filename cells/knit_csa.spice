@@ -8,7 +8,7 @@ XMIC FOLD VCI XI VSSA sg13_lv_nmos w=192u l=0.5u ng=16     ; input cascode: lift
 XMPCI VCID VBPF VDDA VDDA sg13_lv_pmos w=5u l=1u           ; one finger of the fold source, ~4.7 uA
 XMDC  VCID VCID DCI VSSA sg13_lv_nmos w=3u l=0.5u          ; 1/64 of MIC
 XMDI  DCI DCI VSSA VSSA sg13_lv_nmos w=3u l=0.5u           ; 1/64 of MI
-XRCI  VCID VCI VSSA rppd w=0.5u l=48u b=11                 ; ~300 kOhm, ~390 kHz with the cap
+XRCI  VCID VCI VSSA rppd w=0.5u l=24u b=5                  ; ~75 kOhm, ~1.6 MHz: the fold node's kick on VCI settles before a piled-up charge
 XCCI  VCI VSSA cap_cmim w=30u l=30u
 
 * FOLD SOURCE

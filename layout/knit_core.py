@@ -373,14 +373,16 @@ def pmos_zone(channel):
 
 
 # P-SUBSTRATE FILTER RESISTORS
-RESISTORS = [('VCID', 'VCI'), ('VBN', 'VBNF'), ('IDIS', 'VGN2'), ('VGR', 'VG'), ('VGR', 'VGT'), ('X', 'XZ')]
+# (left, right, length, bends)
+RESISTORS = [('VCID', 'VCI', '24u', 5), ('VBN', 'VBNF', '48u', 11), ('IDIS', 'VGN2', '48u', 11),
+             ('VGR', 'VG', '48u', 11), ('VGR', 'VGT', '48u', 11), ('X', 'XZ', '24u', 11)]
 
 
 def resistors(channel):
-    for i, (left, right) in enumerate(RESISTORS):
+    for i, (left, right, length, bends) in enumerate(RESISTORS):
         x = 96 + i * 9.2
         ends = {left: bus(left, 64.3), right: bus(right, 65.1)}
-        resistor(x, 66.3, dict(w='0.5u', l='24u' if left == 'X' else '48u', b=11), [left, right], ends)
+        resistor(x, 66.3, dict(w='0.5u', l=length, b=bends), [left, right], ends)
         join(left, x + 5.0, ends[left], channel[left])
         join(right, x + 6.0, ends[right], channel[right])
 

@@ -377,6 +377,56 @@ core, extracted, 2026-12-22, unless a note says otherwise.
     until a scratch copy rebuilt it from the script. Fix: the script was rewritten from the
     change and committed before the faults were rebased again on it.
 
+## The hold made robust (the review of the hold, R4-1 to R4-4)
+
+The pile-up figures below come from scratch decks of the hold bench's pile-up shot on the drawn
+core, extracted, at ss_cold (2026-12-23), unless a note names another run. A second charge of
+10 fC comes 1.5 us after the first, 283 ns after the first pulse's release at ss_cold with
+50 fC and 149 ns with 56 fC.
+
+50. **The trim's DAC voltage at code 0 came from an operating point of a fired channel** (R4-4,
+    sample 18 of 20 failed in the clean-clone run of fdcbd09; note 47). The search needs only
+    VTOP - VTHR there, yet solved the whole channel with HIT high at DC. Fix: the bench harness
+    can step the trim pins from one code to another at 20 ns (knit_code's parameter `was`), and
+    the trim search reads VTOP - VTHR at codes 0 and 63 over the last 0.5 us of a 3 us transient
+    that starts from TRIM_TT's operating point, as a chip loading a code would; a value still
+    moving by more than 10 uV between the last two 0.5 us windows fails the sample. On the
+    nominal channel at tt it equals the operating point's figure to 0.1 uV (-2.5444 mV at code 0,
+    19.0602 mV at code 63). `signoff sim signoff/knit.toml trim --corner tt` then gave 20 of 20
+    samples (trimmed 1.961 to 2.039 fC, code-0 voltage -2.84 to -2.36 mV).
+51. **The pile-up's error was mostly the bias lines', not the overshoot's** (R4-1; 1.17% at
+    ss_cold, 1.73% at ss, 1.08 V, 85 C, wcs). The error against the second charge's delay has
+    two parts: -3.37 ns at 283 ns after the release, -1.81 ns at 383 ns, -1.45 ns at 483 ns and
+    -0.70 ns at 1083 ns, a fast one with OUT's overshoot and a slow one of ~1 us. Cause: a 50 fC
+    pulse moves the fold node ~20 mV and OUT ~0.3 V, which kick the filtered gates through the
+    devices' overlap: VBPC ~3 mV, VCI ~1.9 mV, VBPF ~0.5 mV during the collection, still 0.3 to
+    1 mV high at the release, recovering over 0.1 to 0.7 us and moving the CSA's input by tens of
+    uV while the second pulse is measured. With 1 nF on every bias gate of the CSA the error read
+    -0.08%; on one at a time, VBPC -0.64%, VBPF -0.67%, VCI -0.88%, VBNC and VBNF ~-1.1 to -1.2%.
+    A larger cap on VBPC alone made it worse (-1.42% with 8.8 pF), as the kick then decays more
+    slowly. Fix: VBPC's diode at ~10 uA instead of 2.5 uA (+9 uW), so the kick settles in ~40 ns:
+    -0.53% at ss_cold and -0.65% at the crossing. VCI's filter then went from ~300 to ~75 kOhm (note 52).
+52. **A 56 fC first charge still loses the hold at ss_cold** (R4-1; ToT +30%). Cause: the rest
+    timer's ~250 ns outlasts the 149 ns left after the release, and OUT overshoots its rest by
+    ~8 mV (the CSA's input sits ~0.2 mV under its rest on the ramp, ~2 fC on the strip, which lands
+    on Cf as M1 reconnects), still ~4.6 mV at 149 ns. The timer cannot simply shrink: it must
+    outlast that overshoot under a steady current. Four attempts, at ss_cold with VBPC's diode as
+    in note 51 unless said: (1) a feed-forward current into OUT while HOLD is high, the current CL
+    needs to ramp at ID/Cf (0.5 to 0.9 uA): the input's lag on the ramp fell from 0.2 to 0.01 mV,
+    but the 50 fC pile-up grew to -1.45% (0.7 uA), as the current's steps at the hold's edges kick
+    VBPF and VCI; with every bias gate frozen it read -0.03%. (2) ~2 fF from HOLD's complement
+    into IN to return the lag charge as the hold ends, before note 51's fix: OUT's overshoot
+    halved, but the 50 fC pile-up read -1.40%. (3) the rest timer halved (75 fF on XCD): the 56 fC
+    pile-up held, -3.01%, but the steady bench counted 6 pulses at tt and ss_cold. (4) the three
+    together with VCI's filter at ~75 kOhm: 50 fC -0.61%, 56 fC -0.51% at ss_cold, steady and
+    near-threshold met at every corner (`signoff sim`, extracted core); but the charge return takes
+    ~2 fC off IN as the hold starts, inside the 60 ns collection, so the 10 fC peak fell from 4.9 to
+    3.5 mV/fC and the enc row read 1298 e- at tt (limit 1200), and the model bench's pulse fit ran
+    to the end of its Cf range. Kept: VCI's filter resistor at ~75 kOhm (corner ~1.6 MHz; its noise
+    reaches IN only through MI's output conductance: ENC 923 e- at tt against 911 e-). The 56 fC
+    row stays open in signoff/pending. A charge return that takes nothing off IN during the
+    collection, or a faster loop on the ramp, is the next step.
+
 ## Model (model/knit_core.va, knit/model.py)
 
 The model is the core's equation on paper, Cf dV/dt = -eta i_in + ID k(x), k(x) = 1 - exp(-x/a)
