@@ -437,13 +437,55 @@ straight ramp while HOLD is high, eta and qhold from the charge balances of 25 a
 
 ## Corner crossings
 
-Before the corners counted as closed, each block's shortest bench ran once at the crossings of
-the specification's ranges, outside CI: `signoff sim` on a scratch copy of signoff/knit.toml with
-the crossings added as corners, the drawn core extracted, 2026-12-22 02:00-02:10 UTC, on the
-cells as committed with this table. Passives are typical unless the row names them. Every row
-was met at every crossing. A first pass, before notes 22 and 23, missed loop_margin by 17 to
-20 mV at every 1.08 V, 85 C crossing and threshold_held at ff, 1.32 V, 85 C with wcs passives
-(2.71 fC); the slow and fast 1.08 V, 85 C cases are kept as the own row loop_margin_hot_low.
+Before the corners counted as closed, each block's shortest bench ran once, outside CI, at the
+crossings of the specification's ranges. We ran `signoff sim` on a scratch copy of
+signoff/knit.toml whose corners are the twelve crossings below, with passives typical unless the
+row names them and VDDD equal to VDDA. The drawn core is extracted, and the discriminator, DAC and
+bias are schematics with estimated wire loads.
+
+With the hold in place, the hold, steady and threshold benches ran on the cells of 8527a93 on
+2026-12-23, 01:20-01:46 UTC (57 CPU-minutes, one run of each bench at a time). Every run
+completed.
+
+| crossing | near pulses | pile-up % | pile-up after 56 fC % | steady pulses | hold current nA | thr fC | rest mV |
+|---|---|---|---|---|---|---|---|
+| ss 1.08 V 85 C | 1 | 0.33 | 43.4 | 1 | 9.49 | 1.80 | 0.34 |
+| ff 1.08 V 85 C | 1 | 0.30 | 0.02 | 1 | 11.07 | 1.93 | 0.06 |
+| ff 1.08 V 85 C bcs | 1 | 0.38 | 0.16 | 1 | 10.06 | 1.65 | 0.06 |
+| ss 1.08 V 85 C wcs | 1 | 0.65 | 45.7 | 1 | 10.37 | 2.10 | 0.34 |
+| ss 1.08 V 0 C bcs | 1 | 0.30 | 26.1 | 1 | 9.99 | 1.52 | 0.30 |
+| ff 1.32 V 85 C wcs | 1 | 0.38 | 0.24 | 1 | 13.78 | 2.43 | 0.12 |
+| sf 1.2 V 27 C | 1 | 0.46 | 0.29 | 1 | 11.92 | 1.90 | 0.16 |
+| fs 1.2 V 27 C | 1 | 0.42 | 0.25 | 1 | 12.58 | 2.02 | 0.03 |
+| ff 1.32 V 0 C | 1 | 0.43 | 0.55 | 1 | 14.96 | 2.12 | 0.07 |
+| ss 1.08 V 0 C | 1 | 0.39 | 28.3 | 1 | 11.00 | 1.79 | 0.30 |
+| sf 1.08 V 85 C | 1 | 0.08 | 0.999 | 1 | 9.96 | 1.82 | 0.27 |
+| fs 1.08 V 85 C | 1 | 0.13 | 0.77 | 1 | 10.54 | 1.93 | 0.12 |
+
+The misses:
+- **pileup_56 misses its 1 % at the four slow crossings at 1.08 V**, with 43.4 % at 85 C,
+  45.7 % at 85 C with wcs passives, 26.1 % at 0 C with bcs passives and 28.3 % at 0 C. The
+  56 fC pulse releases only 146 to 167 ns before the second charge there, and the hold has not
+  re-armed by then (design review R4-1). The 10 fC pulse therefore ends in M1's knee, where OUT
+  rises at 0.05 mV/ns against 0.30 mV/ns on the held ramp (ss, 1.08 V, 85 C). Where the release
+  comes 229 ns or more ahead the row is met, and sf, 1.08 V, 85 C, at 229 ns, reads 0.999 %.
+  The row also misses at ss_cold (30.0 %, 155 ns, `signoff sim signoff/knit.toml hold --corner
+  ss_cold` on the same cells), so this is the dead time itself and not a case of the crossings.
+- **The threshold misses its aim of 1.7-2.3 fC at three crossings**, inside the limit of
+  1.5-2.5 fC. It reads 1.52 fC at ss, 1.08 V, 0 C, bcs, 1.65 fC at ff, 1.08 V, 85 C, bcs, and
+  2.43 fC at ff, 1.32 V, 85 C, wcs.
+
+Every other row is met at every crossing. There is one pulse near the threshold and one before
+HIT holds under a steady current, the pile-up after 50 fC is at most 0.65 % (ss, 1.08 V, 85 C,
+wcs, where the review of the hold read 1.73 % at fdcbd09), and the rest is at most 0.34 mV from
+VTOP.
+
+An earlier pass ran every block's shortest bench at the same crossings on the cells of 59ba642
+(2026-12-22, 02:00-02:10 UTC), before the hold existed, and its figures below have not been rerun
+since. Its threshold and rest columns are superseded by the table above. Every row was met at
+every crossing in that pass. A try before it, ahead of notes 22 and 23, missed loop_margin by 17
+to 20 mV at every 1.08 V, 85 C crossing and threshold_held at ff, 1.32 V, 85 C with wcs passives
+(2.71 fC). The slow and fast 1.08 V, 85 C cases are kept as the own row loop_margin_hot_low.
 
 | crossing | pm deg | gain dB | margin mV | resid % | VTHR move mV | thr fC | rest mV | edges | VTOP shift mV | settle us | false hits |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -460,10 +502,10 @@ was met at every crossing. A first pass, before notes 22 and 23, missed loop_mar
 | sf 1.08 V 85 C | 73.2 | 61.7 | 21.0 | 0.0482 | 0.47 | 1.87 | 0.27 | 2 | 0.004 | 8.37 | 0 |
 | fs 1.08 V 85 C | 73.1 | 61.7 | 19.3 | 0.0475 | 0.57 | 1.98 | 0.13 | 2 | 0.008 | 8.40 | 0 |
 
-The thin places among them: power-up 9.93 us at ss, 1.08 V, 85 C, wcs (limit 10), the threshold
-1.55 fC at ss, 1.08 V, 0 C, bcs (limit 1.5), and the NMOS cascode's 10 mV at ff, 1.08 V, 85 C,
-bcs. In the first pass the discriminator's bench stopped once on 'timestep too small' at sf,
-1.08 V, 85 C; in this pass it ran there (two edges).
+In that pass the thin places were power-up at 9.93 us at ss, 1.08 V, 85 C, wcs (limit 10), and
+the NMOS cascode's 10 mV at ff, 1.08 V, 85 C, bcs. The discriminator's bench stopped once on
+'timestep too small' at sf, 1.08 V, 85 C in the try before it, and ran there (two edges) in that
+pass.
 
 ## Thin places (met, with little margin)
 
@@ -476,7 +518,8 @@ names another run.
   The VBP filter and VBR's precharge (note 18) set it.
 - **The rest's offset from VTOP ~0.31 mV at ss_cold** (limit 0.5). X sits ~56 mV above IN there,
   and the sink moves 1% per 100 mV of drain.
-- **The threshold at TRIM_TT 1.55 fC at the crossing ss, 1.08 V, 0 C, bcs** (limit 1.5).
+- **The threshold at TRIM_TT 1.52 fC at the crossing ss, 1.08 V, 0 C, bcs** (limit 1.5; the
+  crossing table with the hold).
 - **M2's self-cascode at ff_hot:** IN sits at 0.21 V, and the pair's cascode is ~26 mV under its
   vdsat there (a scratch deck of the threshold top's review). MT's sink is in the same state, so
   the two still match, but ToT gain would move if IN fell further.
