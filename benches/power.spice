@@ -42,7 +42,8 @@ CV valid 0 5f
 save i(VA) i(VD) hit va vd
 * The clock's breakpoints and the error control set the steps at its edges. The 1 ns limit is
 * kept between them because a coarser one reads the idle counter high.
-tran 1n 0.5u
+* ngspice stopped on 'timestep too small' at the hold's release (tt) without a step cap
+tran 1n 0.5u 0 2n
 
 * MEAN CURRENTS
 meas tran ia avg i(VA) from=0.05u to=0.5u

@@ -13,6 +13,8 @@ fails, with the fix and the test or run that covers it.
   the plan for the work after the specification (the plan's section 9): the channel with M1 held
   off while HIT is high, a leakage-compensated mode on a pin, a second channel, and every block
   drawn.
+- R4-1 to R4-4 come from the review of the hold as it first landed, held on the extracted core
+  with scratch decks and a clean-clone run.
 
 Figures of DR-1 to R2-1 are from the schematic, as they stood before the core was drawn. Figures
 of FC-1 to RV-1 are from the whole sign-off run named in the README, with the drawn core
@@ -279,3 +281,46 @@ bench or log it comes from.
      - In this step the trim search went from ~62 to ~20 CPU-minutes for its 20 samples with the
        same figures (design note 42).
      - Each step's clean-clone CI time and its benches' CPU seconds in its closing note.
+   * - R4-1
+     - The pile-up's re-arm raced the rest timer. OUT overshoots its rest by ~8 mV after every
+       release (the CSA's input lag on the ramp lands on Cf as M1 reconnects), so the timer
+       waits ~250 ns. At ss_cold a 10 fC charge 1.5 us after 50 fC read 1.16% off its ToT alone;
+       after 56 fC the hold was lost and the ToT read +30%.
+     - Fails a row (pileup) and leaves no margin over mismatch.
+     - Partly fixed. Most of the 50 fC error was the CSA's bias gates, kicked by the pulse and
+       still recovering (design note 51): VBPC's diode at ~10 uA and VCI's filter at ~75 kOhm
+       bring the 50 fC pile-up to PILE50. The 56 fC case still loses the hold at ss_cold
+       (PILE56_SS); four attempts on the overshoot and the timer in design note 52, the one that
+       met it cut the 10 fC peak and failed the enc row. Listed in signoff/pending. The dead time
+       is printed (DEADTIME) and stated in the datasheet.
+     - Own rows ``pileup`` and ``pileup_56`` (at most 1%) at every corner; reported rows
+       ``dead_time`` (aim 150 ns) and ``dead_time_hit`` from the ``deadtime`` bench.
+   * - R4-2
+     - The hold's rows were never run at the corner crossings: at ss, 1.08 V, 85 C, wcs the
+       pile-up read 1.73%, in no row and not listed.
+     - Hides a fault.
+     - Fixed. The crossing is an own row; it reads PILEHOT with note 51's fix. Hold, steady and
+       threshold ran at the twelve crossings (the table in the design notes, CROSSRUN); every miss
+       is listed.
+     - Own row ``pileup_hot_low`` (ss_cold taken to 85 C); the crossing table.
+   * - R4-3
+     - The jitter estimate and ``make jitter`` left out M2's current noise, which integrates on
+       Cf over the whole ToT while M1 is held off (~287 e- at 10 fC and ~572 e- at 40 fC at tt,
+       against a floor of sqrt(Q/q)).
+     - Understates a row (tot_jitter).
+     - Fixed. The enc bench takes the discharge's current density from .noise (M2 and its
+       cascode through the transimpedance from IN, M2's gate node through its transconductance)
+       and adds its integral over each ToT in quadrature (design note 48): JIT10 ns at 10 fC and
+       JIT40 ns at 40 fC. ``make jitter`` has a seeded current source at IN with that density.
+     - Own rows ``tot_jitter`` (10 fC) and ``tot_jitter_40`` (40 fC), at most 4 ns, every
+       corner; tests of the integration on a known white density; doc/jitter/.
+   * - R4-4
+     - A locked row was in error: one of the trim bench's 20 samples stopped on the operating
+       point at code 0, where the channel fires at rest, though the search needs only the DAC's
+       voltage there.
+     - Fails a locked row (trim).
+     - Fixed. The DAC's voltages at codes 0 and 63 come from a transient in which the trim pins
+       step from TRIM_TT's operating point to the code, as a chip loads one (design note 50).
+       TRIMRUN.
+     - Row ``trim`` with 20 of 20 samples at every run; the code-0 voltage printed per sample
+       (``vth_code0_mv``).

@@ -19,7 +19,6 @@ TAIL_STEPS = 5         # step out from a miss on the tail; it doubles too
 TOP_STEPS = 300        # no delay within the limit by 3 us fails the bench
 TAIL_PCT = 5.0         # a miss under this lies on OUT's return to rest; larger ones are ToTs on M1's knee
 NEAR = 0.8             # of the limit: a delay that holds this close lies next to the crossing
-NOISE_PCT = 0.05       # a rise of |error| with delay that counts as numerical
 HIGH, LOW = 0.7, 0.3   # of the supply, as knit.post reads HIT
 # Transient step limits, the second only for a run that stops on 'timestep too small'. Keep 1 ns as
 # in the hold bench, because a 5 ns limit turned the sign of the error at 250 ns.
@@ -161,11 +160,11 @@ def locate(error_at: Callable[[int], float | None], first: int = INSIDE_STEPS, t
     return DeadTime(low, high, errors)
 
 
-def rises_with_delay(result: DeadTime, noise: float = NOISE_PCT) -> list[tuple[int, int]]:
-    """Neighbouring delays, from the bracket's low end up, where |error| rises by more than NOISE.
-    An empty list means the runs agree with the one crossing that locate() assumes."""
-    ks = sorted(k for k in result.errors if k >= result.low)
-    return [(a, b) for a, b in zip(ks, ks[1:]) if size(result.errors[b]) > size(result.errors[a]) + noise]
+def contradictions(result: DeadTime, limit: float = LIMIT_PCT) -> list[int]:
+    """Delays run, in grid steps, that break the one crossing that locate() assumes: one at or
+    after the dead time outside LIMIT, or one before it within. An empty list means none."""
+    return sorted(k for k, e in result.errors.items()
+                  if (k >= result.high) != (size(e) <= limit))
 
 
 # NGSPICE
@@ -269,12 +268,14 @@ def report(runs: dict[int, tuple[float | None, float | None, str]], alone: dict[
     below = "the release itself, not run" if result.low == 0 else f"{low:g} ns outside {LIMIT_PCT:g} %"
     print(f"  dead time {high:g} ns ({below}); {len(runs)} delays run, {reruns} runs at a finer step")
     print("  assumed: one crossing, every delay under the dead time outside the limit and every later one within")
-    rises = rises_with_delay(result)
-    if rises:
-        pairs = ", ".join(f"{a * GRID_NS:g} to {b * GRID_NS:g} ns" for a, b in rises)
-        raise DeadTimeError(f"|error| rises with delay ({pairs}), so one crossing is not shown")
-    print(f"  checked: |error| falls with delay through the {len([k for k in runs if k >= result.low])} "
-          f"delays from {low:g} ns up")
+    bad = contradictions(result)
+    if bad:
+        shown = ", ".join(f"{k * GRID_NS:g} ns" for k in bad)
+        raise DeadTimeError(f"delays {shown} break the one crossing, so the dead time is not shown")
+    after = [k for k in runs if k >= result.high]
+    worst = max(after, key=lambda k: size(runs[k][0]))
+    print(f"  checked: the {len(runs)} delays run miss before {high:g} ns and hold from it; the largest "
+          f"error from it up is {runs[worst][0]:+.3f} % at {worst * GRID_NS:g} ns")
     inside = runs.get(INSIDE_STEPS)
     if inside is None or inside[0] is None:
         raise DeadTimeError(f"no error at {INSIDE_STEPS * GRID_NS:g} ns after the release")

@@ -103,7 +103,7 @@ def test_locate_brackets_the_crossing(arm, plateau, size_, tau):
     assert r.high == first_within(f)
     assert r.high - r.low == 1 and r.low in calls
     assert len(calls) == len(set(calls)) <= 12
-    assert not dt.rises_with_delay(r)
+    assert not dt.contradictions(r)
 
 
 def test_locate_at_the_release_and_at_the_top():
@@ -131,15 +131,16 @@ def test_tail_crossing():
     assert dt.tail_crossing(10, None, 20, -0.5) is None
 
 
-def test_rises_with_delay_in_either_order():
-    up = dt.DeadTime(25, 26, {5: 21.0, 25: -1.05, 26: -0.92, 30: -0.4, 35: -0.7})
-    assert dt.rises_with_delay(up) == [(30, 35)]
-    down = dt.DeadTime(25, 26, {5: 21.0, 25: -1.05, 26: -0.92, 30: -0.7, 35: -0.4})
-    assert dt.rises_with_delay(down) == []
+def test_contradictions_in_either_order():
+    # a rise back toward the limit after the dead time is no contradiction
+    rising = dt.DeadTime(25, 26, {5: 21.0, 25: -1.05, 26: -0.92, 30: -0.4, 35: -0.95})
+    assert dt.contradictions(rising) == []
+    late_miss = dt.DeadTime(25, 26, {5: 21.0, 25: -1.05, 26: -0.92, 30: -1.2, 35: -0.4})
+    assert dt.contradictions(late_miss) == [30]
+    early_hold = dt.DeadTime(25, 26, {5: 0.5, 25: -1.05, 26: -0.92})
+    assert dt.contradictions(early_hold) == [5]
     lost = dt.DeadTime(25, 26, {25: -1.05, 26: -0.92, 30: None})
-    assert dt.rises_with_delay(lost) == [(26, 30)]
-    noise = dt.DeadTime(25, 26, {25: -1.05, 26: -0.92, 30: -0.52, 35: -0.55})
-    assert dt.rises_with_delay(noise) == []
+    assert dt.contradictions(lost) == [30]
 
 
 # REPORT
@@ -156,10 +157,17 @@ def test_report_figures(capsys):
     assert "10 ns grid" in log and "250 ns outside 1 %" in log
 
 
-def test_report_refuses_a_rising_error():
-    errors = {5: 21.4, 25: -1.06, 26: -0.92, 30: -0.99}
-    with pytest.raises(dt.DeadTimeError, match="rises"):
+def test_report_refuses_a_miss_after_the_dead_time():
+    errors = {5: 21.4, 25: -1.06, 26: -0.92, 30: -1.01}
+    with pytest.raises(dt.DeadTimeError, match="30 ns|300 ns"):
         dt.report(runs_of(errors), {"1n": 268.0}, {"1n": 1100.0}, dt.DeadTime(25, 26, errors), 0)
+
+
+def test_report_takes_a_rise_within_the_limit(capsys):
+    errors = {5: 21.4, 25: -1.06, 26: -0.12, 30: +0.95}
+    figs = dt.report(runs_of(errors), {"1n": 268.0}, {"1n": 1100.0}, dt.DeadTime(25, 26, errors), 0)
+    assert figs["dead_time_ns"] == pytest.approx(26 * dt.GRID_NS)
+    assert "+0.950 %" in capsys.readouterr().out
 
 
 def test_report_needs_the_inside_hit():

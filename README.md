@@ -90,11 +90,12 @@ every corner.
 | shunt | the four blocks at rest with Tian's probe in the VSH-VTOP joint (the threshold top's shunt loop); 20 nA into VTOP for 10 us | pm_deg (the least over every unity crossing), ugf_mhz, loop_gain_lf_db; the shunt current's step_fallback_pct, step_overshoot_pct, step_settle_us (to 1 %) |
 | powerup | knit_frontend; supply and IREF ramped from 0 over 1 us, no charge | settle_us (from the supply at 90% until OUT stays within 1 mV of its final value and HIT stays low) |
 | disc | knit_frontend; a slow, large charge (70 nA for 1.2 us) into the strip takes OUT through VTHR down and back on the held ramp | edges, hys_ramp_mv, hys_static_mv, the edges' delays and OUT's slopes |
-| hold | knit_frontend; charges from 2 to 4 fC in 0.25 fC steps; 10 fC alone and 1.5 us after 50 fC | near_pulses_max, near_fired, pileup_err_pct |
+| hold | knit_frontend; charges from 2 to 4 fC in 0.25 fC steps; 10 fC alone, and 1.5 us after 50 fC and after 56 fC | near_pulses_max, near_fired, pileup_err_pct, pileup56_err_pct |
+| deadtime (knit.deadtime) | knit_frontend; 10 fC at delays after the release of a 50 fC pulse, on a 10 ns grid, one ngspice process in its pipe | dead_time_ns (the earliest delay whose ToT is within 1% of the ToT alone), inside_err_pct (10 fC 50 ns after the release) |
 | steady | knit_frontend; steady currents into the strip, steps to 15, 30 and 60 nA and a 3.75 nA/us ramp to 25 nA | steady_pulses_max (complete HIT pulses before HIT holds), hold_current_na |
 | trimdac | the four blocks, the discriminator on a supply branch of its own; codes 63, 0, 32 and 31 | vtop_shift_mv, vrest_shift_mv, supply_shift_pct, the thresholds, lsb_mv, dnl_msb_lsb |
 | supply | knit_frontend; VDDA steps of +/-20 mV with 10 ns edges, and an ac sweep from VDDA | false_hits, margin_min_mv, psr_max |
-| trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge from an estimate, then a search over the code from the one that the DAC's voltages predict | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns |
+| trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge from an estimate, then a search over the code from the one that the DAC's voltages predict; the DAC's voltages at codes 0 and 63 once the pins have stepped there from TRIM_TT | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns, vth_code0_mv |
 | threshold (knit.threshold) | knit_frontend at TRIM_TT, no mismatch | threshold_fc, rest_offset_mv |
 | core (knit_core.toml) | knit_frontend without the strip, an ac drive in the IN-INA joint | gain_db, rest_offset_mv |
 | trimcodes | knit_frontend at rest; every trim code from 63 down to 0 | dac_lsb_mv, dac_nonmonotonic_steps, and VTOP - VTHR at each code (codes.txt) |
