@@ -22,7 +22,7 @@ XMPPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=4u l=1.6u ng=4   ; 1/90 of the cascode'
 
 * VBNC
 XMPNC VBNC IREF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
-XMNNC VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.95u l=4u       ; long diode, so NX sits just over the load's vdss
+XMNNC VBNC VBNC VSSA VSSA sg13_lv_nmos w=1.05u l=4u       ; long diode, so NX sits just over the load's vdss
 
 * IDIS, 10 ID INTO THE DISCHARGE REFERENCE
 XMNI  PI1 VBN VSSA VSSA sg13_lv_nmos w=1.25u l=1u
