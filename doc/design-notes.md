@@ -427,6 +427,33 @@ core, extracted, at ss_cold (2026-12-23), unless a note names another run. A sec
     row stays open in signoff/pending. A charge return that takes nothing off IN during the
     collection, or a faster loop on the ramp, is the next step.
 
+53. **The NMOS cascode went 6 mV into triode at ff, 1.08 V, 85 C, bcs** (loop_margin_hot_low,
+    clean-clone run of 27ecfa2; 10.1 mV before note 51). Cause: with VBPC held, the CSA no longer
+    loses part of a 50 fC swing to the cascode gate's kick, so the lowest OUT sits ~13 mV lower
+    (-3.4 mV with VBPC's change alone, -6.0 mV with VCI's too). Fix: VBNC's diode 10% wider, so NX
+    sits ~10 mV lower: 4.7 mV for the cascode and 6.4 mV for the load there (loop bench, 11.97 /
+    8.82 mV least margin at tt / ss_cold). Both are now thin places.
+54. **The power bench stopped on 'timestep too small' at tt** (clean-clone run of 27ecfa2, at
+    242 ns, as the 7 fC hit's hold ends, node vdda). Cause: numerical, at the hold's release with
+    the counter at transistor level; the same deck ran with a 2 ns or 5 ns step cap or a 0.5 ns
+    print step (0.553 mW each, ~150 CPU-s). Fix: a 2 ns step cap on the power bench's transient.
+55. **The dead-time bench refused ff_hot** (clean-clone run of 27ecfa2). It required the error to
+    fall with delay from the bracket up; at ff_hot it falls to +0.09% at 170 ns and rises back to
+    +0.95% at 240 ns, inside the limit, as the bias gates' slow recovery (note 51) shows there.
+    Fix: the bench checks what its answer assumes, that every delay run before the dead time
+    misses and every one from it holds, and prints the largest error from the dead time up.
+56. **INL rose at ff_hot from 0.458% to 0.660% with the hold** (clean-clone runs of 9bde39d and
+    fdcbd09). The 6 fC point sets it (-0.66% of ToT(50 fC)), and the whole curve is bowed: +0.35%
+    at 19 to 25 fC, -0.36% at 50 fC (inl bench at ff_hot on fdcbd09's cells, 2026-12-23). The
+    bow is note 51's kick of the bias gates, which grows with the pulse: with VBPC's diode at
+    ~10 uA the same bench reads 0.460% (6 fC -0.46%, 25 fC +0.19%, 50 fC -0.19%). The 6 fC point
+    is short by the leading edge's walk (51 ns at 6 fC against 22 ns at 50 fC), as before the hold.
+57. **The enc bench's top-contributor lines are approximate.** ngspice's integrated per-device
+    noise totals for the kit's compiled (OSDI) devices are misaligned: M2's printed total is the
+    value of another of its vectors (1.26e-4 against 1.16e-4 from its parts, tt). The
+    per-frequency device spectra add up, so the discharge's density (note 48) is built from
+    those; the contributor lines, and note 5's shares, are not corrected.
+
 ## Model (model/knit_core.va, knit/model.py)
 
 The model is the core's equation on paper, Cf dV/dt = -eta i_in + ID k(x), k(x) = 1 - exp(-x/a)
