@@ -24,10 +24,11 @@ let vsup = v(vdda)
 echo "vdd $&vsup" > manifest.txt
 
 * NEAR THE THRESHOLD
+* Steps of at most 0.5 ns: with 1 ns ngspice stopped on 'timestep too small' at the hold's edges.
 foreach q 2 2.25 2.5 2.75 3 3.25 3.5 3.75 4
   alterparam qin = $q
   reset
-  tran 0.5n 0.7u 0 1n
+  tran 0.5n 0.7u 0 0.5n
   wrdata near_{$q}.dat v(hit) v(out)
   echo "shot near $q 100e-9 near_{$q}.dat" >> manifest.txt
 end
@@ -36,19 +37,19 @@ end
 * A slow channel's 50 fC pulse is as long as 56 fC here (the ToT gain's spread over mismatch).
 alterparam qin = 10
 reset
-tran 0.5n 0.7u 0 1n
+tran 0.5n 0.7u 0 0.5n
 wrdata alone_10.dat v(hit) v(out)
 echo "shot alone 10 100e-9 alone_10.dat" >> manifest.txt
 alterparam qin = 50
 alterparam qpile = 10
 reset
-tran 0.5n 2.2u 0 1n
+tran 0.5n 2.2u 0 0.5n
 wrdata pile.dat v(hit) v(out)
 echo "shot first 50 100e-9 pile.dat 1.6e-6" >> manifest.txt
 echo "shot pile 10 1.6e-6 pile.dat 2.2e-6" >> manifest.txt
 alterparam qin = 56
 reset
-tran 0.5n 2.2u 0 1n
+tran 0.5n 2.2u 0 0.5n
 wrdata pile_56.dat v(hit) v(out)
 echo "shot first 56 100e-9 pile_56.dat 1.6e-6" >> manifest.txt
 echo "shot pile 10 1.6e-6 pile_56.dat 2.2e-6" >> manifest.txt

@@ -437,6 +437,13 @@ core, extracted, at ss_cold (2026-12-23), unless a note names another run. A sec
     242 ns, as the 7 fC hit's hold ends, node vdda). Cause: numerical, at the hold's release with
     the counter at transistor level; the same deck ran with a 2 ns or 5 ns step cap or a 0.5 ns
     print step (0.553 mW each, ~150 CPU-s). Fix: a 2 ns step cap on the power bench's transient.
+    The next clean-clone run (172eafa) stopped the same way in the hold bench, at ss_cold as ARM
+    was cleared during a 56 fC pulse (ARMB's input ramps slowly through its threshold) and at
+    ff_hot at a 2.25 fC pulse's release; a rerun of the ff_hot shots without the deck's first
+    operating point passed, so the failure rides on the state ngspice reaches. Fix: the hold
+    bench's steps capped at 0.5 ns (figures within 0.1% of the earlier ones where both ran,
+    ~200 instead of ~115 CPU-s a run). The hold logic's slow edges are the place to look if it
+    comes back.
 55. **The dead-time bench refused ff_hot** (clean-clone run of 27ecfa2). It required the error to
     fall with delay from the bracket up; at ff_hot it falls to +0.09% at 170 ns and rises back to
     +0.95% at 240 ns, inside the limit, as the bias gates' slow recovery (note 51) shows there.
@@ -520,37 +527,36 @@ signoff/knit.toml whose corners are the twelve crossings below, with passives ty
 row names them and VDDD equal to VDDA. The drawn core is extracted, and the discriminator, DAC and
 bias are schematics with estimated wire loads.
 
-With the hold in place, the hold, steady and threshold benches ran on the cells of 8527a93 on
-2026-12-23, 01:20-01:46 UTC (57 CPU-minutes, one run of each bench at a time). Every run
-completed.
+With the hold in place and the bias gates held (notes 51 to 53), the loop, hold, steady and
+threshold benches ran on the cells of 8bbbbd1 on 2026-12-23, 02:18-02:54 UTC (70 CPU-minutes,
+one run of each bench at a time, four benches side by side). Every run completed.
 
-| crossing | near pulses | pile-up % | pile-up after 56 fC % | steady pulses | hold current nA | thr fC | rest mV |
-|---|---|---|---|---|---|---|---|
-| ss 1.08 V 85 C | 1 | 0.33 | 43.4 | 1 | 9.49 | 1.80 | 0.34 |
-| ff 1.08 V 85 C | 1 | 0.30 | 0.02 | 1 | 11.07 | 1.93 | 0.06 |
-| ff 1.08 V 85 C bcs | 1 | 0.38 | 0.16 | 1 | 10.06 | 1.65 | 0.06 |
-| ss 1.08 V 85 C wcs | 1 | 0.65 | 45.7 | 1 | 10.37 | 2.10 | 0.34 |
-| ss 1.08 V 0 C bcs | 1 | 0.30 | 26.1 | 1 | 9.99 | 1.52 | 0.30 |
-| ff 1.32 V 85 C wcs | 1 | 0.38 | 0.24 | 1 | 13.78 | 2.43 | 0.12 |
-| sf 1.2 V 27 C | 1 | 0.46 | 0.29 | 1 | 11.92 | 1.90 | 0.16 |
-| fs 1.2 V 27 C | 1 | 0.42 | 0.25 | 1 | 12.58 | 2.02 | 0.03 |
-| ff 1.32 V 0 C | 1 | 0.43 | 0.55 | 1 | 14.96 | 2.12 | 0.07 |
-| ss 1.08 V 0 C | 1 | 0.39 | 28.3 | 1 | 11.00 | 1.79 | 0.30 |
-| sf 1.08 V 85 C | 1 | 0.08 | 0.999 | 1 | 9.96 | 1.82 | 0.27 |
-| fs 1.08 V 85 C | 1 | 0.13 | 0.77 | 1 | 10.54 | 1.93 | 0.12 |
+| crossing | pm deg | gain dB | margin mV | near pulses | pile-up % | after 56 fC % | steady pulses | hold current nA | thr fC | rest mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss 1.08 V 85 C | 70.6 | 61.6 | 9.0 | 1 | 0.10 | 43.65 | 1 | 9.49 | 1.80 | 0.34 |
+| ff 1.08 V 85 C | 69.4 | 61.7 | 7.8 | 1 | 0.09 | 0.35 | 1 | 11.07 | 1.93 | 0.06 |
+| ff 1.08 V 85 C bcs | 67.5 | 61.7 | 4.7 | 1 | 0.24 | 0.51 | 1 | 10.06 | 1.63 | 0.06 |
+| ss 1.08 V 85 C wcs | 72.2 | 61.6 | 10.1 | 1 | 0.27 | 45.98 | 1 | 10.37 | 2.10 | 0.34 |
+| ss 1.08 V 0 C bcs | 69.2 | 61.1 | 7.0 | 1 | 0.07 | 26.44 | 1 | 9.99 | 1.51 | 0.30 |
+| ff 1.32 V 85 C wcs | 70.4 | 62.6 | 17.6 | 1 | 0.20 | 0.07 | 1 | 13.78 | 2.41 | 0.13 |
+| sf 1.2 V 27 C | 69.9 | 61.9 | 12.4 | 1 | 0.24 | 0.21 | 1 | 11.92 | 1.88 | 0.16 |
+| fs 1.2 V 27 C | 70.1 | 62.0 | 11.5 | 1 | 0.25 | 0.07 | 1 | 12.58 | 2.01 | 0.03 |
+| ff 1.32 V 0 C | 69.3 | 62.1 | 13.8 | 1 | 0.23 | 0.30 | 1 | 14.96 | 2.10 | 0.07 |
+| ss 1.08 V 0 C | 71.0 | 61.1 | 8.0 | 1 | 0.02 | 28.62 | 1 | 11.00 | 1.77 | 0.30 |
+| sf 1.08 V 85 C | 70.1 | 61.7 | 8.9 | 1 | 0.25 | 0.43 | 1 | 9.96 | 1.82 | 0.27 |
+| fs 1.08 V 85 C | 70.1 | 61.7 | 7.9 | 1 | 0.19 | 0.22 | 1 | 10.54 | 1.93 | 0.12 |
 
 The misses:
-- **pileup_56 misses its 1 % at the four slow crossings at 1.08 V**, with 43.4 % at 85 C,
-  45.7 % at 85 C with wcs passives, 26.1 % at 0 C with bcs passives and 28.3 % at 0 C. The
-  56 fC pulse releases only 146 to 167 ns before the second charge there, and the hold has not
-  re-armed by then (design review R4-1). The 10 fC pulse therefore ends in M1's knee, where OUT
-  rises at 0.05 mV/ns against 0.30 mV/ns on the held ramp (ss, 1.08 V, 85 C). Where the release
-  comes 229 ns or more ahead the row is met, and sf, 1.08 V, 85 C, at 229 ns, reads 0.999 %.
-  The row also misses at ss_cold (30.0 %, 155 ns, `signoff sim signoff/knit.toml hold --corner
-  ss_cold` on the same cells), so this is the dead time itself and not a case of the crossings.
+- **pileup_56 misses its 1 % at the four slow crossings at 1.08 V** (43.65 % at 85 C, 45.98 % at
+  85 C with wcs passives, 26.44 % at 0 C with bcs passives, 28.62 % at 0 C), as at ss_cold. The
+  56 fC pulse releases less than ~170 ns before the second charge there, and the hold has not
+  re-armed by then (design review R4-1, note 52). The 10 fC pulse then ends in M1's knee, where
+  OUT rises at 0.05 mV/ns against 0.30 mV/ns on the held ramp (ss, 1.08 V, 85 C).
 - **The threshold misses its aim of 1.7-2.3 fC at three crossings**, inside the limit of
-  1.5-2.5 fC. It reads 1.52 fC at ss, 1.08 V, 0 C, bcs, 1.65 fC at ff, 1.08 V, 85 C, bcs, and
-  2.43 fC at ff, 1.32 V, 85 C, wcs.
+  1.5-2.5 fC: 1.51 fC at ss, 1.08 V, 0 C, bcs, 1.63 fC at ff, 1.08 V, 85 C, bcs, and 2.41 fC at
+  ff, 1.32 V, 85 C, wcs.
+- The least saturation margin is 4.7 mV, the NMOS cascode at the lowest OUT of 50 fC at ff,
+  1.08 V, 85 C, bcs (note 53); it is met, and thin.
 
 Every other row is met at every crossing. There is one pulse near the threshold and one before
 HIT holds under a steady current, the pile-up after 50 fC is at most 0.65 % (ss, 1.08 V, 85 C,
@@ -559,7 +565,7 @@ VTOP.
 
 An earlier pass ran every block's shortest bench at the same crossings on the cells of 59ba642
 (2026-12-22, 02:00-02:10 UTC), before the hold existed, and its figures below have not been rerun
-since. Its threshold and rest columns are superseded by the table above. Every row was met at
+since. Its loop, threshold and rest columns are superseded by the table above. Every row was met at
 every crossing in that pass. A try before it, ahead of notes 22 and 23, missed loop_margin by 17
 to 20 mV at every 1.08 V, 85 C crossing and threshold_held at ff, 1.32 V, 85 C with wcs passives
 (2.71 fC). The slow and fast 1.08 V, 85 C cases are kept as the own row loop_margin_hot_low.
@@ -595,20 +601,22 @@ names another run.
   The VBP filter and VBR's precharge (note 18) set it.
 - **The rest's offset from VTOP ~0.31 mV at ss_cold** (limit 0.5). X sits ~56 mV above IN there,
   and the sink moves 1% per 100 mV of drain.
-- **The threshold at TRIM_TT 1.52 fC at the crossing ss, 1.08 V, 0 C, bcs** (limit 1.5; the
+- **The threshold at TRIM_TT 1.51 fC at the crossing ss, 1.08 V, 0 C, bcs** (limit 1.5; the
   crossing table with the hold).
+- **The NMOS cascode and load at the lowest OUT of 50 fC, 4.7 and 6.4 mV at ff, 1.08 V, 85 C,
+  bcs** (row loop_margin_hot_low, limit 0; note 53).
 - **M2's self-cascode at ff_hot:** IN sits at 0.21 V, and the pair's cascode is ~26 mV under its
   vdsat there (a scratch deck of the threshold top's review). MT's sink is in the same state, so
   the two still match, but ToT gain would move if IN fell further.
-- **ToT-gain spread ~7.3% sigma over mean** between channels (trim bench, 20 samples), mostly M2's
+- **ToT-gain spread ~5.6% sigma over mean** between channels (trim bench, 20 samples; 7.3% before
+  the hold), mostly M2's
   one unit (4 um2) against its ten-unit reference. Per-channel gain calibration needs it; M2 at
   four times its area would halve it.
 - **The 50 fC step is ~0.3 V, not Q/Cf = 0.40 V:** part is shared with the strip at this loop
   gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it turns
   off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
   divides the ENC is ~0.5 q/Cf at 10 fC.
-- **The model's ToT 2.66% from the extracted core's at ff_hot** (limit 3%, model bench): its
-  HIT falls early at 10 fC (note 28).
+- **The model's ToT ~2.1% from the extracted core's at ff_hot** (limit 3%, model bench).
 - **Discriminator offset against walk:** its ~1.9 mV sigma of offset is second to the rest's own
   offset in the untrimmed spread (note 23), against a leading-edge delay that falls from ~50 ns at
   6 fC to ~20 ns at 50 fC (inl log at tt).
