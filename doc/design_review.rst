@@ -248,8 +248,8 @@ bench or log it comes from.
        with HIT low, so a steady current gives one held pulse and then a held HIT, and a second
        hit 1.5 us after 50 fC is held. At ss_cold the pile-up's ToT is 1.17% off its ToT alone
        (limit 1%; tt 0.41%, ff_hot 0.33%): OUT's overshoot after the release (the CSA's input
-       lag on the ramp) has not decayed 0.28 us after the release. Listed, three attempts in
-       design note 34.
+       lag on the ramp) has not decayed 0.28 us after the release; three attempts in design
+       note 34. Mended since with R4-1: most of that error was the CSA's bias gates.
      - Own rows ``steady_current`` (steps to 15, 30, 60 nA and a ramp to 25 nA: one complete
        pulse at most before HIT holds), ``pileup``, ``disc_edges``.
    * - PR-2
@@ -289,18 +289,18 @@ bench or log it comes from.
      - Fails a row (pileup) and leaves no margin over mismatch.
      - Partly fixed. Most of the 50 fC error was the CSA's bias gates, kicked by the pulse and
        still recovering (design note 51): VBPC's diode at ~10 uA and VCI's filter at ~75 kOhm
-       bring the 50 fC pile-up to PILE50. The 56 fC case still loses the hold at ss_cold
-       (PILE56_SS); four attempts on the overshoot and the timer in design note 52, the one that
+       bring the 50 fC pile-up to 0.31 / 0.20 / 0.36% (clean-clone run of ff1322d). The 56 fC case still loses the hold at ss_cold
+       (30.3%; 0.05% at tt and 0.25% at ff_hot); four attempts on the overshoot and the timer in design note 52, the one that
        met it cut the 10 fC peak and failed the enc row. Listed in signoff/pending. The dead time
-       is printed (DEADTIME) and stated in the datasheet.
+       is printed (190 / 220 / 170 ns, aim 150 ns) and stated in the datasheet.
      - Own rows ``pileup`` and ``pileup_56`` (at most 1%) at every corner; reported rows
        ``dead_time`` (aim 150 ns) and ``dead_time_hit`` from the ``deadtime`` bench.
    * - R4-2
      - The hold's rows were never run at the corner crossings: at ss, 1.08 V, 85 C, wcs the
        pile-up read 1.73%, in no row and not listed.
      - Hides a fault.
-     - Fixed. The crossing is an own row; it reads PILEHOT with note 51's fix. Hold, steady and
-       threshold ran at the twelve crossings (the table in the design notes, CROSSRUN); every miss
+     - Fixed. The crossing is an own row; it reads 0.26% with note 51's fix. Hold, steady and
+       threshold ran at the twelve crossings (the table in the design notes, cells of 8bbbbd1); every miss
        is listed.
      - Own row ``pileup_hot_low`` (ss_cold taken to 85 C); the crossing table.
    * - R4-3
@@ -310,8 +310,8 @@ bench or log it comes from.
      - Understates a row (tot_jitter).
      - Fixed. The enc bench takes the discharge's current density from .noise (M2 and its
        cascode through the transimpedance from IN, M2's gate node through its transconductance)
-       and adds its integral over each ToT in quadrature (design note 48): JIT10 ns at 10 fC and
-       JIT40 ns at 40 fC. ``make jitter`` has a seeded current source at IN with that density.
+       and adds its integral over each ToT in quadrature (design note 48): 2.35 / 2.49 / 2.38 ns at 10 fC and
+       2.79 / 3.03 / 2.67 ns at 40 fC. ``make jitter`` has a seeded current source at IN with that density.
      - Own rows ``tot_jitter`` (10 fC) and ``tot_jitter_40`` (40 fC), at most 4 ns, every
        corner; tests of the integration on a known white density; doc/jitter/.
    * - R4-4
@@ -321,6 +321,6 @@ bench or log it comes from.
      - Fails a locked row (trim).
      - Fixed. The DAC's voltages at codes 0 and 63 come from a transient in which the trim pins
        step from TRIM_TT's operating point to the code, as a chip loads one (design note 50).
-       TRIMRUN.
+       The clean-clone run of ff1322d trimmed 20 of 20 samples to 1.961-2.039 fC, code 0 at -2.84 to -2.36 mV.
      - Row ``trim`` with 20 of 20 samples at every run; the code-0 voltage printed per sample
        (``vth_code0_mv``).

@@ -110,64 +110,67 @@ mismatch sample holds for the whole search.
 
 ## Results
 
-Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit ec5741d
-(2026-12-22, an empty HOME, 14 minutes on 8 cores with nothing else running), whose `make test`
-runs `signoff run` on every configuration. signoff/knit.toml ended in SIGNOFF FAIL on three
-items, each now in signoff/pending: the own row pileup at ss_cold, and the trim row with its goal
-trim_span_sigmas, because one of the 20 mismatch samples (18) stopped on an operating point that
-ngspice did not find at trim code 0; every other row was met and the three planted faults were
-caught. make stopped there, so signoff/knit_core.toml did not run in that run; it was run on the
-same clone afterwards and ended in SIGNOFF PASS (zero DRC errors, an LVS match, core_gain met at
-every corner, its layout fault caught). The drawn core is simulated as extracted in
-every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC, bias and the
+Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit ff1322d
+(2026-12-23, an empty HOME, 20.5 minutes on 8 cores with nothing else running), whose `make test`
+runs `signoff run` on every configuration. signoff/knit.toml ended in SIGNOFF OPEN: every row
+was met but pileup_56 at ss_cold, which stands in signoff/pending, and the three planted faults
+were caught; signoff/knit_core.toml ended in SIGNOFF PASS (zero DRC errors, an LVS match,
+core_gain met at every corner, its layout fault caught). The drawn core is simulated as extracted
+in every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC, bias and the
 counter's cells are schematics with estimated wire loads; the model rows come from
-model/knit_core.va fitted to the extracted core. `signoff sim signoff/knit.toml BENCH --corner C`
-repeats one bench.
+model/knit_core.va fitted to the extracted core. The jitter rows are estimates from .noise.
+`signoff sim signoff/knit.toml BENCH --corner C` repeats one bench.
 
 | row (limit) | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.685 | 0.313 | 0.685 |
-| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.509 | 0.43 | 0.66 |
-| inl_10_40, stretch (<= 0.5 %) | inl | 0.223 | 0.2 | 0.324 |
-| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.09 | 1.08 | 1.1 |
-| enc (<= 1200 e-) | enc | 911 | 826 | 1105 |
-| baseline: residual at 2 us (<= 1 %) | baseline | 0.0377 | 0.0481 | 0.0274 |
-| loop_phase_margin (>= 60 deg) | loop | 73 | 75.1 | 70.2 |
-| loop_gain (>= 60 dB) | loop | 62 | 61.1 | 62.7 |
-| powerup (<= 10 us) | powerup | 7.94 | 9.33 | 6.81 |
-| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 22 | 18.8 | 26.9 |
-| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 107 | 105 | 105 |
+| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.833 | 0.456 | 0.677 |
+| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.338 | 0.273 | 0.462 |
+| inl_10_40, stretch (<= 0.5 %) | inl | 0.114 | 0.0922 | 0.171 |
+| fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.08 | 1.07 | 1.09 |
+| enc (<= 1200 e-) | enc | 922.5 | 835 | 1117 |
+| baseline: residual at 2 us (<= 1 %) | baseline | 0.0326 | 0.039 | 0.027 |
+| loop_phase_margin (>= 60 deg) | loop | 70 | 72.5 | 66.7 |
+| loop_gain (>= 60 dB) | loop | 62 | 61.1 | 62.6 |
+| powerup (<= 10 us) | powerup | 8.02 | 9.41 | 6.9 |
+| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 12 | 8.82 | 15.8 |
+| loop_margin_hot_low (own, DR-1): the same at 1.08 V, 85 C (> 0 mV) | loop | - | 10.1 | 4.7 |
+| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 106.6 | 105.2 | 104.9 |
 | disc_edges (own, DR-7, FC-5): a slow, large charge (= 2) | disc | 2 | 2 | 2 |
 | false_hits (own, FC-1): no charge, VDDA +/-20 mV steps (0) | supply | 0 | 0 | 0 |
-| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.147 | 0.118 | 0.213 |
-| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.0966 | 0.299 | 0.126 |
-| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 2.01 | 2.12 | 1.84 |
-| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.519 | 0.423 | 0.602 |
-| tot_jitter (own, R3-1): trailing-edge ToT jitter, an estimate from .noise (<= 4 ns; aim 3 ns at tt) | enc | 2.18 | 2.28 | 2.25 |
-| tot_jitter_charge (reported), the same in e- | enc | 669 | 627 | 775 |
+| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.167 | 0.127 | 0.232 |
+| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.0963 | 0.299 | 0.126 |
+| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 1.96 | 2.07 | 1.77 |
+| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.522 | 0.424 | 0.608 |
+| tot_jitter (own, R3-1, R4-3): ToT jitter at 10 fC, an estimate from .noise (<= 4 ns; aim 3 ns at tt) | enc | 2.35 | 2.49 | 2.38 |
+| tot_jitter_40 (own, R4-3): the same at 40 fC (<= 4 ns) | enc | 2.79 | 3.03 | 2.67 |
+| tot_jitter_charge (reported), at 10 fC in e- | enc | 731.1 | 689.5 | 833.1 |
+| discharge_charge (reported): the discharge's own noise over the ToT at 10 fC, e- (floor 250) | enc | 281.3 | 276.7 | 290.6 |
+| discharge_charge_40 (reported): the same at 40 fC, e- (floor 500) | enc | 567.7 | 570 | 564.5 |
 | near_threshold (own, R3-1): HIT pulses for 2 to 4 fC in 0.25 fC steps (<= 1) | hold | 1 | 1 | 1 |
-| pileup (own, PR-1): 10 fC 1.5 us after 50 fC, ToT against alone (<= 1 %) | hold | 0.444 | 1.16 | 0.341 |
+| pileup (own, PR-1, R4-1): 10 fC 1.5 us after 50 fC, ToT against alone (<= 1 %) | hold | 0.306 | 0.204 | 0.36 |
+| pileup_56 (own, R4-1): the same after 56 fC (<= 1 %) | hold | 0.0453 | 30.3 | 0.253 |
+| pileup_hot_low (own, R4-2): pileup at ss, 1.08 V, 85 C, wcs (<= 1 %) | hold | - | 0.26 | - |
+| dead_time (reported, R4-1; aim 150 ns) | deadtime | 190 | 220 | 170 |
+| dead_time_hit (reported, R4-1): 10 fC 50 ns after the release, ToT error (%) | deadtime | 22.3 | 21.8 | 26.9 |
 | steady_current (own, PR-1): complete HIT pulses before HIT holds (<= 1) | steady | 1 | 1 | 1 |
 | hold_current (reported, R3-1): DC current at which HIT first holds (nA) | steady | 12.3 | 12 | 11.5 |
 | shunt_phase_margin (own, R3-4): VTOP shunt loop (>= 60 deg) | shunt | 83.2 | 80.8 | 83.7 |
 | shunt_ringing (own, R3-4): fall back after a 20 nA step (<= 10 %) | shunt | 0.00271 | 0.00259 | 0.00157 |
 | shunt_crossover (reported, MHz) | shunt | 1.08 | 1.32 | 0.815 |
-| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.29 | 1.11 | 2.05 |
-| power, tt (<= 1.2 mW) | power | 0.543 | - | - |
-| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 20.03 | - | - |
+| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.22 | 0.803 | 2.11 |
+| power, tt (<= 1.2 mW) | power | 0.553 | - | - |
+| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 20 | - | - |
 
-Since that run the jitter estimate carries the discharge's noise over the ToT (design note 48).
-tot_jitter then reads 2.36 / 2.49 / 2.41 ns, and the new own row tot_jitter_40 (at most 4 ns)
-2.75 / 3.00 / 2.63 ns, at tt / ss_cold / ff_hot (`signoff sim` at 21c2b5f, extracted core, an
-estimate from .noise); the whole run has not been repeated.
-
-The rows that the previous table held and this one does not print, each met at every corner:
-fire_missed and fire_monotonic (0), trimdac_vtop, trimdac_supply, trim_monotonic,
-loop_margin_hot_low, trim_tt_mid and trim_tt_current, and the counter's bench, reset and flow
-rows.
-The model over 1 to 130 fC (`make sweep` on commit 5c6031a, doc/sweep/) reaches code 255 at
-124 fC at tt and 111 fC at ss_cold, and not by 130 fC at ff_hot. The aims that were missed,
-which gate nothing, and the one open own row stand in signoff/pending with their figures.
+The trim over 20 fixed-seed mismatch samples at tt: every sample trimmed to 1.961-2.039 fC (row
+trim, within 0.25 fC), untrimmed 0.91-2.65 fC (sigma 0.50 fC), the least reach 2.09 fC (goal
+trim_span_sigmas 4.2), the DAC's VTOP - VTHR at code 0 -2.84 to -2.36 mV, the ToT-gain spread
+5.6%. The rows the table does not print, each met at every corner: fire_missed and
+fire_monotonic (0), trimdac_vtop, trimdac_supply, trim_monotonic, trim_tt_mid and
+trim_tt_current, and the counter's bench, reset and flow rows.
+The model over 1 to 130 fC (`make sweep` on commit 8bbbbd1, doc/sweep/) reaches code 255 at
+124 fC at tt and 111 fC at ss_cold, and not by 130 fC at ff_hot. The hold's rows at the twelve
+corner crossings are in doc/design-notes.md. The aims that were missed, which gate nothing, and
+the one open own row stand in signoff/pending with their figures.
 
 ## Commands
 

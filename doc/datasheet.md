@@ -85,45 +85,65 @@ sampled low at least once between them. Reset sets tot and valid to 0.
 
 ## Performance
 
-The channel now holds M1 off while HIT is high. The README's results table holds every row from
-the clean-clone CI run of ec5741d (2026-12-22, drawn core extracted), and the ToT and INL curve
-below is from that run. The tables in this section and the trim and noise curves still give the
-figures of the earlier run of 9bde39d, before the hold; they are not yet redone, and the ToT
-figures in them are those of the channel without the hold (ToT at 10 fC ~270 ns with it).
-
-Every figure in this section comes from one whole sign-off run, `bash .ci/run` on a clean clone
-of commit 9bde39d (2026-12-22, an empty HOME), which ends in `signoff run` on every configuration
-in signoff/; both gave SIGNOFF PASS. The core is simulated as extracted from its drawn layout; the discriminator, the DAC and the
-bias are schematics with estimated wire loads; the counter is its RTL in Icarus (chain bench)
-or the kit's cells (power bench). Rows marked "model" come from model/knit_core.va in the core's
-place, with its parameters fitted to the extracted core at the same corner. The curves from 1 to
-130 fC come from `make sweep` on commit 08bc8e9, the model in the channel at each corner.
-`signoff sim signoff/knit.toml BENCH --corner C` repeats one bench.
+Every figure in this section comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit ff1322d (2026-12-23, an empty HOME), which ends in
+`signoff run` on every configuration in signoff/, unless a line names another run. The core is
+simulated as extracted from its drawn layout; the discriminator, the DAC and the bias are
+schematics with estimated wire loads; the counter is its RTL in Icarus (chain bench) or the kit's
+cells (power bench). Rows marked "model" come from model/knit_core.va in the core's place, with
+its parameters fitted to the extracted core at the same corner. The curves from 1 to 130 fC come
+from `make sweep` on commit 8bbbbd1, the model in the channel at each corner, with the same cells
+as that run. `signoff sim signoff/knit.toml BENCH --corner C` repeats one bench.
 
 ### Transfer
 
 ToT is the width of HIT. It rises by 1/ID per unit of charge above an offset, which the
-threshold, the collection time and the discriminator's delays make together. The counter's code is the
-ToT in 10 ns periods, and it saturates at 255.
+threshold, the collection time and the discriminator's delays make together. While HIT is high
+M1 is held off, so OUT returns at the full ID/Cf through the point where HIT falls. The
+counter's code is the ToT in 10 ns periods, and it saturates at 255.
 
 | figure | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|
-| ToT at 10 fC on HIT | 368.1 ns | 391.9 ns | 368.3 ns | core extracted (model bench) |
-| ToT at 40 fC on HIT | 946.5 ns | 1047.0 ns | 869.0 ns | core extracted (model bench) |
-| ToT gain, 10 to 40 fC | 19.28 ns/fC | 21.84 ns/fC | 16.69 ns/fC | core extracted (model bench) |
-| ToT gain, 10 to 40 fC (row tot_gain at tt, 18 to 22) | 19.20 ns/fC | 21.75 ns/fC | 16.68 ns/fC | model |
-| INL, eight charges 6 to 50 fC (row inl, <= 1.5%) | 0.367% | 0.379% | 0.458% | core extracted |
-| INL, 10 to 40 fC in 5 fC steps (stretch, <= 0.5%) | 0.269% | 0.188% | 0.430% | core extracted |
-| codes at 6, 25 and 50 fC (chain bench) | 29, 65, 115 | 29, 72, 127 | 30, 61, 105 | core extracted |
-| code against ToT / 10 ns (row function, <= 1 LSB) | 0.76 LSB | 0.60 LSB | 0.75 LSB | core extracted |
-| lowest charge at code 255 | 122.5 fC | 108.5 fC | above 130 fC | model (sweep) |
-| baseline 2 us after 50 fC (row baseline, <= 1%) | 0.038% | 0.052% | 0.028% | core extracted |
-| power at 100 MHz, mean over idle and a 7 fC hit (row power, <= 1.2 mW) | 0.537 mW (analog 0.491, counter 0.046) | | | core extracted |
+| ToT at 10 fC on HIT | 267.1 ns | 287.7 ns | 254.2 ns | core extracted (model bench) |
+| ToT at 40 fC on HIT | 869.5 ns | 962.9 ns | 789.9 ns | core extracted (model bench) |
+| ToT gain, 10 to 40 fC | 20.08 ns/fC | 22.51 ns/fC | 17.86 ns/fC | core extracted (model bench) |
+| ToT gain, 10 to 40 fC (row tot_gain at tt, 19 to 21) | 20.00 ns/fC | 22.45 ns/fC | 17.80 ns/fC | model |
+| INL, eight charges 6 to 50 fC (row inl, <= 1.5%) | 0.338% | 0.273% | 0.462% | core extracted |
+| INL, 10 to 40 fC in 5 fC steps (stretch, <= 0.5%) | 0.114% | 0.092% | 0.171% | core extracted |
+| codes at 6, 25 and 50 fC (chain bench) | 19, 57, 106 | 19, 63, 118 | 18, 53, 96 | core extracted |
+| code against ToT / 10 ns (row function, <= 1 LSB) | 0.83 LSB | 0.46 LSB | 0.68 LSB | core extracted |
+| lowest charge at code 255 | 124 fC | 111 fC | above 130 fC | model (sweep) |
+| baseline 2 us after 50 fC (row baseline, <= 1%) | 0.033% | 0.039% | 0.027% | core extracted |
+| power at 100 MHz, mean over idle and a 7 fC hit (row power, <= 1.2 mW) | 0.553 mW (analog 0.510, counter 0.043) | | | core extracted |
 
 The power row's own words name a 50 fC hit. The power bench takes a 7 fC hit in a 0.45 us
 window, to keep the run of the counter at transistor level short. With the longer hit and window
-the bench read 0.517 mW on the cells of that time; note 25 of doc/design-notes.md puts ~1.4% of
-the difference on the cells' own changes and ~2.6% on the hit's share of the window.
+the bench read 0.517 mW on the cells of an earlier run; note 25 of doc/design-notes.md puts ~1.4%
+of the difference on the cells' own changes and ~2.6% on the hit's share of the window.
+
+### Hold, pile-up and dead time
+
+After HIT falls the channel needs time before a second hit is measured on the held ramp. The hold
+is armed again once OUT has stayed near its rest for ~250 ns with HIT low, and OUT first
+overshoots its rest by ~8 mV (the CSA's input lag on the ramp, which M1 then returns). The dead
+time below is the delay from HIT's fall after 50 fC to the earliest 10 fC charge whose ToT is
+within 1% of its ToT alone (deadtime bench, 10 ns grid). A hit inside it is measured without the
+hold, on M1's knee, and reads ~22-27% long at 10 fC 50 ns after the release. A steady input
+current that M1 cannot carry gives one HIT pulse and then a held HIT.
+
+| figure | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|
+| dead time after 50 fC (reported, aim 150 ns) | 190 ns | 220 ns | 170 ns | core extracted |
+| ToT error of 10 fC 50 ns after the release | +22.3% | +21.8% | +26.9% | core extracted |
+| 10 fC 1.5 us after 50 fC (row pileup, <= 1%) | 0.31% | 0.20% | 0.36% | core extracted |
+| 10 fC 1.5 us after 56 fC (row pileup_56, <= 1%) | 0.05% | 30.3% (missed) | 0.25% | core extracted |
+| 10 fC 1.5 us after 50 fC at ss, 1.08 V, 85 C, wcs (row pileup_hot_low) | | 0.26% | | core extracted |
+| HIT pulses for 2 to 4 fC in 0.25 fC steps (row near_threshold, <= 1) | 1 | 1 | 1 | core extracted |
+| complete HIT pulses before HIT holds, steady currents (row steady_current, <= 1) | 1 | 1 | 1 | core extracted |
+| DC input current at which HIT first holds | 12.3 nA | 12.0 nA | 11.5 nA | core extracted |
+
+A 56 fC pulse at ss_cold releases only ~150 ns before a charge 1.5 us behind it, inside the dead
+time, so that row is missed there and at the slow crossings at 1.08 V; it is listed in
+signoff/pending with design note 52's attempts.
 
 ### Threshold and trim
 
@@ -132,29 +152,36 @@ Each channel is trimmed by its own code, chosen by a search at typical.
 
 | figure | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|
-| threshold at TRIM_TT, no mismatch (row threshold_held, 1.5 to 2.5 fC) | 2.01 fC | 2.12 fC | 1.82 fC | core extracted |
-| OUT's rest from VTOP (row rest_offset, <= 0.5 mV) | 0.104 mV | 0.307 mV | 0.119 mV | core extracted |
-| threshold after trim, 20 mismatch samples (row trim, within 0.25 fC of 2 fC) | 1.945 to 2.039 fC (spread 0.094 fC) | | | core extracted |
-| threshold before trim, 20 samples at TRIM_TT | 0.65 to 3.41 fC, sigma 0.68 fC | | | core extracted |
-| least reach of the trim about TRIM_TT | 2.31 fC (3.41 sigma) | | | core extracted |
+| threshold at TRIM_TT, no mismatch (row threshold_held, 1.5 to 2.5 fC) | 1.96 fC | 2.07 fC | 1.77 fC | core extracted |
+| OUT's rest from VTOP (row rest_offset, <= 0.5 mV) | 0.096 mV | 0.299 mV | 0.126 mV | core extracted |
+| threshold after trim, 20 mismatch samples (row trim, within 0.25 fC of 2 fC) | 1.961 to 2.039 fC (spread 0.078 fC) | | | core extracted |
+| threshold before trim, 20 samples at TRIM_TT | 0.91 to 2.65 fC, sigma 0.50 fC | | | core extracted |
+| least reach of the trim about TRIM_TT | 2.09 fC (4.2 sigma) | | | core extracted |
+| DAC's VTOP - VTHR at code 0, 20 samples | -2.84 to -2.36 mV | | | core extracted |
+| ToT-gain spread, 20 samples (sigma over mean) | 5.6% | | | core extracted |
 | DAC step (trimcodes bench) | 0.343 mV | 0.351 mV | 0.327 mV | core extracted |
-| hysteresis at rest (disc bench) | 3.90 mV | 3.55 mV | 4.63 mV | core extracted |
-| VTHR's largest move during a 50 fC pulse (row vthr_move, <= 1 mV) | 0.52 mV | 0.43 mV | 0.65 mV | core extracted |
+| static hysteresis (disc bench) | 5.12 mV | 4.53 mV | 6.07 mV | core extracted |
+| VTHR's largest move during a 50 fC pulse (row vthr_move, <= 1 mV) | 0.52 mV | 0.42 mV | 0.61 mV | core extracted |
 
 ### Noise and ToT jitter
 
 ENC is an estimate from .noise of OUT over 1 kHz to 1 GHz with the discriminator as load,
 divided by the transient charge gain at 10 fC. The trailing-edge ToT jitter is an estimate from
-.noise of OUT - VTHR (at rest) divided by OUT's slope where the discriminator's first stage
-balances as HIT releases, which the hold keeps on the ramp. `make jitter` checks it with 20
-seeded transients each at 10 and 40 fC and one white noise source in the IN-INA joint sized
-from .noise (doc/jitter/, schematic).
+.noise too: the noise of OUT - VTHR at rest over OUT's slope where the discriminator's first
+stage balances as HIT releases, and in quadrature the discharge's own current noise integrated
+over the ToT, which M1 no longer filters while it is held off (its density from .noise; the
+floor of a constant-current discharge is sqrt(Q/q)). `make jitter` checks it with 20 seeded
+transients each at 10 and 40 fC with a white voltage source in the IN-INA joint and a current
+source at IN of the discharge's density (doc/jitter/, extracted core, commit 21c2b5f): the ToT
+spread read 2.10 ns at 10 fC and 2.69 ns at 40 fC against the estimate's 2.36 and 2.75 ns.
 
 | figure | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|
-| ENC on 10 pF (row enc, <= 1200 e-, aim 950 e-) | 932 e- | 852 e- | 1105 e- | core extracted, estimate from .noise |
-| trailing-edge ToT jitter at 10 fC (FC-3, aim 3 ns at tt) | 9.98 ns | 9.81 ns | 12.4 ns | core extracted, estimate from .noise |
-| the same jitter in charge | 3232 e- | 2805 e- | 4626 e- | core extracted, estimate from .noise |
+| ENC on 10 pF (row enc, <= 1200 e-, aim 950 e-) | 922 e- | 835 e- | 1117 e- | core extracted, estimate from .noise |
+| ToT jitter at 10 fC (row tot_jitter, <= 4 ns, aim 3 ns at tt) | 2.35 ns | 2.49 ns | 2.38 ns | core extracted, estimate from .noise |
+| ToT jitter at 40 fC (row tot_jitter_40, <= 4 ns) | 2.79 ns | 3.03 ns | 2.67 ns | core extracted, estimate from .noise |
+| the same in charge, 10 / 40 fC | 731 / 866 e- | 690 / 840 e- | 833 / 934 e- | core extracted, estimate from .noise |
+| discharge's share alone, 10 / 40 fC (floor 250 / 500 e-) | 281 / 568 e- | 277 / 570 e- | 291 / 565 e- | core extracted, estimate from .noise |
 
 ### Every row
 
@@ -165,29 +192,29 @@ stands for what values.csv calls schematic: signoff names a row so where any blo
 schematic, and in signoff/knit.toml only the core has a layout, which every bench simulates
 extracted. The counter's rows come from its RTL in Icarus and from the stock flow. The drawn
 core's own row in signoff/knit_core.toml, core_gain (open-loop gain of the extracted core alone,
-at least 60 dB), read 61.99 / 61.09 / 62.60 dB at tt / ss_cold / ff_hot in the same run, with
-1477 fF of extracted wiring.
+at least 60 dB), read 61.98 / 61.07 / 62.64 dB at tt / ss_cold / ff_hot in the same run, with
+1463 fF of extracted wiring.
 
 | row | unit | min | tt | ss_cold | ff_hot | max | from |
 |---|---|---|---|---|---|---|---|
-| function_tt | LSB | 0.759 | 0.759 |  |  | 0.759 | core extracted, others schematic |
-| function | LSB | 0.6003 | 0.759 | 0.6003 | 0.7533 | 0.759 | core extracted, others schematic |
-| inl | % | 0.3674 | 0.3674 | 0.3791 | 0.4579 | 0.4579 | core extracted, others schematic |
-| inl_10_40 | % | 0.1884 | 0.2692 | 0.1884 | 0.4303 | 0.4303 | core extracted, others schematic |
+| function_tt | LSB | 0.8327 | 0.8327 |  |  | 0.8327 | core extracted, others schematic |
+| function | LSB | 0.4564 | 0.8327 | 0.4564 | 0.6768 | 0.8327 | core extracted, others schematic |
+| inl | % | 0.273 | 0.3381 | 0.273 | 0.4615 | 0.4615 | core extracted, others schematic |
+| inl_10_40 | % | 0.09222 | 0.1144 | 0.09222 | 0.1714 | 0.1714 | core extracted, others schematic |
 | fire_missed | charges | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
 | fire_monotonic | steps | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
-| fire_unsaturated |  | 1.106 | 1.117 | 1.106 | 1.138 | 1.138 | core extracted, others schematic |
-| enc | e- | 852.3 | 931.5 | 852.3 | 1105 | 1105 | core extracted, others schematic |
-| trim | fC | 0.007812 | 20 samples |  |  | 0.05469 | core extracted, others schematic |
-| trim_untrimmed | fC | 0.6484 | 20 samples |  |  | 3.414 | core extracted, others schematic |
-| trim_untrimmed_sigma | fC | 0.6769 | 0.6769 (sigma of 20 samples) |  |  | 0.6769 | core extracted, others schematic |
-| trim_half_span | fC | 2.311 | 20 samples |  |  | 2.571 | core extracted, others schematic |
-| baseline | % | 0.02785 | 0.03843 | 0.05202 | 0.02785 | 0.05202 | core extracted, others schematic |
-| power | mW | 0.537 | 0.537 |  |  | 0.537 | core extracted, others schematic |
-| loop_phase_margin | deg | 70.25 | 72.99 | 75.1 | 70.25 | 75.1 | core extracted, others schematic |
-| loop_gain | dB | 61.07 | 61.98 | 61.07 | 62.59 | 62.59 | core extracted, others schematic |
-| powerup | us | 6.804 | 7.936 | 9.343 | 6.804 | 9.343 | core extracted, others schematic |
-| model | % | 1.101 | 1.752 | 1.101 | 2.657 | 2.657 | model |
+| fire_unsaturated |  | 1.073 | 1.082 | 1.073 | 1.092 | 1.092 | core extracted, others schematic |
+| enc | e- | 835 | 922.5 | 835 | 1117 | 1117 | core extracted, others schematic |
+| trim | fC | 0.007812 | 20 samples |  |  | 0.03906 | core extracted, others schematic |
+| trim_untrimmed | fC | 0.9141 | 20 samples |  |  | 2.648 | core extracted, others schematic |
+| trim_untrimmed_sigma | fC | 0.4951 | 0.4951 (sigma of 20 samples) |  |  | 0.4951 | core extracted, others schematic |
+| trim_half_span | fC | 2.093 | 20 samples |  |  | 2.448 | core extracted, others schematic |
+| baseline | % | 0.02704 | 0.03263 | 0.03902 | 0.02704 | 0.03902 | core extracted, others schematic |
+| power | mW | 0.5533 | 0.5533 |  |  | 0.5533 | core extracted, others schematic |
+| loop_phase_margin | deg | 66.73 | 69.96 | 72.51 | 66.73 | 72.51 | core extracted, others schematic |
+| loop_gain | dB | 61.05 | 61.96 | 61.05 | 62.63 | 62.63 | core extracted, others schematic |
+| powerup | us | 6.9 | 8.019 | 9.405 | 6.9 | 9.405 | core extracted, others schematic |
+| model | % | 0.8027 | 1.22 | 0.8027 | 2.107 | 2.107 | model |
 | counter_bench |  | 0 | 0 |  |  | 0 | RTL or stock flow |
 | counter_bench_checks |  | 2.315e+04 | 2.315e+04 |  |  | 2.315e+04 | RTL or stock flow |
 | counter_reset |  | 0 | 0 |  |  | 0 | RTL or stock flow |
@@ -195,24 +222,42 @@ at least 60 dB), read 61.99 / 61.09 / 62.60 dB at tt / ss_cold / ff_hot in the s
 | counter_route |  | 0 | 0 |  |  | 0 | RTL or stock flow |
 | counter_setup | ns | 4.092 | 4.092 |  |  | 4.092 | RTL or stock flow |
 | counter_hold | ns | 0.128 | 0.128 |  |  | 0.128 | RTL or stock flow |
-| loop_margin | mV | 18.98 | 22.25 | 18.98 | 27.11 | 27.11 | core extracted, others schematic |
-| loop_whole | dB | 104.9 | 106.6 | 105.3 | 104.9 | 106.6 | core extracted, others schematic |
+| loop_margin | mV | 8.818 | 11.97 | 8.818 | 15.78 | 15.78 | core extracted, others schematic |
+| loop_whole | dB | 104.9 | 106.6 | 105.2 | 104.9 | 106.6 | core extracted, others schematic |
 | disc_edges | edges | 2 | 2 | 2 | 2 | 2 | core extracted, others schematic |
-| trimdac_vtop | mV | 0.0021 | 0.0028 | 0.0021 | 0.0088 | 0.0088 | core extracted, others schematic |
-| trimdac_supply | % | 0.0001227 | 0.0003234 | 0.0004208 | 0.0001227 | 0.0004208 | core extracted, others schematic |
+| trimdac_vtop | mV | 0.0028 | 0.0035 | 0.0028 | 0.0092 | 0.0092 | core extracted, others schematic |
+| trimdac_supply | % | 2.398e-05 | 0.0002108 | 0.0003233 | 2.398e-05 | 0.0003233 | core extracted, others schematic |
 | trim_tt_mid |  | 32 | 32 |  |  | 32 | core extracted, others schematic |
 | trim_tt_current | codes | 0 | 0 |  |  | 0 | core extracted, others schematic |
 | false_hits | hits | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
-| supply_transfer | V/V | 0.09743 | 0.1062 | 0.09743 | 0.1715 | 0.1715 | core extracted, others schematic |
-| rest_offset | mV | 0.1041 | 0.1041 | 0.3073 | 0.1188 | 0.3073 | core extracted, others schematic |
-| threshold_held | fC | 1.82 | 2.008 | 2.117 | 1.82 | 2.117 | core extracted, others schematic |
-| vthr_move | mV | 0.4248 | 0.5237 | 0.4248 | 0.6473 | 0.6473 | core extracted, others schematic |
-| tot_jitter | ns | 9.814 | 9.982 | 9.814 | 12.37 | 12.37 | core extracted, others schematic |
-| tot_jitter_charge | e- | 2805 | 3232 | 2805 | 4626 | 4626 | core extracted, others schematic |
-| loop_margin_hot_low | mV | 10.09 |  | 22.39 (temp=85 vdd=1.08) | 10.09 (temp=85 vdd=1.08) | 22.39 | core extracted, others schematic |
-| trim_gain_spread |  | 0.07338 | 0.07338 (sigma/mean of 20 samples) |  |  | 0.07338 | core extracted, others schematic |
+| supply_transfer | V/V | 0.1271 | 0.1673 | 0.1271 | 0.2325 | 0.2325 | core extracted, others schematic |
+| rest_offset | mV | 0.09629 | 0.09629 | 0.2991 | 0.126 | 0.2991 | core extracted, others schematic |
+| threshold_held | fC | 1.773 | 1.961 | 2.07 | 1.773 | 2.07 | core extracted, others schematic |
+| vthr_move | mV | 0.4239 | 0.5219 | 0.4239 | 0.6077 | 0.6077 | core extracted, others schematic |
+| tot_jitter | ns | 2.352 | 2.352 | 2.486 | 2.384 | 2.486 | core extracted, others schematic |
+| tot_jitter_aim | ns | 2.352 | 2.352 |  |  | 2.352 | core extracted, others schematic |
+| tot_jitter_charge | e- | 689.5 | 731.1 | 689.5 | 833.1 | 833.1 | core extracted, others schematic |
+| tot_jitter_40 | ns | 2.672 | 2.787 | 3.027 | 2.672 | 3.027 | core extracted, others schematic |
+| tot_jitter_40_charge | e- | 839.6 | 866.2 | 839.6 | 933.7 | 933.7 | core extracted, others schematic |
+| discharge_charge | e- | 276.7 | 281.3 | 276.7 | 290.6 | 290.6 | core extracted, others schematic |
+| discharge_charge_40 | e- | 564.5 | 567.7 | 570 | 564.5 | 570 | core extracted, others schematic |
+| loop_margin_hot_low | mV | 4.697 |  | 10.07 (temp=85 vdd=1.08) | 4.697 (temp=85 vdd=1.08) | 10.07 | core extracted, others schematic |
+| trim_gain_spread |  | 0.05625 | 0.05625 (sigma/mean of 20 samples) |  |  | 0.05625 | core extracted, others schematic |
 | trim_monotonic | steps | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
-| tot_gain | ns/fC | 19.2 | 19.2 |  |  | 19.2 | model |
+| tot_gain | ns/fC | 20 | 20 |  |  | 20 | model |
+| near_threshold | pulses | 1 | 1 | 1 | 1 | 1 | core extracted, others schematic |
+| pileup | % | 0.2042 | 0.3062 | 0.2042 | 0.3596 | 0.3596 | core extracted, others schematic |
+| pileup_56 | % | 0.04529 | 0.04529 | 30.34 | 0.2529 | 30.34 | core extracted, others schematic |
+| pileup_hot_low | % | 0.2596 |  | 0.2596 (temp=85) |  | 0.2596 | core extracted, others schematic |
+| dead_time | ns | 170 | 190 | 220 | 170 | 220 | core extracted, others schematic |
+| dead_time_hit | % | 21.84 | 22.33 | 21.84 | 26.86 | 26.86 | core extracted, others schematic |
+| steady_current | pulses | 1 | 1 | 1 | 1 | 1 | core extracted, others schematic |
+| hold_current | nA | 11.54 | 12.28 | 12 | 11.54 | 12.28 | core extracted, others schematic |
+| shunt_phase_margin | deg | 80.76 | 83.17 | 80.76 | 83.65 | 83.65 | core extracted, others schematic |
+| shunt_ringing | % | 0.001567 | 0.002706 | 0.002592 | 0.001567 | 0.002706 | core extracted, others schematic |
+| shunt_overshoot | % | 4.566e-05 | 5.02e-05 | 7.521e-05 | 4.566e-05 | 7.521e-05 | core extracted, others schematic |
+| shunt_crossover | MHz | 0.815 | 1.084 | 1.315 | 0.815 | 1.315 | core extracted, others schematic |
+| shunt_settle | us | 0.7796 | 0.9442 | 1.056 | 0.7796 | 1.056 | core extracted, others schematic |
 
 ## Curves
 
@@ -245,32 +290,32 @@ channel with the model in the core's place, HOLD from the discriminator.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ID | 51.31 nA | 45.79 nA | 57.87 nA |
-| Cf_eff | 146.7 fF | 160.4 fF | 133.5 fF |
-| eta | 1.0077 | 1.0102 | 1.0051 |
-| knee a | 30.96 mV | 28.19 mV | 36.69 mV |
-| rise | 44.6 ns | 43.5 ns | 49.8 ns |
+| ID | 50.24 nA | 44.81 nA | 56.63 nA |
+| Cf_eff | 145.9 fF | 158.3 fF | 134.1 fF |
+| eta | 1.0022 | 1.0039 | 1.0037 |
+| knee a | 29.87 mV | 27.19 mV | 35.33 mV |
+| rise | 43.1 ns | 43.0 ns | 46.9 ns |
+| hold charge qhold | 1.40 fC | 1.25 fC | 1.65 fC |
 | OUT at rest | 0.8217 V | 0.7424 V | 0.8752 V |
 | VTOP | 0.8218 V | 0.7427 V | 0.8751 V |
-| virtual ground | 0.2852 V | 0.3423 V | 0.2100 V |
-| floor | 0.198 V | 0.166 V | 0.212 V |
-| ToT at 10 fC, transistors / model | 368.1 / 361.7 ns | 391.9 / 387.6 ns | 368.3 / 358.5 ns |
-| ToT at 40 fC, transistors / model | 946.5 / 937.6 ns | 1047.0 / 1040.1 ns | 869.0 / 859.0 ns |
-| model against transistors (row model, <= 3%) | 1.75% | 1.10% | 2.66% |
+| virtual ground | 0.2852 V | 0.3423 V | 0.2101 V |
+| floor | 0.180 V | 0.151 V | 0.191 V |
+| ToT at 10 fC, transistors / model | 267.1 / 270.3 ns | 287.7 / 290.0 ns | 254.2 / 259.5 ns |
+| ToT at 40 fC, transistors / model | 869.5 / 870.4 ns | 962.9 / 963.4 ns | 789.9 / 793.5 ns |
+| model against transistors (row model, <= 3%) | 1.22% | 0.80% | 2.11% |
 
-The model's HIT falls 4 to 10 ns early at 10 fC, because the extracted core's tail
-near its rest is slower than the knee's exponential (doc/design-notes.md, note 28), so ff_hot is
-the model row's thin corner.
+The model's HIT falls 2 to 5 ns late at 10 fC, the largest share of the model row, so ff_hot is
+its thin corner.
 
 Over 1 to 130 fC in 0.5 fC steps (doc/sweep/model_sweep.csv, written by `make sweep` with its
 summary beside it):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| INL over 6 to 50 fC, 89 charges | 0.29% | 0.55% | 0.40% |
-| INL over 10 to 40 fC, 61 charges | 0.19% | 0.10% | 0.37% |
+| INL over 6 to 50 fC, 89 charges | 0.31% | 0.26% | 0.41% |
+| INL over 10 to 40 fC, 61 charges | 0.09% | 0.07% | 0.14% |
 | lowest charge that fires, at TRIM_TT | 2.0 fC | 2.5 fC | 2.0 fC |
-| lowest charge at code 255 | 122.5 fC | 108.5 fC | none up to 130 fC |
+| lowest charge at code 255 | 124 fC | 111 fC | none up to 130 fC |
 | charges from 4 fC up without exactly one HIT pulse | none | none | none |
 
 ## Layout

@@ -423,7 +423,8 @@ core, extracted, at ss_cold (2026-12-23), unless a note names another run. A sec
     ~2 fC off IN as the hold starts, inside the 60 ns collection, so the 10 fC peak fell from 4.9 to
     3.5 mV/fC and the enc row read 1298 e- at tt (limit 1200), and the model bench's pulse fit ran
     to the end of its Cf range. Kept: VCI's filter resistor at ~75 kOhm (corner ~1.6 MHz; its noise
-    reaches IN only through MI's output conductance: ENC 923 e- at tt against 911 e-). The 56 fC
+    reaches IN only through MI's output conductance: ENC 923 e- at tt against 911 e-); with it the 50 fC pile-up reads 0.31 / 0.20 / 0.36% and
+    0.26% at the crossing (clean-clone run of ff1322d). The 56 fC
     row stays open in signoff/pending. A charge return that takes nothing off IN during the
     collection, or a faster loop on the ramp, is the next step.
 
