@@ -6,11 +6,11 @@ KNIT baseline bench: CSA recovery 2 us after a 50 fC charge
 .param t0=200n
 
 * BENCH AND CHARGE
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XQ mid 0 knit_charge q=50f t0={t0}
 
 * FRONT END, LOOP CLOSED
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 .control

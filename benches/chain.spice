@@ -6,7 +6,7 @@ KNIT chain bench: charge in, ToT code out, through the whole channel
 .include $ROOT/benches/counter_cosim.spice
 
 * BENCH, DIGITAL SUPPLY, CLOCK AND RESET
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XSD vddd 0 knit_supply v={vddd}
 XK clk 0 knit_clock v={vddd}
 XR rst_n 0 knit_reset v={vddd}
@@ -19,7 +19,7 @@ XQ2 mid 0 knit_charge q=25f t0=1.2u
 XQ3 mid 0 knit_charge q=50f t0=2.7u
 
 * CHANNEL
-XCH in iref d0 d1 d2 d3 d4 d5 clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
+XCH in iref d0 d1 d2 d3 d4 d5 lcomp clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
 + vdda 0 vddd 0 knit_channel
 
 .control

@@ -12,7 +12,7 @@ XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
 
 * FRONT END, AC DRIVE IN THE IN-INA JOINT
-XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in ina iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 VT ina in dc 0 ac 1   ; AC only, so the rest point is the channel's own
 

@@ -4,8 +4,8 @@ KNIT disc bench: HIT edges and hysteresis for a slow, large charge, through the 
 .include $ROOT/cells/knit_frontend.spice
 
 * BENCH AND FRONT END
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 * SLOW, LARGE CHARGE INTO THE STRIP

@@ -8,11 +8,11 @@ KNIT enc bench: equivalent noise charge on the 10 pF strip
 * BENCH, THE STRIP ON A BACKPLANE SOURCE
 * .noise needs an input source: the backplane's 0 V bias serves, and its transfer is not used.
 VBPL bpl 0 dc 0 ac 1
-XB in mid bpl vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid bpl vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XQ mid bpl knit_charge q={qin*1e-15} t0=100n
 
 * FRONT END
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 * AC PROBES FOR THE DISCHARGE'S NOISE

@@ -6,11 +6,11 @@ KNIT fire bench: every charge from 4 to 50 fC fires once, ToT monotonic, no satu
 .param qin=4
 
 * BENCH AND CHARGE
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XQ mid 0 knit_charge q={qin*1e-15} t0=100n
 
 * FRONT END
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 .control

@@ -6,12 +6,12 @@ KNIT hold bench: charges near the threshold, and a charge piled up behind a larg
 .param qin=2 qpile=0
 
 * BENCH, CHARGE AND A SECOND CHARGE 1.5 US LATER
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XQ mid 0 knit_charge q={qin*1e-15} t0=100n
 XP mid 0 knit_charge q={qpile*1e-15} t0=1.6u
 
 * FRONT END
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 .control

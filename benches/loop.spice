@@ -4,13 +4,13 @@ KNIT loop bench: CSA loop gain at rest (Tian's method), open-loop gain, saturati
 .include $ROOT/cells/knit_frontend.spice
 
 * BENCH AND CHARGE
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XQ mid 0 knit_charge q=50f t0=200n
 
 * FRONT END, LOOP BROKEN IN THE IN-INA JOINT
 * The joint is the only place where both Cf and M1 are inside the loop. VT is the voltage probe
 * (+ on INA) and IT the current probe.
-XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in ina iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 VT ina in dc 0 ac 0
 IT 0 ina dc 0 ac 0

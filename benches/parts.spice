@@ -21,6 +21,18 @@ Ir IREF VSS dc {i}
 Rr IREF VSS 100Meg     ; 0.1% of IREF at 1 V
 .ends knit_iref
 
+* LEAKAGE MODE PIN
+* Tied through 1 kOhm like a trim pin. With lwas >= 0 it starts at LWAS and steps to LCOMP at time TL.
+.subckt knit_mode LCOMP VDD VSS lcomp=1 lwas=-1 tl=1u
+.if (lwas >= 0)
+VL P VSS pwl(0 {lwas*vdd} {tl} {lwas*vdd} {tl+1n} {lcomp*vdd})
+RL P LCOMP 1k
+.else
+RH LCOMP VDD {lcomp > 0.5 ? 1k : 1T}
+RL LCOMP VSS {lcomp > 0.5 ? 1T : 1k}
+.endif
+.ends knit_mode
+
 * TRIM CODE, D0 THE LSB
 * Each pin is tied through 1 kOhm to VDD (bit 1) or VSS (bit 0), and 1 TOhm stands for the open side.
 * With was >= 0 the pins start at code WAS and step to CODE at time TCODE, as a chip loads a new trim.

@@ -20,11 +20,12 @@ XS in mid 0 knit_strip
 XQ mid 0 knit_charge q=7f t0=0.1u
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
+XM lcomp vdda 0 knit_mode lcomp={lcomp}
 XK clk 0 knit_clock v={vddd}
 XR rst_n 0 knit_reset v={vddd}
 
 * CHANNEL, THE COUNTER AS SYNTHESISED KIT CELLS
-XCH in iref d0 d1 d2 d3 d4 d5 clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
+XCH in iref d0 d1 d2 d3 d4 d5 lcomp clk rst_n hit tot0 tot1 tot2 tot3 tot4 tot5 tot6 tot7 valid
 + vdda 0 vddd 0 knit_channel
 
 * OUTPUT WIRES

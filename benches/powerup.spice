@@ -4,10 +4,10 @@ KNIT powerup bench: start-up from supplies at 0
 .include $ROOT/cells/knit_frontend.spice
 
 * BENCH, SUPPLY AND IREF RAMPED OVER 1 US, NO CHARGE
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt} tr=1u
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt} tr=1u
 
 * FRONT END
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 .control

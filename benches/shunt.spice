@@ -3,13 +3,13 @@ KNIT shunt bench: the threshold top's shunt loop at rest (Tian's method) and a 2
 .include $ROOT/cells/knit_core.spice
 
 * BENCH AT REST
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 
 * FRONT END'S BLOCKS, VSH APART FROM VTOP
-XCORE in in out vrest idis vtop vsh hold vbp vbpc vbn vbnc vdda 0 knit_core
-XDISC out vthr hit hold idisc vdda 0 knit_disc
+XCORE in in out vrest idis vtop vsh hold lcomp lhold por vbp vbpc vbn vbnc vdda 0 knit_core
+XDISC out vthr hit hold lhold idisc vdda 0 knit_disc
 XDAC d0 d1 d2 d3 d4 d5 vtop vthr idac vdda 0 knit_trimdac
-XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr vdda 0 knit_bias
+XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr por vdda 0 knit_bias
 XL hit vdda 0 knit_hitload
 
 * KNIT_FRONTEND'S WIRE LOADS
@@ -27,6 +27,9 @@ XW11 vbn 0 cparasitic c=15f
 XW12 vbnc 0 cparasitic c=15f
 XW13 vtop 0 cparasitic c=15f
 XW14 hold 0 cparasitic c=10f
+XW15 lhold 0 cparasitic c=10f
+XW16 por 0 cparasitic c=20f
+XW17 lcomp 0 cparasitic c=20f
 
 * TIAN'S PROBE IN THE VSH-VTOP JOINT
 * VT is the voltage probe (+ on VTOP, which feeds MT's source) and IT the current probe. XMSH's

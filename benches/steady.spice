@@ -8,12 +8,12 @@ KNIT steady bench: steady input currents that M1 cannot carry, stepped and rampe
 * BENCH, A STEP AT 0.3 US AND A RAMP FROM 0.3 US
 * The ramp is 3.75 nA/us, slow against OUT's ~0.1 us settling, so HIT first holds near the DC current
 * that holds it.
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={trim_tt}
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 IS 0 mid pwl(0 0 0.3u 0 0.31u {istep})
 IR 0 mid pwl(0 0 0.3u 0 6.97u {iramp})
 
 * FRONT END
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 .control

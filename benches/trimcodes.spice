@@ -6,8 +6,8 @@ KNIT trimcodes bench: the threshold at every trim code, channel at rest
 .param code=0
 
 * BENCH AND FRONT END
-XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={code}
-XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend
+XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={code}
+XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
 * CODES 63 DOWN TO 0

@@ -11,15 +11,16 @@ CS vdda 0 100p
 * STRIP AND IREF
 XS in mid 0 knit_strip
 XI iref 0 knit_iref
+XM lcomp vdda 0 knit_mode lcomp={lcomp}
 
 * FRONT END'S BLOCKS, DISCRIMINATOR ON ITS OWN SUPPLY BRANCH
 * At code 0 the threshold sits on OUT's rest and the discriminator draws its balance current,
 * which is not the DAC's.
-XCORE in in out vrest idis vtop vtop hold vbp vbpc vbn vbnc vdda 0 knit_core
+XCORE in in out vrest idis vtop vtop hold lcomp lhold por vbp vbpc vbn vbnc vdda 0 knit_core
 XDAC d0 d1 d2 d3 d4 d5 vtop vthr idac vdda 0 knit_trimdac
-XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr vdda 0 knit_bias
+XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr por vdda 0 knit_bias
 VMD vm vdisc dc 0
-XDISC out vthr hit hold idisc vdisc 0 knit_disc
+XDISC out vthr hit hold lhold idisc vdisc 0 knit_disc
 XL hit vdisc 0 knit_hitload
 XW1 in 0 cparasitic c=20f
 XW2 out 0 cparasitic c=15f
@@ -35,6 +36,9 @@ XW11 vbn 0 cparasitic c=15f
 XW12 vbnc 0 cparasitic c=15f
 XW13 vtop 0 cparasitic c=15f
 XW14 hold 0 cparasitic c=10f
+XW15 lhold 0 cparasitic c=10f
+XW16 por 0 cparasitic c=20f
+XW17 lcomp 0 cparasitic c=20f
 
 * TRIM CODE 63, 0, 32 AND 31, 4 US EACH
 * Bench logic drives the pins through 1 kOhm with 1 ns edges. Code 63 comes first, because at code 0

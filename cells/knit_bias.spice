@@ -1,4 +1,4 @@
-.subckt knit_bias IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR VDDA VSSA
+.subckt knit_bias IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR POR VDDA VSSA
 
 * REFERENCE DIODE AND ITS PMOS COPIES
 * The bench sinks 10 uA from IREF. Every PMOS copy uses the diode's finger and length.
@@ -53,7 +53,27 @@ XMPT  ITOP IREF VDDA VDDA sg13_lv_pmos w=4.6u l=1u ng=5   ; DAC 3.6 uA and MT 0.
 * rest for a channel whose offset puts its threshold high.
 XMPTH ITHR IREF VDDA VDDA sg13_lv_pmos w=0.4u l=1u        ; ~0.4 uA
 
+* POWER-ON ASSIST
+* XCPR charges from the supply's rise. Until PR reaches ~0.3 V (~3 us) BST adds ~2 uA to IDIS, so
+* the discharge reference and its gate filters, bypassed by POR, come up at once. They then relax
+* to IDIS's own level through the reference diodes, and POR ends at ~0.65 V (~5.5 us).
+XMPOR PR   IREF VDDA VDDA sg13_lv_pmos w=1u l=6u
+XCPR  PR   VSSA cap_cmim w=30u l=30u                      ; ~1.4 pF
+XMON1 PRB  PR   VSSA VSSA sg13_lv_nmos w=0.3u l=2u         ; strong PMOS: trips high, at ~0.65 V
+XMOP1 PRB  PR   VDDA VDDA sg13_lv_pmos w=2u l=1u
+XMON2 PRD  PRB  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMOP2 PRD  PRB  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMON3 POR  PRD  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMOP3 POR  PRD  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMBN1 BST  PR   VSSA VSSA sg13_lv_nmos w=2u l=0.5u         ; strong NMOS: trips low, at ~0.3 V
+XMBP1 BST  PR   VDDA VDDA sg13_lv_pmos w=0.3u l=4u
+XMBN2 BSTB BST  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMBP2 BSTB BST  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMPIB PIB  PI1  VDDA VDDA sg13_lv_pmos w=4u l=4u           ; four units of XMPI
+XMSIB IDIS BSTB PIB  VDDA sg13_lv_pmos w=0.6u l=0.13u
+
 * ESTIMATED WIRE LOADS
 XWREF IREF VSSA cparasitic c=10f
 XWPI  PI1  VSSA cparasitic c=5f
+XWPR  PR   VSSA cparasitic c=2f
 .ends knit_bias

@@ -1,4 +1,4 @@
-.subckt knit_csa IN INA OUT VBP VBPC VBN VBNC VDDA VSSA
+.subckt knit_csa IN INA OUT VBP VBPC VBN VBNC POR PORB VDDA VSSA
 
 * INPUT, NMOS AT VSSA, THE SENSOR'S REFERENCE
 XMI  XI INA VSSA VSSA sg13_lv_nmos w=192u l=0.5u ng=16     ; 1.5 uA/um, gm/ID ~19: the loop's crossover and gain
@@ -28,6 +28,8 @@ XCL  OUT VSSA cap_cmim w=31.5u l=31.5u                     ; 1.5 pF: sets the wh
 * VBP's filter resistor trades noise against power-up time.
 XRBP VBP VBPF VDDA rppd w=0.5u l=24u b=11                  ; ~150 kOhm
 XCBP VBPF VDDA cap_cmim w=54u l=54u                        ; to VDDA, the fold source's own reference
+XABN VBP POR VBPF VSSA sg13_lv_nmos w=0.3u l=0.13u          ; power-on assist across XRBP
+XABP VBP PORB VBPF VDDA sg13_lv_pmos w=0.6u l=0.13u
 XRBN VBN VBNF VSSA rppd w=0.5u l=48u b=11                  ; ~300 kOhm
 XCBN VBNF VSSA cap_cmim w=38u l=38u
 XCBPC VBPC VDDA cap_cmim w=38u l=38u                       ; cascode gates held at the loop's crossover

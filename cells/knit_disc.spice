@@ -1,4 +1,4 @@
-.subckt knit_disc INP INN HIT HOLD IDISC VDDA VSSA
+.subckt knit_disc INP INN HIT HOLD LHOLD IDISC VDDA VSSA
 
 * BIAS, ONE 0.3 UM X 2 UM FINGER A UNIT
 XMB0  IDISC IDISC VSSA VSSA sg13_lv_nmos w=4.2u  l=2u ng=14   ; 5 uA, gm/ID ~14
@@ -64,6 +64,18 @@ XMRP1 RB   DLY  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMRN2 WAIT RB   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
+* LEAKAGE LOOP HOLD
+* LHOLD holds the leakage loop while WAIT is high, through a pulse and OUT's overshoot after it.
+* Once WAIT has been high ~2.6 us, past the counter's full scale, LHOLD falls, so a held HIT
+* never freezes the loop.
+XMTP  TMR  WAIT  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMTN  TMR  WAIT  TMS  VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMTS  TMS  IDISC VSSA VSSA sg13_lv_nmos w=0.3u l=10u       ; ~70 nA, like XMAL
+XCTM  TMR  VSSA cap_cmim w=14u l=14u                     ; ~300 fF
+XMON  TOUT TMR   VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u      ; long, for the slow edge on TMR
+XMOP  TOUT TMR   VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u
+XN7 LHOLD RB  TOUT  VDDA VSSA knit_nor2
+
 * HOLD LOGIC
 * ARM is charged once OUT has stayed near its rest with HIT low, and cleared by HOLD. It is a node
 * on a cap, not a latch, so it holds through a leading edge and leaks away under a held HIT: with
@@ -111,6 +123,7 @@ XWL7 HN    VSSA cparasitic c=1f
 XWL8 NEAR  VSSA cparasitic c=1f
 XWL9 RB    VSSA cparasitic c=1f
 XWL10 WAIT VSSA cparasitic c=2f
+XWL12 TOUT VSSA cparasitic c=1f
 XWS1 O3    VSSA cparasitic c=1f     ; output stage, ~10 um each
 XWS2 X     VSSA cparasitic c=2f
 XWS3 HITB  VSSA cparasitic c=2f

@@ -1,8 +1,10 @@
-.subckt knit_discharge IN OUT VREST IDIS VTOP VSH HOLD VDDA VSSA
+.subckt knit_discharge IN OUT VREST IDIS VTOP VSH HOLD LCOMP LHOLD POR PORB VDDA VSSA
 
 * DISCHARGE SINK M2
-XM2   N2 VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u     ; 0.05 uA/um, weak inversion, long for 1/f and matching
-XM2C  IN VGN2 N2 VSSA sg13_lv_nmos w=5u l=1u     ; self-cascode, 1%/100 mV at its drain, works down to IN = 0.15 V
+* With LCOMP low VGM is M2's gate filter from IDIS. With LCOMP high the leakage loop holds VGM, so
+* M2 takes ID and the strip's leakage, and the loop starts from ID.
+XM2   N2 VGM VSSA VSSA sg13_lv_nmos w=1u l=4u     ; 0.05 uA/um, weak inversion, long for 1/f and matching
+XM2C  IN VGM N2 VSSA sg13_lv_nmos w=5u l=1u     ; self-cascode, 1%/100 mV at its drain, works down to IN = 0.15 V
 
 * REFERENCE, TEN UNITS OF THE M2 PAIR
 XMR1  NR1 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
@@ -26,9 +28,50 @@ XMRC9 IDIS IDIS NR9 VSSA sg13_lv_nmos w=5u l=1u
 XMR10  NR10 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u
 XMRC10 IDIS IDIS NR10 VSSA sg13_lv_nmos w=5u l=1u
 
-* M2 GATE FILTER, 240 KHZ
+* M2 AND THRESHOLD-TOP SINK GATE FILTER, 120 KHZ
+* In LCOMP high XSGM opens, and XCGM alone becomes the leakage loop's integrator.
 XRG2  IDIS VGN2 VSSA rppd w=0.5u l=48u b=11
 XCG2  VGN2 VSSA cap_cmim w=38u l=38u
+XSGM  VGN2 RST VGM VSSA sg13_lv_nmos w=0.3u l=0.13u
+XCGM  VGM VSSA cap_cmim w=38u l=38u
+
+* LEAKAGE LOOP, OUT'S REST AGAINST VTOP
+* VGM rises while OUT sits under VTOP. Held, the pair's second gate SB sits on VTOP, so the
+* integrator stops with every current of the amplifier still flowing.
+XLA   DA VTOP TL VSSA sg13_lv_nmos w=4u l=2u        ; 8 um2 a side: the offset is a gain error of Vos / 31 mV
+XLB   DB SB TL VSSA sg13_lv_nmos w=4u l=2u
+XLT   TL VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u       ; ~50 nA: ~45 kHz crossover at ID
+XLPA  DA DA VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLPO  VGM DA VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLPB  DB DB VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLPC  DN DB VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLNM  NM DN VSSA VSSA sg13_lv_nmos w=1u l=8u
+XLNMC DN DN NM VSSA sg13_lv_nmos w=5u l=1u
+XLNO  NO DN VSSA VSSA sg13_lv_nmos w=1u l=8u
+XLNOC VGM DN NO VSSA sg13_lv_nmos w=5u l=1u       ; self-cascodes, so VGM's low drain leaves no offset
+XSBO  SB ENB OUT VDDA sg13_lv_pmos w=0.6u l=0.13u
+XSBT  SB EN VTOP VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* LOOP CONTROL
+* RST = LCOMP low or POR: VGM is on M2's filter again. EN = loop running, neither reset nor held.
+XIPN  PORB POR VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XIPP  PORB POR VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XRSN1 RST LCOMP RSN VSSA sg13_lv_nmos w=0.3u l=0.13u
+XRSN2 RSN PORB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XRSP1 RST LCOMP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XRSP2 RST PORB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XENP1 ENP RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XENP2 EN LHOLD ENP VDDA sg13_lv_pmos w=0.6u l=0.13u
+XENN1 EN RST VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XENN2 EN LHOLD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XEBN  ENB EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XEBP  ENB EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* POWER-ON ASSIST
+* POR shorts the gate filters of M1, MT, M2 and the threshold-top sinks for the first microseconds.
+XAVG  VGR POR VG VSSA sg13_lv_nmos w=0.3u l=0.13u
+XAVT  VGR POR VGT VSSA sg13_lv_nmos w=0.3u l=0.13u
+XAG2  IDIS POR VGN2 VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * MREP SINK, TEN UNITS ON THE REFERENCE
 XMS1  NS1 IDIS VSSA VSSA sg13_lv_nmos w=1u l=4u

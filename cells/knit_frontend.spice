@@ -1,8 +1,8 @@
-.subckt knit_frontend IN INA IREF D0 D1 D2 D3 D4 D5 OUT HIT VDDA VSSA
-XCORE IN INA OUT VREST IDIS VTOP VTOP HOLD VBP VBPC VBN VBNC VDDA VSSA knit_core
-XDISC OUT VTHR HIT HOLD IDISC VDDA VSSA knit_disc
+.subckt knit_frontend IN INA IREF D0 D1 D2 D3 D4 D5 LCOMP OUT HIT VDDA VSSA
+XCORE IN INA OUT VREST IDIS VTOP VTOP HOLD LCOMP LHOLD POR VBP VBPC VBN VBNC VDDA VSSA knit_core
+XDISC OUT VTHR HIT HOLD LHOLD IDISC VDDA VSSA knit_disc
 XDAC D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA knit_trimdac
-XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VTHR VDDA VSSA knit_bias
+XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VTHR POR VDDA VSSA knit_bias
 
 * ESTIMATED WIRE LOADS BETWEEN BLOCKS, ~0.1 FF/UM OF METAL2/3
 XW1 IN VSSA cparasitic c=20f       ; core to channel pad, ~150 um
@@ -19,4 +19,7 @@ XW11 VBN VSSA cparasitic c=15f
 XW12 VBNC VSSA cparasitic c=15f
 XW13 VTOP VSSA cparasitic c=15f    ; core to DAC, ~100 um
 XW14 HOLD VSSA cparasitic c=10f    ; discriminator to core, ~100 um
+XW15 LHOLD VSSA cparasitic c=10f
+XW16 POR VSSA cparasitic c=20f     ; bias to core, ~200 um
+XW17 LCOMP VSSA cparasitic c=20f   ; pin to core
 .ends knit_frontend

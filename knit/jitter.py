@@ -200,11 +200,11 @@ def shot_deck(netlist: Path, control: list[str], source: str, q_fc: float = 0.0,
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'bench.spice'}",
         f".include {ROOT / 'cells' / 'knit_frontend.spice'}",
-        f"XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={{trim_tt}}",
+        f"XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={{trim_tt}}",
         f"XQ mid 0 knit_charge q={q_fc * 1e-15:.6g} t0={T0:.6g}",
         f"VN ina in {source}",
         *([f"IDN in 0 {current}"] if current else []),
-        "XFE in ina iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
+        "XFE in ina iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
         ".control", *control, ".endc", ".end", ""])
 

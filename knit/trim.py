@@ -315,10 +315,10 @@ def deck(header: Path, netlist: Path, code: int, title: str = "KNIT trim bench: 
     lines += [f".include {p}" for p in inc]
     lines += [
         f".param qin=0 code={code} was=-1",
-        "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 knit_bench code={code} was={was}",
+        "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={code} was={was}",
         "XQ mid 0 knit_charge q={qin*1e-15} t0=20n",
         *extra,
-        "XFE in in iref d0 d1 d2 d3 d4 d5 out hit vdda 0 knit_frontend",
+        "XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend",
         "XL hit vdda 0 knit_hitload",
         # at code 0 the channel fires at rest; the operating point finds that state from a first
         # guess with the hold clear, which a latch's other state (no DC solution) would hide
