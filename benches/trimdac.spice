@@ -20,7 +20,7 @@ XCORE in in out vrest idis vtop vtop hold lcomp lhold por vbp vbpc vbn vbnc vdda
 XDAC d0 d1 d2 d3 d4 d5 vtop vthr idac vdda 0 knit_trimdac
 XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr por vdda 0 knit_bias
 VMD vm vdisc dc 0
-XDISC out vthr hit hold lhold idisc vdisc 0 knit_disc
+XDISC out vthr hit hold lhold por idisc vdisc 0 knit_disc
 XL hit vdisc 0 knit_hitload
 XW1 in 0 cparasitic c=20f
 XW2 out 0 cparasitic c=15f

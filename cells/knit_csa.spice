@@ -24,6 +24,12 @@ XMNL NX VBNF VSSA VSSA sg13_lv_nmos w=15u l=1u ng=12       ; gm/ID ~14, ratio 3 
 XCF  IN OUT cap_cmim w=9.08u l=9.08u                       ; 125 fF with its edge
 XCL  OUT VSSA cap_cmim w=31.5u l=31.5u                     ; 1.5 pF: sets the white-noise ENC and the bandwidth
 
+* POWER-ON ASSIST
+* POR makes the CSA a follower, so IN and the strip settle at the input's own balance while OUT
+* sits under M1's gate: M1 cannot pump the strip, and after POR OUT ramps up to its rest like a
+* pulse's tail.
+XAFB OUT POR IN VSSA sg13_lv_nmos w=0.3u l=0.5u            ; long: little leakage into IN once off
+
 * BIAS-GATE LOW-PASS FILTERS AT THE CSA PORT, <= 300 KHZ
 * VBP's filter resistor trades noise against power-up time.
 XRBP VBP VBPF VDDA rppd w=0.5u l=24u b=11                  ; ~150 kOhm

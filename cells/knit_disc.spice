@@ -1,4 +1,4 @@
-.subckt knit_disc INP INN HIT HOLD LHOLD IDISC VDDA VSSA
+.subckt knit_disc INP INN HIT HOLD LHOLD POR IDISC VDDA VSSA
 
 * BIAS, ONE 0.3 UM X 2 UM FINGER A UNIT
 XMB0  IDISC IDISC VSSA VSSA sg13_lv_nmos w=4.2u  l=2u ng=14   ; 5 uA, gm/ID ~14
@@ -67,8 +67,11 @@ XMRP2 WAIT RB   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * LEAKAGE LOOP HOLD
 * LHOLD holds the leakage loop while WAIT is high, through a pulse and OUT's overshoot after it.
 * Once WAIT has been high ~2.6 us, past the counter's full scale, LHOLD falls, so a held HIT
-* never freezes the loop.
+* never freezes the loop. POR keeps the timer at its start, so the loop waits out the power-up.
 XMTP  TMR  WAIT  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMTR  TMR  PORB  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMPN  PORB POR   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMPP  PORB POR   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMTN  TMR  WAIT  TMS  VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMTS  TMS  IDISC VSSA VSSA sg13_lv_nmos w=0.3u l=10u       ; ~70 nA, like XMAL
 XCTM  TMR  VSSA cap_cmim w=14u l=14u                     ; ~300 fF

@@ -68,9 +68,7 @@ XEBN  ENB EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XEBP  ENB EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * POWER-ON ASSIST
-* POR shorts the gate filters of M1, MT, M2 and the threshold-top sinks for the first microseconds.
-XAVG  VGR POR VG VSSA sg13_lv_nmos w=0.3u l=0.13u
-XAVT  VGR POR VGT VSSA sg13_lv_nmos w=0.3u l=0.13u
+* POR shorts the gate filter of M2 and the threshold-top sinks for the first microseconds.
 XAG2  IDIS POR VGN2 VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * MREP SINK, TEN UNITS ON THE REFERENCE
