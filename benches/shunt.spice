@@ -6,7 +6,7 @@ KNIT shunt bench: the threshold top's shunt loop at rest (Tian's method) and a 2
 XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 
 * FRONT END'S BLOCKS, VSH APART FROM VTOP
-XCORE in in out vrest idis vtop vsh hold lcomp lhold por vbp vbpc vbn vbnc vdda 0 knit_core
+XCORE in in out out vrest idis vtop vsh hold lcomp lhold por vbp vbpc vbn vbnc vdda 0 knit_core
 XDISC out vthr hit hold lhold por idisc vdda 0 knit_disc
 XDAC d0 d1 d2 d3 d4 d5 vtop vthr idac vdda 0 knit_trimdac
 XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr por vdda 0 knit_bias

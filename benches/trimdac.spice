@@ -16,7 +16,7 @@ XM lcomp vdda 0 knit_mode lcomp={lcomp}
 * FRONT END'S BLOCKS, DISCRIMINATOR ON ITS OWN SUPPLY BRANCH
 * At code 0 the threshold sits on OUT's rest and the discriminator draws its balance current,
 * which is not the DAC's.
-XCORE in in out vrest idis vtop vtop hold lcomp lhold por vbp vbpc vbn vbnc vdda 0 knit_core
+XCORE in in out out vrest idis vtop vtop hold lcomp lhold por vbp vbpc vbn vbnc vdda 0 knit_core
 XDAC d0 d1 d2 d3 d4 d5 vtop vthr idac vdda 0 knit_trimdac
 XBIAS iref vbp vbpc vbn vbnc vrest idis idisc idac vtop vthr por vdda 0 knit_bias
 VMD vm vdisc dc 0

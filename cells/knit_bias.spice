@@ -58,6 +58,7 @@ XMPTH ITHR IREF VDDA VDDA sg13_lv_pmos w=0.4u l=1u        ; ~0.4 uA
 * the discharge reference and its gate filters, bypassed by POR, come up at once. They then relax
 * to IDIS's own level through the reference diodes, and POR ends at ~0.65 V (~5.5 us).
 XMPOR PR   IREF VDDA VDDA sg13_lv_pmos w=1u l=6u
+XMPL  PR   POR  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u      ; once POR falls, holds PR at the rail
 XCPR  PR   VSSA cap_cmim w=30u l=30u                      ; ~1.4 pF
 XMON1 PRB  PR   VSSA VSSA sg13_lv_nmos w=0.3u l=2u         ; strong PMOS: trips high, at ~0.65 V
 XMOP1 PRB  PR   VDDA VDDA sg13_lv_pmos w=2u l=1u

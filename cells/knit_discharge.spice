@@ -1,4 +1,4 @@
-.subckt knit_discharge IN OUT VREST IDIS VTOP VSH HOLD LCOMP LHOLD POR PORB VDDA VSSA
+.subckt knit_discharge IN OUT OUTS VREST IDIS VTOP VSH HOLD LCOMP LHOLD POR PORB VDDA VSSA
 
 * DISCHARGE SINK M2
 * With LCOMP low VGM is M2's gate filter from IDIS. With LCOMP high the leakage loop holds VGM, so
@@ -37,7 +37,8 @@ XCGM  VGM VSSA cap_cmim w=38u l=38u
 
 * LEAKAGE LOOP, OUT'S REST AGAINST VTOP
 * VGM rises while OUT sits under VTOP. Held, the pair's second gate SB sits on VTOP, so the
-* integrator stops with every current of the amplifier still flowing.
+* integrator stops with every current of the amplifier still flowing. OUTS is OUT, joined outside
+* the core, so a probe can break the loop there.
 XLA   DA VTOP TL VSSA sg13_lv_nmos w=4u l=2u        ; 8 um2 a side: the offset is a gain error of Vos / 31 mV
 XLB   DB SB TL VSSA sg13_lv_nmos w=4u l=2u
 XLT   TL VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u       ; ~50 nA: ~45 kHz crossover at ID
@@ -49,7 +50,7 @@ XLNM  NM DN VSSA VSSA sg13_lv_nmos w=1u l=8u
 XLNMC DN DN NM VSSA sg13_lv_nmos w=5u l=1u
 XLNO  NO DN VSSA VSSA sg13_lv_nmos w=1u l=8u
 XLNOC VGM DN NO VSSA sg13_lv_nmos w=5u l=1u       ; self-cascodes, so VGM's low drain leaves no offset
-XSBO  SB ENB OUT VDDA sg13_lv_pmos w=0.6u l=0.13u
+XSBO  SB ENB OUTS VDDA sg13_lv_pmos w=0.6u l=0.13u
 XSBT  SB EN VTOP VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * LOOP CONTROL

@@ -1,5 +1,5 @@
 .subckt knit_frontend IN INA IREF D0 D1 D2 D3 D4 D5 LCOMP OUT HIT VDDA VSSA
-XCORE IN INA OUT VREST IDIS VTOP VTOP HOLD LCOMP LHOLD POR VBP VBPC VBN VBNC VDDA VSSA knit_core
+XCORE IN INA OUT OUT VREST IDIS VTOP VTOP HOLD LCOMP LHOLD POR VBP VBPC VBN VBNC VDDA VSSA knit_core
 XDISC OUT VTHR HIT HOLD LHOLD POR IDISC VDDA VSSA knit_disc
 XDAC D0 D1 D2 D3 D4 D5 VTOP VTHR IDAC VDDA VSSA knit_trimdac
 XBIAS IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC VTOP VTHR POR VDDA VSSA knit_bias

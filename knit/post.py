@@ -654,9 +654,46 @@ def post_steady(m: Manifest) -> dict[str, float]:
     return {"steady_pulses_max": worst, "hold_current_na": hold_na}
 
 
+# LCOMP HIGH
+# A step's edge is a charge the slow loop cannot catch: HIT may rise, and hold until the rest timer
+# releases the loop, which then takes the current. A run passes when HIT is low at the end and OUT
+# rests within REST_BAND_V of VTOP.
+REST_BAND_V = 1e-3
+
+
+def post_leaksteady(m: Manifest) -> dict[str, float]:
+    """LCOMP high: steps into the strip end with HIT low and OUT back on VTOP; the slow ramp fires nothing."""
+    vdd = m.need("vdd")
+    unsettled, worst, ramp_pulses = 0, 0, None
+    for s, level, t0, path, _ in m.need("shots"):
+        cols = waves.read_wrdata(path)
+        t = cols[next(iter(cols))]
+        hit = waves.column_any(cols, "v(hit)", "hit")
+        out = waves.column_any(cols, "v(out)", "out")
+        top = waves.column_any(cols, "v(xfe.vtop)", "xfe.vtop")
+        ps = [p for p in waves.pulses(t, hit, 0.3 * vdd, 0.7 * vdd) if p[0] >= t0]
+        held = hit[-1] > 0.5 * vdd
+        off_mv = (out[-1] - top[-1]) * 1e3
+        if s == "step":
+            bad = held or abs(off_mv) * 1e-3 > REST_BAND_V
+            unsettled += bad
+            worst = max(worst, len(ps))
+            print(f"  step to {level:g} nA: {len(ps)} HIT pulses, HIT {'held' if held else 'low'} at the end, "
+                  f"OUT - VTOP {off_mv:+.3f} mV")
+        elif s == "ramp":
+            ramp_pulses = len(ps)
+            print(f"  ramp at {level:g} nA/us: {len(ps)} HIT pulses, OUT - VTOP {off_mv:+.3f} mV at the end")
+        else:
+            raise PostError(f"the leaksteady bench has an unknown shot set {s!r}")
+    if ramp_pulses is None:
+        raise PostError("the leaksteady bench has no ramp")
+    return {"lcomp_steps_unsettled": unsettled, "lcomp_step_pulses_max": worst, "lcomp_ramp_pulses": ramp_pulses}
+
+
 BENCHES = {"inl": post_inl, "fire": post_fire, "chain": post_chain, "baseline": post_baseline,
            "enc": post_enc, "powerup": post_powerup, "loop": post_loop,
-           "hold": post_hold, "steady": post_steady, "shunt": post_shunt}
+           "hold": post_hold, "steady": post_steady, "shunt": post_shunt,
+           "leaksteady": post_leaksteady}
 
 
 def main(argv: list[str] | None = None) -> int:
