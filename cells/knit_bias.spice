@@ -54,23 +54,20 @@ XMPT  ITOP IREF VDDA VDDA sg13_lv_pmos w=4.6u l=1u ng=5   ; DAC 3.6 uA and MT 0.
 XMPTH ITHR IREF VDDA VDDA sg13_lv_pmos w=0.4u l=1u        ; ~0.4 uA
 
 * POWER-ON ASSIST
-* XCPR charges from the supply's rise. Until PR reaches ~0.3 V (~3 us) BST adds ~2 uA to IDIS, so
-* the discharge reference and its gate filters, bypassed by POR, come up at once. They then relax
-* to IDIS's own level through the reference diodes, and POR ends at ~0.65 V (~5.5 us).
-XMPOR PR   IREF VDDA VDDA sg13_lv_pmos w=1u l=6u
-XMPL  PR   POR  VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u      ; once POR falls, holds PR at the rail
-XCPR  PR   VSSA cap_cmim w=30u l=30u                      ; ~1.4 pF
-XMON1 PRB  PR   VSSA VSSA sg13_lv_nmos w=0.3u l=2u         ; strong PMOS: trips high, at ~0.65 V
-XMOP1 PRB  PR   VDDA VDDA sg13_lv_pmos w=2u l=1u
-XMON2 PRD  PRB  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMOP2 PRD  PRB  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMON3 POR  PRD  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
-XMOP3 POR  PRD  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
-XMBN1 BST  PR   VSSA VSSA sg13_lv_nmos w=2u l=0.5u         ; strong NMOS: trips low, at ~0.3 V
-XMBP1 BST  PR   VDDA VDDA sg13_lv_pmos w=0.3u l=4u
-XMBN2 BSTB BST  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMBP2 BSTB BST  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XMPIB PIB  PI1  VDDA VDDA sg13_lv_pmos w=4u l=4u           ; four units of XMPI
+* XCPR holds PR at VDDA as the supply rises, and ~0.17 uA from XMNOR pulls it down. Until PR is
+* ~0.25 V under VDDA (~2 us) XMSIB adds ~1 uA to IDIS, so the discharge reference and its gate
+* filters, bypassed by POR, come up at once; they then relax to IDIS's own level through the
+* reference diodes, and POR ends with PR at ~0.4 V (~5.5 us). At DC, PR sits at VSSA.
+XCPR  PR   VDDA cap_cmim w=30u l=30u                      ; ~1.4 pF
+XMNOR PR   VBN  VSSA VSSA sg13_lv_nmos w=0.3u l=4.5u
+XMNPL PR   PRB  VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u      ; once POR falls, holds PR at the rail
+XMBP1 BSTB PR   VDDA VDDA sg13_lv_pmos w=4u l=0.5u         ; strong PMOS: trips ~0.25 V under VDDA
+XMBN1 BSTB PR   VSSA VSSA sg13_lv_nmos w=0.3u l=4u
+XMOP1 PRB  PR   VDDA VDDA sg13_lv_pmos w=0.3u l=2u
+XMON1 PRB  PR   VSSA VSSA sg13_lv_nmos w=2u l=0.5u         ; strong NMOS: trips at ~0.4 V
+XMOP2 POR  PRB  VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XMON2 POR  PRB  VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u
+XMPIB PIB  PI1  VDDA VDDA sg13_lv_pmos w=2u l=4u           ; two units of XMPI
 XMSIB IDIS BSTB PIB  VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * ESTIMATED WIRE LOADS

@@ -34,7 +34,7 @@ STEP = 1e-9
 TONE_TOP = 100e6        # Hz
 CELLS = ("knit_disc", "knit_trimdac", "knit_bias")
 SCHEMATIC_CORE = ("knit_csa", "knit_discharge")
-EXTRACTED_GATE, SCHEMATIC_GATE = "xfe.xcore.x2_vgn2", "xfe.xcore.x2.vgn2"   # M2's gate node
+EXTRACTED_GATE, SCHEMATIC_GATE = "xfe.xcore.x2_vgm", "xfe.xcore.x2.vgm"   # M2's gate node
 
 
 class JitterError(RuntimeError):

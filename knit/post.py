@@ -654,6 +654,15 @@ def post_steady(m: Manifest) -> dict[str, float]:
     return {"steady_pulses_max": worst, "hold_current_na": hold_na}
 
 
+def post_leakloop(m: Manifest) -> dict[str, float]:
+    fa, t, _ = tian_loop(m, [])
+    crossings = loop.unity_crossings(fa, t)
+    for pm, fc in crossings:
+        print(f"  unity crossing at {fc * 1e-3:.4g} kHz: phase margin {pm:.2f} deg")
+    pm, _ = min(crossings)
+    return {"pm_deg": pm, "ugf_khz": crossings[-1][1] * 1e-3, "crossings": len(crossings)}
+
+
 # LCOMP HIGH
 # A step's edge is a charge the slow loop cannot catch: HIT may rise, and hold until the rest timer
 # releases the loop, which then takes the current. A run passes when HIT is low at the end and OUT
@@ -693,7 +702,7 @@ def post_leaksteady(m: Manifest) -> dict[str, float]:
 BENCHES = {"inl": post_inl, "fire": post_fire, "chain": post_chain, "baseline": post_baseline,
            "enc": post_enc, "powerup": post_powerup, "loop": post_loop,
            "hold": post_hold, "steady": post_steady, "shunt": post_shunt,
-           "leaksteady": post_leaksteady}
+           "leaksteady": post_leaksteady, "leakloop": post_leakloop}
 
 
 def main(argv: list[str] | None = None) -> int:
