@@ -23,10 +23,12 @@ X_OFF = 0.3                 # V under the rest, where M1 carries ~1e-4 of ID, so
 RAMP = (0.7, 0.35)          # fractions of the peak excursion that bound the ramp's slope
 T0 = 20e-9                  # s, the charge's start in the trim bench's deck
 PULSE_STEP = 4              # every 4th point of the pulse goes into its fit
-SHOLD = 0.01                # V, the width of the model's step in HOLD (shold)
+SHOLD = 0.01                # V, the width of the model's step in its logic pins (shold)
 THOLD = 5e-9                # s, the model's time to pass the hold's charge (thold)
 HELD = 0.99                 # HOLD's level above which M1 counts as cut
 EDGE = 5e-9                 # s, how far HOLD's edges may trail HIT's
+TLOOP = 4e-6                # s, the leakage loop's time constant (crossover ~40 kHz), the model's tl
+LOOP_SHIFT = 2e-3           # V, how far OUT's rest may move once the leakage loop is reset
 
 
 class ModelError(RuntimeError):
@@ -47,6 +49,8 @@ class Params:
     qhold: float = 0.0    # C
     thold: float = THOLD  # s
     shold: float = SHOLD  # V
+    il: float = 0.0       # A, the strip's DC leakage
+    tl: float = TLOOP     # s
 
     def model_line(self, name: str) -> str:
         values = " ".join(f"{k}={v:.6g}" for k, v in asdict(self).items())
@@ -87,6 +91,22 @@ def current_at(i: list[float], x: list[float], level: float) -> float:
         if x[k - 1] < level <= x[k]:
             return i[k - 1] + (i[k] - i[k - 1]) * (level - x[k - 1]) / (x[k] - x[k - 1])
     raise ModelError(f"the DC sweep never takes OUT {1e3 * level:.4g} mV under its rest")
+
+
+def far_current(i: list[float], x: list[float], level: float) -> float:
+    """current_at on the far end's fine DC sweep, less its first point. That point's op starts
+    from the rest's nodes, ~0.15 V away, and can end on ngspice's pseudo-transient; every later
+    one starts from its neighbour. Up to its first crossing of LEVEL, x must rise with the current
+    (within 0.1 mV), so a point off the channel's own curve raises."""
+    if len(i) != len(x) or len(i) < 3:
+        raise ModelError(f"the far end's sweep needs at least 3 points, got {len(i)}")
+    i, x = i[1:], x[1:]
+    for k in range(1, len(x)):
+        if x[k] < x[k - 1] - 1e-4:
+            raise ModelError(f"OUT rises {1e3 * (x[k - 1] - x[k]):.3g} mV at {i[k]:.5g} A in the far end's sweep")
+        if x[k - 1] < level <= x[k]:
+            break
+    return current_at(i, x, level)
 
 
 def crossing(t: list[float], y: list[float], level: float, t_start: float, rising: bool) -> float:
@@ -162,6 +182,16 @@ def hold_level(v_hold: float, vdd: float, width: float = SHOLD) -> float:
     return 0.5 * (1 + math.tanh((v_hold - 0.5 * vdd) / (2 * width)))
 
 
+def rest_drop(idis: float, il: float, a: float, lcomp: bool) -> float:
+    """How far OUT rests under VREST with the leakage IL: 0 with LCOMP high, where the sink takes
+    IL, and a ln(ID/(ID - IL)) with LCOMP low, where M1 carries ID - IL."""
+    if not (idis > 0 and a > 0):
+        raise ModelError(f"no knee with ID = {idis:.4g} A and a = {a:.4g} V")
+    if not 0 <= il < idis:
+        raise ModelError(f"a leakage of {il:.4g} A leaves M1 no rest current out of ID = {idis:.4g} A")
+    return 0.0 if lcomp else a * math.log(idis / (idis - il))
+
+
 def held_knee(x: float, a: float, h: float) -> float:
     """The share of ID that discharges Cf with M1 cut to 1 - H: h + (1 - h) k(x), as in the model."""
     return h + (1 - h) * knee(x, a)
@@ -195,12 +225,15 @@ def charge_current(t: float, q: float, t0: float) -> float:
 
 
 def pulse_response(p: Params, times: list[float], q: float, t0: float,
-                   hold: tuple[list[float], list[float]] | None = None, dt: float = 0.2e-9) -> list[float]:
+                   hold: tuple[list[float], list[float]] | None = None, dt: float = 0.2e-9,
+                   lcomp: bool = True) -> list[float]:
     """OUT of the model's equation at TIMES for charge Q at T0, by explicit Euler steps of DT.
-    HOLD, (times, level 0 to 1), is the hold to drive the model with; none leaves M1 on."""
+    HOLD, (times, level 0 to 1), is the hold to drive the model with; none leaves M1 on. With
+    LCOMP the sink stays at the leakage, as LHOLD holds it through a pulse; without it there is none."""
     steps = int(times[-1] / dt) + 2
     held = resample(hold[0], hold[1], dt, steps) if hold else [0.0] * steps
-    u = w = p.vrest
+    sink = p.il if lcomp else 0.0
+    u = w = p.vrest - rest_drop(p.id, p.il, p.a, lcomp)
     r = 0.0
     out: list[float] = []
     j = 0
@@ -212,7 +245,7 @@ def pulse_response(p: Params, times: list[float], q: float, t0: float,
         h = held[n]
         k = held_knee(p.vrest - w, p.a, h)
         leak = p.qhold * h * (h - r) / p.thold
-        u += dt * (-p.eta * charge_current(now, q, t0) - leak + p.id * k) / p.cf
+        u += dt * (-p.eta * charge_current(now, q, t0) - p.il + sink - leak + p.id * k) / p.cf
         w += dt * (u - w) / p.tau
         r += dt * (h - r) / p.thold
     return out
@@ -285,7 +318,8 @@ def tot_err_pct(model_ns: dict[float, float], transistor_ns: dict[float, float])
 # DECKS
 
 # the Verilog-A module's ports, in its order; VSH is joined to VTOP outside the core
-MODEL_PORTS = ("IN", "INA", "OUT", "VREST", "IDIS", "VTOP", "HOLD", "VBP", "VBPC", "VBN", "VBNC", "VDDA", "VSSA")
+MODEL_PORTS = ("IN", "INA", "OUT", "VREST", "IDIS", "VTOP", "HOLD", "LCOMP", "LHOLD", "POR",
+               "VBP", "VBPC", "VBN", "VBNC", "VDDA", "VSSA")
 
 
 def core_ports(text: str | None = None) -> list[str]:
@@ -319,7 +353,8 @@ def swap_frontend(text: str, frontend: Path) -> str:
 
 
 def knee_frontend(source: str) -> str:
-    """The front end's text with the core's HOLD on VSSA, so M1's switch stays closed."""
+    """The front end's text with the core's HOLD and LCOMP on VSSA, so M1's switch stays closed
+    and the leakage loop, which would take the sweep's current as leakage, is reset."""
     ports = core_ports()
     lines = source.splitlines()
     found = [k for k, ln in enumerate(lines)
@@ -329,14 +364,16 @@ def knee_frontend(source: str) -> str:
     words = lines[found[0]].split()
     if len(words) != len(ports) + 2:
         raise ModelError("the front end's knit_core instance does not match the core's ports")
-    words[1 + ports.index("HOLD")] = words[1 + ports.index("VSSA")]
+    for pin in ("HOLD", "LCOMP"):
+        words[1 + ports.index(pin)] = words[1 + ports.index("VSSA")]
     lines[found[0]] = " ".join(words)
     return "\n".join(lines) + "\n"
 
 
 def knee_deck(header: Path, netlist: Path, code: int, folder: Path) -> str:
-    """The channel of the transistor deck with M1's switch held closed, for the knee's DC sweep:
-    in the channel the hold cuts M1 once HIT rises, and a DC sweep finds no rest past that."""
+    """The channel of the transistor deck with M1's switch held closed and the leakage loop reset,
+    for the knee's DC sweep: in the channel the hold cuts M1 once HIT rises, and a DC sweep finds
+    no rest past that."""
     source = (ROOT / "cells" / "knit_frontend.spice").read_text()
     (folder / "frontend_knee.spice").write_text(knee_frontend(source))
     return swap_frontend(transistor_deck(header, netlist, code), folder / "frontend_knee.spice")
@@ -362,6 +399,51 @@ def model_deck(header: Path, netlist: Path, code: int, folder: Path, params: Par
     hold_wired(source)
     text = swap_frontend(text, folder / "frontend_model.spice")
     return text.rstrip()[:-4] + wrapper + ".end\n"
+
+
+def op_nodesets(lines: list[str]) -> list[str]:
+    """A .nodeset line for every node that ngspice's `print all` lists after an op (LINES),
+    leaving out device-internal nodes and branch currents (names with #)."""
+    found = []
+    for ln in lines:
+        m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", ln)
+        if not m:
+            continue
+        name, value = m.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ModelError(f"the op printed a garbled value: {ln!r}") from None
+        if not math.isfinite(volts):
+            raise ModelError(f"the op printed {ln!r}")
+        if "#" not in name:
+            found.append(f".nodeset v({name})={volts:.9g}")
+    if not found:
+        raise ModelError("the op printed no node voltages")
+    return found
+
+
+def with_rest(folder: Path, text: str, vdd: float, code: int, name: str) -> str:
+    """TEXT with every node set to the rest that an op finds at CODE with no charge.
+    On the channel with the leakage mode ngspice's own op often fails: gmin and source stepping
+    fail, and its pseudo-transient, at its default 100 ns step, ends with HIT high at rest (tt)
+    or stops (ss_cold). At a 10 ns step it reaches the rest, and from its nodes every later op
+    converges at once, which settled() checks."""
+    s = Session(folder, text, vdd, log_name=f"{name}_op")
+    try:
+        out = s.command(f"alterparam code={code}", "alterparam qin=0", "reset", "optran 1 1 1 10n 10u 0",
+                        "op", "print all")
+    finally:
+        s.close()
+    return text.rstrip()[:-4] + "\n".join(op_nodesets(out)) + "\n.end\n"
+
+
+def settled(out: list[str], what: str) -> list[str]:
+    """OUT, an analysis' output, unless its op fell back to ngspice's pseudo-transient, whose end
+    need not be the rest."""
+    if any("Transient op started" in ln for ln in out):
+        raise ModelError(f"the op of {what} did not converge from the rest's nodes")
+    return out
 
 
 def instance_nodes(source: str, cell: str) -> list[str]:
@@ -395,9 +477,9 @@ def shot(s: Session, q_fc: float, code: int, name: str) -> dict[str, list[float]
     past the charge (as the trim bench's ToT)."""
     (s.folder / name).unlink(missing_ok=True)
     stop = 20e-9 + 300e-9 + q_fc * 1e-15 / 30e-9
-    s.transient(q_fc, code, ["set wr_singlescale", "set wr_vecnames",
-                             f"wrdata {name} v(out) v(hit) v(xfe.hold) v(vdda)"],
-                stop=f"{stop * 1e9:.0f}n")
+    settled(s.transient(q_fc, code, ["set wr_singlescale", "set wr_vecnames",
+                                     f"wrdata {name} v(out) v(hit) v(xfe.hold) v(vdda)"],
+                        stop=f"{stop * 1e9:.0f}n"), f"the {q_fc:g} fC shot")
     return waves.read_wrdata(s.folder / name)
 
 
@@ -413,28 +495,35 @@ def tot_ns(s: Session, q_fc: float, code: int, side: str) -> tuple[float, float]
 
 
 def dc_sweep(s: Session, folder: Path, name: str, start: float, stop: float, step: float,
-             vrest: float) -> tuple[list[float], list[float]]:
-    """The bench current into the strip from START to STOP, and x = rest - OUT at each step."""
+             vrest: float, check: bool = True) -> tuple[list[float], list[float]]:
+    """The bench current into the strip from START to STOP, and x = rest - OUT at each step.
+    With CHECK, an op that fell back to the pseudo-transient raises."""
     (folder / name).unlink(missing_ok=True)
-    s.command("set wr_singlescale", "set wr_vecnames", f"dc ix {start:.6g} {stop:.6g} {step:.6g}",
-              f"wrdata {name} v(out)")
+    out = s.command("set wr_singlescale", "set wr_vecnames", f"dc ix {start:.6g} {stop:.6g} {step:.6g}",
+                    f"wrdata {name} v(out)")
+    if check:
+        settled(out, "the DC sweep")
     cols = waves.read_wrdata(folder / name)
     return cols[next(iter(cols))], [vrest - v for v in waves.column_any(cols, "v(out)", "out")]
 
 
 def rest(s: Session, code: int) -> tuple[float, float, float]:
     """(OUT, VTOP, IN) at the operating point with no charge."""
-    out = s.command(f"alterparam code={code}", "alterparam qin=0", "reset", "op",
-                    "let vrest = v(out)", "let vtop = v(xfe.vtop)", "let vin = v(in)",
-                    "print vrest", "print vtop", "print vin")
+    out = settled(s.command(f"alterparam code={code}", "alterparam qin=0", "reset", "op",
+                            "let vrest = v(out)", "let vtop = v(xfe.vtop)", "let vin = v(in)",
+                            "print vrest", "print vtop", "print vin"), "the rest")
     return tuple(s.value(out, n) for n in ("vrest", "vtop", "vin"))
 
 
-def knee_params(k: Session, code: int, folder: Path, vrest: float) -> tuple[float, float, float]:
-    """(ID, a, rms residual) from DC sweeps of the channel with M1's switch closed (KNEE)."""
-    if abs(rest(k, code)[0] - vrest) > 1e-4:
-        raise ModelError("OUT's rest moves when the core's HOLD is tied to VSSA")
-    i_dc, x = dc_sweep(k, folder, "dc.dat", 0.0, DC_STOP, DC_STEP, vrest)
+def knee_params(k: Session, code: int, folder: Path, vrest: float) -> tuple[float, float, float, float]:
+    """(ID, a, rms residual, shift) from DC sweeps of the channel with M1's switch closed and the
+    leakage loop reset (KNEE). ID is M2's current at VREST, OUT's rest with the loop running,
+    which lies SHIFT (V) above the rest of the sweeps."""
+    knee_rest = rest(k, code)[0]
+    shift = vrest - knee_rest
+    if abs(shift) > LOOP_SHIFT:
+        raise ModelError(f"OUT's rest moves {1e3 * shift:.3g} mV once the core's HOLD and LCOMP are tied to VSSA")
+    i_dc, x = dc_sweep(k, folder, "dc.dat", 0.0, DC_STOP, DC_STEP, knee_rest)
     # A DC step where HIT flips can land on a false solution with OUT at the rail, so the far
     # end is looked for only above the last current that holds OUT on the knee.
     near = max(ii for ii, xx in zip(i_dc, x) if xx <= KNEE_FIT[1])
@@ -442,9 +531,18 @@ def knee_params(k: Session, code: int, folder: Path, vrest: float) -> tuple[floa
     if not far:
         raise ModelError(f"the DC sweep to {DC_STOP:g} A does not take OUT {X_OFF:g} V under its rest")
     far = min(far)
-    i_fine, x_fine = dc_sweep(k, folder, "dc_far.dat", near, far, (far - near) / DC_FINE, vrest)
+    i_fine, x_fine = dc_sweep(k, folder, "dc_far.dat", near, far, (far - near) / DC_FINE, knee_rest, check=False)
     pts = [(xx, ii) for xx, ii in zip(x, i_dc) if KNEE_FIT[0] <= xx <= KNEE_FIT[1]]
-    return knee_fit([p[0] for p in pts], [p[1] for p in pts], current_at(i_fine, x_fine, X_OFF))
+    idis, a, rms = knee_fit([p[0] for p in pts], [p[1] for p in pts], far_current(i_fine, x_fine, X_OFF))
+    return rest_current(idis, a, shift), a, rms, shift
+
+
+def rest_current(idis: float, a: float, shift: float) -> float:
+    """M2's current with the leakage loop running and no leakage: M1's current at OUT's rest,
+    SHIFT (V) above the rest where M2 carries IDIS with the loop reset, on that knee."""
+    if not (idis > 0 and a > 0):
+        raise ModelError(f"no knee with ID = {idis:.4g} A and a = {a:.4g} V")
+    return idis * (1 - knee(-shift, a))
 
 
 def levels(cols: dict[str, list[float]]) -> list[float]:
@@ -454,14 +552,14 @@ def levels(cols: dict[str, list[float]]) -> list[float]:
     return [hold_level(h, d) for h, d in zip(hold, vdd)]
 
 
-def block_params(s: Session, code: int, folder: Path, knee: tuple[float, float, float]) -> Params:
+def block_params(s: Session, code: int, folder: Path, knee: tuple[float, float]) -> tuple[Params, float]:
     """Every parameter but the knee's (KNEE, ID and a) from the channel as it is."""
     vrest, vtop, vin = rest(s, code)
     idis, a = knee
 
     # at DC the whole loop gives way past ID, so the floor comes from a charge past clipping
-    out = s.transient(Q_FLOOR, code, ["meas tran vlow min v(out)", "print vlow"],
-                      stop=f"{(20e-9 + Q_FLOOR * 1e-15 / 30e-9) * 1e9:.0f}n")
+    out = settled(s.transient(Q_FLOOR, code, ["meas tran vlow min v(out)", "print vlow"],
+                              stop=f"{(20e-9 + Q_FLOOR * 1e-15 / 30e-9) * 1e9:.0f}n"), "the floor's shot")
     vfloor = s.value(out, "vlow")
 
     # PULSES, EACH FIT DRIVEN BY THE TRANSISTORS' OWN HOLD
@@ -486,12 +584,14 @@ def main() -> int:
         folder, header, netlist, vdd = signoff_env()
         code = trim_tt()
 
-        s = Session(folder, transistor_deck(header, netlist, code), vdd, log_name="transistors")
+        text = with_rest(folder, transistor_deck(header, netlist, code), vdd, code, "transistors")
+        s = Session(folder, text, vdd, log_name="transistors")
         try:
             vrest = rest(s, code)[0]
-            k = Session(folder, knee_deck(header, netlist, code, folder), vdd, log_name="knee")
+            text = with_rest(folder, knee_deck(header, netlist, code, folder), vdd, code, "knee")
+            k = Session(folder, text, vdd, log_name="knee")
             try:
-                idis, a, knee_rms = knee_params(k, code, folder, vrest)
+                idis, a, knee_rms, shift = knee_params(k, code, folder, vrest)
             finally:
                 k.close()
             params, pulse_rms = block_params(s, code, folder, (idis, a))
@@ -499,7 +599,8 @@ def main() -> int:
         finally:
             s.close()
 
-        m = Session(folder, model_deck(header, netlist, code, folder, params), vdd, log_name="model")
+        text = with_rest(folder, model_deck(header, netlist, code, folder, params), vdd, code, "model")
+        m = Session(folder, text, vdd, log_name="model")
         try:
             mo = {q: tot_ns(m, q, code, "model") for q in Q_TEST}
         finally:
@@ -524,6 +625,7 @@ def main() -> int:
     print(f"model_rise_ns = {params.tau * 1e9:.5g}")
     print(f"model_hold_fc = {params.qhold * 1e15:.5g}")
     print(f"model_knee_rms_na = {knee_rms * 1e9:.4g}")
+    print(f"model_loop_shift_mv = {shift * 1e3:.4g}")
     print(f"model_pulse_rms_mv = {pulse_rms * 1e3:.4g}")
     return 0
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from knit import model, spice
+from knit import model, spice, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,6 +73,24 @@ def test_current_at_the_far_end():
         model.current_at(i, x, 0.5)
 
 
+def test_far_current_drops_the_first_point():
+    i = [49.5e-9, 49.6e-9, 49.7e-9, 49.8e-9, 49.9e-9]
+    x = [0.31, 0.12, 0.20, 0.40, 0.45]
+    # the first point, off the curve, is left out: kept, it would be a fall of 0.19 V
+    assert model.far_current(i, x, 0.3) == pytest.approx(49.75e-9)
+    with pytest.raises(model.ModelError):
+        model.far_current([49.4e-9] + i, [0.1] + x, 0.3)
+    # past the level OUT may come back off the rail, as the sweep lands on HIT's other state
+    assert model.far_current(i + [50.0e-9], x + [0.35], 0.3) == pytest.approx(49.75e-9)
+
+
+@pytest.mark.parametrize("x", [[0.1, 0.12, 0.20, 0.15, 0.40], [0.1, 0.12, 0.2], [0.1, 0.12, 0.2, 0.25, 0.28]])
+def test_far_current_bad_sweeps(x):
+    # OUT rising back before the level, too few points, no crossing
+    with pytest.raises(model.ModelError):
+        model.far_current([49.5e-9 + 0.1e-9 * k for k in range(len(x))], x, 0.3)
+
+
 # HOLD
 
 def test_hold_level_about_half_the_supply():
@@ -86,6 +104,46 @@ def test_held_knee_cuts_m1():
     assert model.held_knee(0.01, 0.03, 1.0) == 1.0
     assert model.held_knee(-0.01, 0.03, 1.0) == 1.0
     assert model.held_knee(0.01, 0.03, 0.0) == pytest.approx(model.knee(0.01, 0.03))
+
+
+# LEAKAGE
+
+def test_rest_drop_known_answer():
+    assert model.rest_drop(50e-9, 10e-9, 0.03, lcomp=False) == pytest.approx(0.03 * math.log(1.25))
+    assert model.rest_drop(50e-9, 10e-9, 0.03, lcomp=False) == pytest.approx(6.694e-3, rel=1e-3)
+    assert model.rest_drop(50e-9, 10e-9, 0.03, lcomp=True) == 0.0
+    assert model.rest_drop(50e-9, 0.0, 0.03, lcomp=False) == 0.0
+
+
+@pytest.mark.parametrize("args", [(50e-9, 50e-9, 0.03), (50e-9, 60e-9, 0.03), (50e-9, -1e-9, 0.03),
+                                  (0.0, 0.0, 0.03), (50e-9, 10e-9, 0.0)])
+def test_rest_drop_needs_a_rest_current(args):
+    with pytest.raises(model.ModelError):
+        model.rest_drop(*args, lcomp=False)
+
+
+def test_rest_current_follows_the_shift_in_both_signs():
+    # the running loop's rest 1 mV above the reset one: the knee's tangent, M1 at 1 + 1/30 of ID
+    assert model.rest_current(50e-9, 0.03, 1e-3) == pytest.approx(50e-9 * (1 + 1 / 30))
+    # 1 mV below: the knee itself
+    assert model.rest_current(50e-9, 0.03, -1e-3) == pytest.approx(50e-9 * math.exp(-1 / 30))
+    assert model.rest_current(50e-9, 0.03, 0.0) == 50e-9
+    with pytest.raises(model.ModelError):
+        model.rest_current(50e-9, 0.0, 1e-3)
+
+
+def test_pulse_response_ramp_with_leakage():
+    # held ramp (ID - IL)/Cf with LCOMP low, ID/Cf with the sink; the start is each mode's rest
+    p = model.Params(id=50e-9, cf=125e-15, eta=1.0, a=0.03, tau=1e-9, vrest=0.8, vtop=0.8, vin=0.3,
+                     vfloor=0.2, il=10e-9)
+    t = [0.0, 100e-9, 200e-9]
+    hold = ([0.0, 1e-9, 1.2e-9], [0.0, 0.0, 1.0])
+    low = model.pulse_response(p, t, 0.0, 0.0, hold, lcomp=False)
+    high = model.pulse_response(p, t, 0.0, 0.0, hold, lcomp=True)
+    assert (low[2] - low[1]) / 100e-9 == pytest.approx(40e-9 / 125e-15, rel=1e-3)
+    assert (high[2] - high[1]) / 100e-9 == pytest.approx(50e-9 / 125e-15, rel=1e-3)
+    assert low[0] == pytest.approx(0.8 - 0.03 * math.log(1.25))
+    assert high[0] == 0.8
 
 
 def test_held_width_follows_hit():
@@ -230,24 +288,53 @@ def test_pulse_fit_needs_a_waveform():
 # DECKS
 
 def test_core_ports_from_the_subckt():
-    text = ".subckt knit_core IN INA OUT VREST IDIS VTOP VSH HOLD VBP\n+ VBPC VBN VBNC VDDA VSSA\n.ends\n"
-    assert model.core_ports(text)[6:9] == ["VSH", "HOLD", "VBP"]
-    assert len(model.core_ports(text)) == 14
-    with pytest.raises(model.ModelError):
-        model.core_ports(text.replace(" HOLD", ""))
+    text = (".subckt knit_core IN INA OUT VREST IDIS VTOP VSH HOLD LCOMP LHOLD POR VBP\n"
+            "+ VBPC VBN VBNC VDDA VSSA\n.ends\n")
+    assert model.core_ports(text)[6:12] == ["VSH", "HOLD", "LCOMP", "LHOLD", "POR", "VBP"]
+    assert len(model.core_ports(text)) == 17
+    for pin in (" HOLD", " LCOMP", " LHOLD", " POR"):
+        with pytest.raises(model.ModelError):
+            model.core_ports(text.replace(pin, "", 1))
     with pytest.raises(model.ModelError):
         model.core_ports("* nothing here\n")
 
 
-def test_knee_frontend_ties_only_the_core_hold_to_vssa():
+def test_model_ports_are_the_modules():
+    va = (ROOT / "model" / "knit_core.va").read_text()
+    header = va[va.index("module knit_core_model("):].split(")")[0]
+    assert tuple(header.split("(")[1].replace(" ", "").split(",")) == model.MODEL_PORTS
+
+
+def test_knee_frontend_ties_only_the_core_hold_and_lcomp_to_vssa():
     source = (ROOT / "cells" / "knit_frontend.spice").read_text()
     ports = model.core_ports()
+    tied = [ports.index("HOLD"), ports.index("LCOMP")]
     core = model.instance_nodes(source, "knit_core")
     knee = model.instance_nodes(model.knee_frontend(source), "knit_core")
-    assert knee[ports.index("HOLD")] == core[ports.index("VSSA")]
-    assert [n for k, n in enumerate(knee) if k != ports.index("HOLD")] == \
-        [n for k, n in enumerate(core) if k != ports.index("HOLD")]
+    assert [knee[k] for k in tied] == [core[ports.index("VSSA")]] * 2
+    assert [n for k, n in enumerate(knee) if k not in tied] == [n for k, n in enumerate(core) if k not in tied]
     assert model.instance_nodes(model.knee_frontend(source), "knit_disc") == model.instance_nodes(source, "knit_disc")
+
+
+def test_op_nodesets_known_answer():
+    lines = ["Note: Starting source stepping", "in = 2.852099e-01", "v.xb.xsa.vs#branch = -4.29e-04",
+             "xfe.xcore.x2.vgm = 2.054002e-01", "n.xfe.xcore.x2.xm2.nsg13_lv_nmos#gp = 1.0e-01",
+             " Reference value :  0.00000e+00"]
+    assert model.op_nodesets(lines) == [".nodeset v(in)=0.2852099", ".nodeset v(xfe.xcore.x2.vgm)=0.2054002"]
+
+
+def test_settled_refuses_the_pseudo_transient():
+    out = ["Note: Starting source stepping", "Note: Source stepping completed", "vrest = 8.2e-01"]
+    assert model.settled(out, "the rest") == out
+    with pytest.raises(model.ModelError):
+        model.settled(out + ["Note: Transient op started", "Note: Transient op finished successfully"], "the rest")
+
+
+@pytest.mark.parametrize("lines", [[], ["Note: nothing"], ["in = 2.85e-01", "out = nan"],
+                                   ["in = 2.85e-01", "out = 8.2e-01V"]])
+def test_op_nodesets_bad_inputs(lines):
+    with pytest.raises(model.ModelError):
+        model.op_nodesets(lines)
 
 
 def test_hold_wired_from_the_discriminator():
@@ -284,14 +371,18 @@ def osdi(tmp_path_factory):
     return out
 
 
-def step_deck(osdi: Path, current: str, analysis: str, hold: str = "0", extra: str = "") -> str:
+def step_deck(osdi: Path, current: str, analysis: str, hold: str = "0", extra: str = "",
+              lcomp: str = "0", lhold: str = "0", por: str = "0") -> str:
     return "\n".join([
         "model step",
         ".model km knit_core_model id=50n cf=125f eta=0.95 a=0.03 vrest=0.8 vtop=0.8 vin=0.4"
         f" vfloor=0.2 tau=10n {extra}",
-        "N1 in in out vr idis vtop hold vbp vbpc vbn vbnc vdd 0 km",
+        "N1 in in out vr idis vtop hold lcomp lhold por vbp vbpc vbn vbnc vdd 0 km",
         f"Ii 0 in {current}",
         f"Vh hold 0 {hold}",
+        f"Vl lcomp 0 {lcomp}",
+        f"Vlh lhold 0 {lhold}",
+        f"Vp por 0 {por}",
         "Vd vdd 0 1.2",
         "Rb vr 0 1G", "Rb1 vbp 0 1G", "Rb2 vbpc 0 1G", "Rb3 vbn 0 1G", "Rb4 vbnc 0 1G",
         ".control",
@@ -302,8 +393,8 @@ def step_deck(osdi: Path, current: str, analysis: str, hold: str = "0", extra: s
 
 
 def run_step(osdi: Path, folder: Path, current: str, analysis: str, hold: str = "0",
-             extra: str = "") -> dict[str, float]:
-    log = spice.run(step_deck(osdi, current, analysis, hold, extra), folder, "step", timeout=120)
+             extra: str = "", **pins: str) -> dict[str, float]:
+    log = spice.run(step_deck(osdi, current, analysis, hold, extra, **pins), folder, "step", timeout=120)
     values = {}
     for line in log.splitlines():
         if "=" in line and line.split("=")[0].strip() in ("slope", "below", "above", "vdc", "vlow", "drop", "back"):
@@ -353,3 +444,56 @@ def test_model_passes_the_hold_charge_as_hold_opens(osdi, tmp_path):
                  hold="pwl(0 0 100n 0 100.1n 1.2 400n 1.2 400.1n 0)", extra="id=1e-15 qhold=1.5f")
     assert v["drop"] == pytest.approx(1.5e-15 / 125e-15, rel=0.01)
     assert v["back"] == pytest.approx(0.0, abs=1e-4)
+
+
+# THE COMPILED MODEL WITH LEAKAGE
+
+LEAK = "il=10n"     # against id=50n: ID/(ID - IL) = 1.25, OUT's rest a ln 1.25 = 6.69 mV down with LCOMP low
+
+
+@pytest.mark.parametrize("pins, drop", [({}, 0.03 * math.log(1.25)), ({"lcomp": "1.2"}, 0.0),
+                                        ({"lcomp": "1.2", "por": "1.2"}, 0.03 * math.log(1.25))])
+def test_model_rest_with_leakage(osdi, tmp_path, pins, drop):
+    # LCOMP low, or POR, leaves M1 ID - IL; LCOMP high sinks IL and OUT stays on its rest
+    v = run_step(osdi, tmp_path, "dc 0", "op\nlet vdc = v(out)\nprint vdc", extra=LEAK, **pins)
+    assert 0.8 - v["vdc"] == pytest.approx(drop, abs=3e-5)
+
+
+def held_tot_ns(osdi: Path, folder: Path, q_fc: float, extra: str = "", **pins: str) -> float:
+    """The time from a Q_FC charge's start at 100 ns, with HOLD rising there, until OUT is back
+    5 mV under its rest: the held ToT, whose gain over charge is eta/(ID - IL + S)."""
+    level = q_fc * 1e-15 / 60e-9
+    current = f"pwl(0 0 100n 0 101n {level:.6g} 160n {level:.6g} 161n 0)"
+    name = f"held_{q_fc:g}.dat"
+    run_step(osdi, folder, current,
+             f"tran 0.5n 1.3u 0 0.5n\nset wr_singlescale\nset wr_vecnames\nwrdata {name} v(out)",
+             hold="pwl(0 0 100n 0 100.1n 1.2)", extra=extra, **pins)
+    cols = waves.read_wrdata(folder / name)
+    t, out = cols[next(iter(cols))], cols["v(out)"]
+    rest = out[0]
+    fall = model.crossing(t, out, rest - 5e-3, 100e-9, rising=False)
+    return (model.crossing(t, out, rest - 5e-3, fall, rising=True) - 100e-9) * 1e9
+
+
+def held_gain(osdi: Path, folder: Path, extra: str = "", **pins: str) -> float:
+    return (held_tot_ns(osdi, folder, 40.0, extra, **pins) - held_tot_ns(osdi, folder, 10.0, extra, **pins)) / 30.0
+
+
+def test_model_tot_gain_with_leakage_in_lcomp_low(osdi, tmp_path):
+    base = held_gain(osdi, tmp_path)
+    assert base == pytest.approx(0.95e-15 / 50e-9 * 1e9, rel=5e-3)
+    assert held_gain(osdi, tmp_path, LEAK) / base == pytest.approx(1.25, rel=5e-3)
+
+
+def test_model_tot_gain_with_leakage_in_lcomp_high(osdi, tmp_path):
+    # the sink, set at rest and held by LHOLD from just before the charge, leaves the ToT as it is
+    held = {"lcomp": "1.2", "lhold": "pwl(0 0 99n 0 99.1n 1.2)"}
+    base = held_tot_ns(osdi, tmp_path, 40.0, **held)
+    assert held_tot_ns(osdi, tmp_path, 40.0, LEAK, **held) == pytest.approx(base, rel=1e-4)
+    assert held_gain(osdi, tmp_path, LEAK, **held) == pytest.approx(0.95e-15 / 50e-9 * 1e9, rel=5e-3)
+
+
+def test_model_sink_runs_away_without_lhold(osdi, tmp_path):
+    # unheld, the loop takes OUT's excursion as leakage and adds ~ID/tl to the sink, the ToT shrinks
+    base = held_tot_ns(osdi, tmp_path, 40.0, LEAK, lcomp="1.2", lhold="pwl(0 0 99n 0 99.1n 1.2)")
+    assert held_tot_ns(osdi, tmp_path, 40.0, LEAK, lcomp="1.2") < 0.95 * base
