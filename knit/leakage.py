@@ -3,18 +3,20 @@ from __future__ import annotations
 
 import sys
 
-from knit import waves
 from knit.trim import Session, TrimError, deck, locate_threshold, signoff_env, trim_tt
 
 LEAK_NA = 20.0
 CHARGES = (10.0, 40.0)
 FULL_FC = 50.0
 THRESHOLD_GUESS_FC = 2.0
+THRESHOLD_SPAN = 2   # grid steps about the estimate; the search widens on its own when it misses
 
 # LCOMP LOW'S CROSSING
 # The loop's own sink at zero leakage is the current that, injected with LCOMP low, puts OUT's rest
-# on VTOP. The sweep spans the share's 50 nA both ways.
-SWEEP_NA = (-25.0, 25.0, 0.5)
+# on VTOP. It is found by secant steps on operating points, from +-SPAN_NA, to within TOL_NA.
+SPAN_NA = 10.0
+TOL_NA = 0.02
+STEPS = 12
 
 
 class LeakageError(RuntimeError):
@@ -28,49 +30,64 @@ def shift_pct(with_leak_ns: float, without_ns: float, full_ns: float) -> float:
     return abs(with_leak_ns - without_ns) / full_ns * 100
 
 
-def zero_crossing(x: list[float], y: list[float]) -> float:
-    """The one X at which Y crosses zero, interpolated; none or several raise."""
-    if len(x) != len(y) or len(x) < 2:
-        raise LeakageError("the sweep needs two equal-length vectors of at least two points")
-    found = []
-    for k in range(1, len(x)):
-        a, b = y[k - 1], y[k]
-        if a == 0:
-            found.append(x[k - 1])
-        elif a * b < 0:
-            found.append(x[k - 1] + (x[k] - x[k - 1]) * a / (a - b))
-    if y[-1] == 0:
-        found.append(x[-1])
-    if len(found) != 1:
-        raise LeakageError(f"OUT - VTOP crosses zero {len(found)} times over the sweep")
-    return found[0]
+def full_tot(tot_low: float, tot_high: float, low: float = CHARGES[0], high: float = CHARGES[1],
+             full: float = FULL_FC) -> float:
+    """ToT at FULL fC on the line through the two measured charges (the INL is a few 0.1 %, which
+    moves a 1 % bar by a few 0.001 %)."""
+    if not (high > low and tot_high > tot_low > 0):
+        raise LeakageError(f"ToT must rise with charge: {tot_low} ns at {low} fC, {tot_high} ns at {high} fC")
+    return tot_high + (tot_high - tot_low) * (full - high) / (high - low)
 
 
-def tots(s: Session, code: int, charges: tuple[float, ...]) -> dict[float, float]:
-    return {q: s.tot_ns(q, code) for q in charges}
+def tots(s: Session, code: int) -> dict[float, float]:
+    return {q: s.tot_ns(q, code) for q in CHARGES}
 
 
-def threshold_fc(s: Session, code: int) -> float:
-    thr = locate_threshold(lambda q: s.fires(q, code), THRESHOLD_GUESS_FC)
+def threshold_fc(s: Session, code: int, estimate: float) -> float:
+    thr = locate_threshold(lambda q: s.shot(q, code).fires, estimate, span=THRESHOLD_SPAN)
     if thr.bracket:
         raise LeakageError(f"the threshold at code {code} is not bracketed: {thr.bracket}")
     return thr.fc
 
 
+def secant_root(f, a: float, b: float, tol: float = TOL_NA, steps: int = STEPS) -> float:
+    """A root of F between A and B, where F changes sign, by the Illinois form of regula falsi."""
+    fa, fb = f(a), f(b)
+    if fa * fb > 0:
+        raise LeakageError(f"OUT - VTOP has one sign from {a:g} to {b:g} nA: the crossing is outside")
+    side = 0
+    for _ in range(steps):
+        c = b - fb * (b - a) / (fb - fa)
+        fc = f(c)
+        if abs(b - a) < tol or fc == 0:
+            return c
+        if fc * fb < 0:
+            a, fa = b, fb
+            if side == -1:
+                fa /= 2
+            side = -1
+        else:
+            if side == 1:
+                fa /= 2
+            side = 1
+        b, fb = c, fc
+    if abs(b - a) >= 2 * tol:
+        raise LeakageError(f"the crossing is not found to {tol:g} nA in {steps} steps")
+    return b
+
+
 def sink_na(s: Session) -> float:
     """The loop's sink at zero leakage, from LCOMP low's crossing (positive: the loop adds to M2)."""
-    lo, hi, step = SWEEP_NA
-    name = "sink_sweep.dat"
-    (s.folder / name).unlink(missing_ok=True)
-    s.command("alterparam lcomp=0", "alterparam il=0", "reset", f"dc IL {lo}n {hi}n {step}n",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(out)-v(xfe.vtop)",
-              "alterparam lcomp=1", "reset")
-    cols = waves.read_wrdata(s.folder / name)
-    names = list(cols)
-    if len(names) < 2:
-        raise LeakageError(f"{name} holds no OUT - VTOP column")
-    current = [v * 1e9 for v in cols[names[0]]]
-    return -zero_crossing(current, cols[names[1]])
+    def offset(i_na: float) -> float:
+        out = s.command(f"alterparam il={i_na:.6g}n", "reset", "op", "let off = v(out) - v(xfe.vtop)", "print off")
+        return s.value(out, "off")
+
+    s.command("alterparam lcomp=0")
+    try:
+        crossing = secant_root(offset, -SPAN_NA, SPAN_NA)
+    finally:
+        s.command("alterparam lcomp=1", "alterparam il=0", "reset")
+    return -crossing
 
 
 def main() -> int:
@@ -81,11 +98,11 @@ def main() -> int:
                     extra=(".param il=0", "IL 0 mid dc {il}"))
         s = Session(folder, text, vdd, log_name="leakage")
         try:
-            base = tots(s, code, CHARGES + (FULL_FC,))
-            base_thr = threshold_fc(s, code)
+            base = tots(s, code)
+            base_thr = threshold_fc(s, code, THRESHOLD_GUESS_FC)
             s.command(f"alterparam il={LEAK_NA:g}n")
-            leak = tots(s, code, CHARGES)
-            leak_thr = threshold_fc(s, code)
+            leak = tots(s, code)
+            leak_thr = threshold_fc(s, code, base_thr)
             s.command("alterparam il=0")
             sink = sink_na(s)
         finally:
@@ -93,10 +110,15 @@ def main() -> int:
     except (LeakageError, TrimError, OSError, ValueError) as exc:
         print(f"knit.leakage: {exc}", file=sys.stderr)
         return 1
-    shifts = {q: shift_pct(leak[q], base[q], base[FULL_FC]) for q in CHARGES}
+    try:
+        full = full_tot(base[CHARGES[0]], base[CHARGES[1]])
+    except LeakageError as exc:
+        print(f"knit.leakage: {exc}", file=sys.stderr)
+        return 1
+    shifts = {q: shift_pct(leak[q], base[q], full) for q in CHARGES}
     for q in CHARGES:
         print(f"  {q:g} fC: ToT {base[q]:.2f} ns at 0 nA, {leak[q]:.2f} ns at {LEAK_NA:g} nA, "
-              f"{shifts[q]:.3f} % of ToT({FULL_FC:g} fC) = {base[FULL_FC]:.2f} ns")
+              f"{shifts[q]:.3f} % of ToT({FULL_FC:g} fC) = {full:.2f} ns (on the 10-40 fC line)")
     print(f"  threshold {base_thr:.3f} fC at 0 nA, {leak_thr:.3f} fC at {LEAK_NA:g} nA")
     print(f"  the loop's sink at 0 nA {sink:+.2f} nA (LCOMP low's current for OUT on VTOP)")
     print(f"tot_shift_pct = {max(shifts.values()):.6g}")
