@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract model sweep jitter
+.PHONY: all gmid counter demo test pytest signoff sim trim-nominal clean layout extract model sweep jitter leakcurve
 
 all: gmid counter layout model
 
@@ -47,6 +47,12 @@ sweep: all
 # doc/jitter/; the core's schematic, or EXTRACTED=1 for the drawn core after `make extract`
 jitter:
 	$(PY) -m knit.jitter $(if $(EXTRACTED),--extracted) --jobs $(or $(JOBS),3)
+
+# ToT at 10 and 40 fC and the threshold at TRIM_TT against strip leakage at typical, LCOMP high
+# and low, into doc/leakage/ and doc/figures/leakage.png; the drawn core once `make extract` has
+# built it with the schematic's ports, else the schematic, or SCHEMATIC=1
+leakcurve:
+	$(PY) -m knit.leakcurve $(if $(SCHEMATIC),--schematic) --jobs $(or $(JOBS),3)
 
 build/model/knit_core.osdi: model/knit_core.va
 	mkdir -p build/model
