@@ -59,7 +59,7 @@ def cells(root: Path = ROOT, schematic: bool = False) -> tuple[str, str]:
     if schematic:
         reason = "the schematic was asked for (--schematic)"
     elif not drawn.is_file():
-        reason = "no extracted core in build/extracted (make extract not run in this tree)"
+        reason = "no extracted core in build/extracted (make extract has built none)"
     else:
         want = subckt_ports(schematic_core, "knit_core")
         have = subckt_ports(drawn.read_text(), "knit_core")

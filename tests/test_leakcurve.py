@@ -34,7 +34,7 @@ def tree(tmp_path, extracted=None):
 def test_cells_schematic_without_an_extraction(tmp_path):
     text, source = leakcurve.cells(tree(tmp_path))
     assert ".subckt knit_csa" in text and ".subckt knit_discharge" in text and ".subckt knit_bias" in text
-    assert source.startswith("every block as schematic") and "make extract not run" in source
+    assert source.startswith("every block as schematic") and "make extract has built none" in source
 
 
 def test_cells_extracted_when_its_ports_match(tmp_path):
