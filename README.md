@@ -207,7 +207,7 @@ Make targets:
 | `make model` | build/model/knit_core.osdi from model/knit_core.va (OpenVAF) |
 | `make sweep` | the model in the channel from 1 to 130 fC in 0.5 fC steps at each corner, into doc/sweep/, outside CI (`JOBS=6` took ~40 minutes beside a whole sign-off run) |
 | `make jitter` | the ToT's spread at tt over 20 seeded transients each at 10 and 40 fC, with a white voltage source in the IN-INA joint and a current source at IN with the discharge's density, both sized from .noise, against the enc bench's estimate, into doc/jitter/, outside CI; the core's schematic, or the drawn core with `EXTRACTED=1` (12 minutes with 3 jobs) |
-| `make leakcurve` | ToT at 10 and 40 fC and the threshold at TRIM_TT against 0 to 60 nA of strip leakage at tt, LCOMP high and low, into doc/leakage/ and doc/figures/leakage.png, outside CI; a point where HIT holds high is recorded as held; the drawn core once it is extracted with the schematic's ports, else the schematic, or the schematic with `SCHEMATIC=1` |
+| `make leakcurve` | ToT at 10 and 40 fC and the threshold at TRIM_TT against 0 to 60 nA of strip leakage at tt, LCOMP high and low, into doc/leakage/ and doc/figures/leakage.png, outside CI; a point where HIT holds high is recorded as held; the drawn core once it is extracted with the schematic's ports, else the schematic, or the schematic with `SCHEMATIC=1` (~4 minutes with 3 jobs) |
 | `make counter-tb`, `make counter-reset` | the counter's Icarus benches |
 | `make counter-flow` | the counter through the kit's stock OpenROAD flow, in build/counter_flow/ |
 | `make clean` | removes build/ |
