@@ -159,9 +159,9 @@ def test_enc_deck_is_the_bench_with_the_blocks_in_front(tmp_path):
     assert f".include {tmp_path / 'cells.spice'}" in lines
     assert "$ROOT" not in text and "/cells/knit_core.spice" not in text
     assert "noise v(out, xfe.vthr) VBPL" in text
-    assert "xfe.xcore.x2_vgn2" in text
+    assert "xfe.xcore.x2_vgm" in text
     schematic = jitter.enc_deck(tmp_path / "cells.spice", extracted=False)
-    assert "xfe.xcore.x2_vgn2" not in schematic and "noise v(xfe.xcore.x2.vgn2) VBPL" in schematic
+    assert "xfe.xcore.x2_vgm" not in schematic and "noise v(xfe.xcore.x2.vgm) VBPL" in schematic
 
 
 def test_shot_deck_splits_the_joint(tmp_path):
