@@ -16,6 +16,7 @@ IR 0 mid pwl(0 0 0.3u 0 6.97u {iramp})
 XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
 XL hit vdda 0 knit_hitload
 
+* The 0.5 ns step cap keeps ngspice through the rest timer's slow edges (design note 64).
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,14 +28,14 @@ echo "vdd $&vsup" > manifest.txt
 foreach i 15 30 60
   alterparam istep = {$i}n
   reset
-  tran 0.5n 2.5u 0 1n
+  tran 0.5n 2.5u 0 0.5n
   wrdata step_{$i}.dat v(hit) v(out)
   echo "shot step $i 300e-9 step_{$i}.dat" >> manifest.txt
 end
 alterparam istep = 0
 alterparam iramp = 25n
 reset
-tran 0.5n 6.97u 0 1n
+tran 0.5n 6.97u 0 0.5n
 wrdata ramp.dat v(hit) v(out)
 echo "shot ramp 3.75 300e-9 ramp.dat" >> manifest.txt
 .endc
