@@ -6,10 +6,11 @@ KNIT core bench: open-loop gain of the drawn core at rest, biased by the channel
 .include $ROOT/cells/knit_bias.spice
 .include $ROOT/cells/knit_frontend.spice
 
-* SUPPLY, IREF AND TRIM CODE, NO STRIP
+* SUPPLY, IREF, TRIM CODE AND LCOMP, NO STRIP
 XSA vdda 0 knit_supply v={vdd}
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
+XM lcomp vdda 0 knit_mode lcomp={lcomp}
 
 * FRONT END, AC DRIVE IN THE IN-INA JOINT
 XFE in ina iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend
