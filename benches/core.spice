@@ -7,10 +7,11 @@ KNIT core bench: open-loop gain of the drawn core at rest, biased by the channel
 .include $ROOT/cells/knit_frontend.spice
 
 * SUPPLY, IREF, TRIM CODE AND LCOMP, NO STRIP
+* LCOMP is low: the leakage loop's integrator would hold OUT at the gain's 10 Hz.
 XSA vdda 0 knit_supply v={vdd}
 XI iref 0 knit_iref
 XC d0 d1 d2 d3 d4 d5 vdda 0 knit_code code={trim_tt}
-XM lcomp vdda 0 knit_mode lcomp={lcomp}
+XM lcomp vdda 0 knit_mode lcomp=0
 
 * FRONT END, AC DRIVE IN THE IN-INA JOINT
 XFE in ina iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend

@@ -3,6 +3,11 @@ KNIT loop bench: CSA loop gain at rest (Tian's method), open-loop gain, saturati
 .include $ROOT/cells/knit_core.spice
 .include $ROOT/cells/knit_frontend.spice
 
+* LCOMP LOW
+* The leakage loop, an integrator around OUT, would sit inside this probe's loop and bend its gain to
+* -180 deg at low frequency; it is judged on its own by the leakloop bench, with this loop inside it.
+.param lcomp=0
+
 * BENCH AND CHARGE
 XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={trim_tt}
 XQ mid 0 knit_charge q=50f t0=200n

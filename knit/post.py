@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -654,13 +655,44 @@ def post_steady(m: Manifest) -> dict[str, float]:
     return {"steady_pulses_max": worst, "hold_current_na": hold_na}
 
 
+def integrator_crossings(freq: list[float], t: list[complex]) -> list[tuple[float, float]]:
+    """(phase margin in degrees, frequency in Hz) where |T| crosses 1, for a loop whose gain
+    starts with an integrator's lag (phase near -90 deg): the margin is 180 deg plus T's phase,
+    unwrapped from the lowest frequency. |T| must start above 1 and end below it."""
+    if len(freq) != len(t) or len(freq) < 2:
+        raise PostError("the leakage loop's gain needs two equal-length lists of at least two points")
+    mags = [abs(x) for x in t]
+    if not (mags[0] > 1 > mags[-1]):
+        raise PostError("the sweep has not seen the leakage loop's gain cross 1")
+    ph = loop.unwrap_deg([math.degrees(cmath.phase(x)) for x in t])
+    ph = [p - 360.0 * round(ph[0] / 360.0) for p in ph]
+    out = []
+    for i in range(1, len(freq)):
+        a, b = math.log10(mags[i - 1]), math.log10(mags[i])
+        if (a > 0) == (b > 0):
+            continue
+        frac = a / (a - b)
+        lf = math.log10(freq[i - 1]) + frac * (math.log10(freq[i]) - math.log10(freq[i - 1]))
+        out.append((180.0 + ph[i - 1] + frac * (ph[i] - ph[i - 1]), 10 ** lf))
+    return out
+
+
 def post_leakloop(m: Manifest) -> dict[str, float]:
+    """The leakage loop's margin. An integrating loop starts near -90 deg when its feedback is
+    negative and near +90 deg when it is positive; a start on the positive side is a negative
+    margin."""
     fa, t, _ = tian_loop(m, [])
-    crossings = loop.unity_crossings(fa, t)
+    start = math.degrees(cmath.phase(t[0]))
+    print(f"  loop gain at {fa[0]:g} Hz: {abs(t[0]):.4g}, phase {start:.1f} deg")
+    if start > 0:
+        print("  the loop's feedback is positive")
+        return {"pm_deg": -start, "ugf_khz": 0.0, "crossings": 0, "lf_phase_deg": start}
+    crossings = integrator_crossings(fa, t)
     for pm, fc in crossings:
         print(f"  unity crossing at {fc * 1e-3:.4g} kHz: phase margin {pm:.2f} deg")
     pm, _ = min(crossings)
-    return {"pm_deg": pm, "ugf_khz": crossings[-1][1] * 1e-3, "crossings": len(crossings)}
+    return {"pm_deg": pm, "ugf_khz": crossings[-1][1] * 1e-3, "crossings": len(crossings),
+            "lf_phase_deg": start}
 
 
 # LCOMP HIGH

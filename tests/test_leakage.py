@@ -107,13 +107,13 @@ def test_leaksteady_needs_its_ramp_and_known_sets(tmp_path):
 
 # THE LEAKAGE LOOP
 
-@pytest.mark.parametrize("phases", [(-100, -150, -120), (-150, -120, -100)])
-def test_leakloop_takes_the_worst_crossing(tmp_path, phases):
-    freqs, t = test_loop.three_crossings(phases)
-    test_post.write_tian(tmp_path, freqs, t)
+def test_leakloop_takes_the_worst_crossing_of_a_lagging_loop(tmp_path):
+    # three crossings of test_loop's shape, turned 90 deg back so it starts like an integrator
+    freqs, t = test_loop.three_crossings((-60, -110, -80))
+    test_post.write_tian(tmp_path, freqs, [x * -1j for x in t])
     (tmp_path / "manifest.txt").write_text("ac ac1.dat ac2.dat\n")
     figs = post.post_leakloop(post.read_manifest(tmp_path))
-    assert figs["pm_deg"] == pytest.approx(30, abs=1e-3)
+    assert figs["pm_deg"] == pytest.approx(-20, abs=1e-3)
     assert figs["ugf_khz"] == pytest.approx(10, rel=1e-4)
     assert figs["crossings"] == 3
 
@@ -135,3 +135,31 @@ def test_full_tot_on_the_line():
 def test_full_tot_refuses_a_falling_or_empty_line(low, high):
     with pytest.raises(leakage.LeakageError):
         leakage.full_tot(low, high)
+
+
+def integrator_loop(sign):
+    """T = sign * K / (j f / 1 kHz) / (1 + j f / 2 MHz): an integrating loop crossing near 1 kHz."""
+    freqs = [10 ** (1 + k / 20) for k in range(141)]
+    return freqs, [sign * 1.0 / (1j * f / 1e3) / (1 + 1j * f / 2e6) for f in freqs]
+
+
+def test_leakloop_reads_an_integrating_loop():
+    import tempfile, pathlib
+    with tempfile.TemporaryDirectory() as d:
+        folder = pathlib.Path(d)
+        freqs, t = integrator_loop(1)
+        test_post.write_tian(folder, freqs, t)
+        (folder / "manifest.txt").write_text("ac ac1.dat ac2.dat\n")
+        figs = post.post_leakloop(post.read_manifest(folder))
+        assert figs["pm_deg"] == pytest.approx(90 - 0.0286, abs=0.01)
+        assert figs["ugf_khz"] == pytest.approx(1.0, rel=1e-3)
+        assert figs["lf_phase_deg"] == pytest.approx(-90, abs=0.1)
+
+
+def test_leakloop_with_positive_feedback_has_a_negative_margin(tmp_path):
+    freqs, t = integrator_loop(-1)
+    test_post.write_tian(tmp_path, freqs, t)
+    (tmp_path / "manifest.txt").write_text("ac ac1.dat ac2.dat\n")
+    figs = post.post_leakloop(post.read_manifest(tmp_path))
+    assert figs["pm_deg"] < -80
+    assert figs["lf_phase_deg"] > 80
