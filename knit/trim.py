@@ -313,6 +313,12 @@ def deck(header: Path, netlist: Path, code: int, title: str = "KNIT trim bench: 
         inc.remove(ROOT / "cells" / "knit_core.spice")
     lines = [title]
     lines += [f".include {p}" for p in inc]
+    # a row's `at = {lcomp = 0}` reaches a command as SIGNOFF_LCOMP; this .param comes after the bench's
+    mode = os.environ.get("SIGNOFF_LCOMP")
+    if mode is not None:
+        if mode.strip() not in ("0", "1"):
+            raise TrimError(f"SIGNOFF_LCOMP is {mode!r}, not 0 or 1")
+        lines.append(f".param lcomp={mode.strip()}")
     lines += [
         f".param qin=0 code={code} was=-1",
         "XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={code} was={was}",

@@ -413,3 +413,18 @@ def test_trim_deck_steps_the_code_from_was(tmp_path, monkeypatch):
     netlist.write_text("")
     text = trim.deck(header, netlist, 32)
     assert "was=-1" in text and "was={was}" in text
+
+
+def test_deck_takes_a_rows_lcomp(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* h\n")
+    netlist.write_text("* n\n")
+    monkeypatch.setenv("SIGNOFF_LCOMP", "0")
+    text = trim.deck(header, netlist, 32)
+    assert ".param lcomp=0" in text.splitlines()
+    assert text.index(".param lcomp=0") > text.index("bench.spice")
+    monkeypatch.setenv("SIGNOFF_LCOMP", "low")
+    with pytest.raises(trim.TrimError):
+        trim.deck(header, netlist, 32)
+    monkeypatch.delenv("SIGNOFF_LCOMP")
+    assert ".param lcomp" not in trim.deck(header, netlist, 32)
