@@ -656,9 +656,9 @@ def post_steady(m: Manifest) -> dict[str, float]:
 
 
 def integrator_crossings(freq: list[float], t: list[complex]) -> list[tuple[float, float]]:
-    """(phase margin in degrees, frequency in Hz) where |T| crosses 1, for a loop whose gain
-    starts with an integrator's lag (phase near -90 deg): the margin is 180 deg plus T's phase,
-    unwrapped from the lowest frequency. |T| must start above 1 and end below it."""
+    """(phase margin in degrees, frequency in Hz) where |T| crosses 1, for a negative-feedback
+    loop that may start on an integrator's lag (phase between 0 and -90 deg): the margin is 180 deg
+    plus T's phase, unwrapped from the lowest frequency. |T| must start above 1 and end below it."""
     if len(freq) != len(t) or len(freq) < 2:
         raise PostError("the leakage loop's gain needs two equal-length lists of at least two points")
     mags = [abs(x) for x in t]
@@ -678,9 +678,9 @@ def integrator_crossings(freq: list[float], t: list[complex]) -> list[tuple[floa
 
 
 def post_leakloop(m: Manifest) -> dict[str, float]:
-    """The leakage loop's margin. An integrating loop starts near -90 deg when its feedback is
-    negative and near +90 deg when it is positive; a start on the positive side is a negative
-    margin."""
+    """The leakage loop's margin. Its integrator starts the phase between 0 and -90 deg when the
+    feedback is negative, and between +90 and +180 deg when it is positive; a start on the positive
+    side is a negative margin."""
     fa, t, _ = tian_loop(m, [])
     start = math.degrees(cmath.phase(t[0]))
     print(f"  loop gain at {fa[0]:g} Hz: {abs(t[0]):.4g}, phase {start:.1f} deg")
