@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 shell rm -f manifest.txt
 save hit out vdda
-tran 5n 40u 0 2n
+tran 5n 25u 0 2n
 let vsup = v(vdda)[length(v(vdda)) - 1]
 let v90 = 0.9 * vsup
 meas tran t90 when v(vdda)=$&v90 rise=1

@@ -5,6 +5,12 @@ KNIT trimcodes bench: the threshold at every trim code, channel at rest
 
 .param code=0
 
+* LCOMP LOW
+* The DAC's steps are read from operating points. Where the threshold sits over the rest the
+* channel fires at rest, and with the leakage loop running that state's operating point failed
+* at ss_cold; the loop moves OUT, not the DAC's VTOP - VTHR.
+.param lcomp=0
+
 * BENCH AND FRONT END
 XB in mid 0 vdda iref d0 d1 d2 d3 d4 d5 lcomp knit_bench code={code}
 XFE in in iref d0 d1 d2 d3 d4 d5 lcomp out hit vdda 0 knit_frontend

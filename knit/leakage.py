@@ -3,13 +3,16 @@ from __future__ import annotations
 
 import sys
 
-from knit.trim import Session, TrimError, deck, locate_threshold, signoff_env, trim_tt
+from knit.trim import QMAX_FC, Session, TrimError, deck, locate_threshold, signoff_env, trim_tt
 
 LEAK_NA = 20.0
 CHARGES = (10.0, 40.0)
 FULL_FC = 50.0
 THRESHOLD_GUESS_FC = 2.0
 THRESHOLD_SPAN = 2   # grid steps about the estimate; the search widens on its own when it misses
+THRESHOLD_STEPS = 8  # 8 fC / 2^8: a 0.031 fC grid, an eighth of the 0.25 fC bar
+# ToT is read to ~0.1 ns from the pulse's edges against a 10 ns bar, so 2 ns steps serve
+TOT_TRAN = ("tran 1n {stop} 0 2n", "tran 0.5n {stop} 0 1n", "tran 0.5n {stop} 0 0.5n")
 
 # LCOMP LOW'S CROSSING
 # The loop's own sink at zero leakage is the current that, injected with LCOMP low, puts OUT's rest
@@ -40,11 +43,13 @@ def full_tot(tot_low: float, tot_high: float, low: float = CHARGES[0], high: flo
 
 
 def tots(s: Session, code: int) -> dict[float, float]:
-    return {q: s.tot_ns(q, code) for q in CHARGES}
+    return {q: s.tot_ns(q, code, settings=TOT_TRAN) for q in CHARGES}
 
 
 def threshold_fc(s: Session, code: int, estimate: float) -> float:
-    thr = locate_threshold(lambda q: s.shot(q, code).fires, estimate, span=THRESHOLD_SPAN)
+    grid = QMAX_FC / 2 ** THRESHOLD_STEPS
+    thr = locate_threshold(lambda q: s.shot(q, code).fires, round(estimate / grid) * grid, span=THRESHOLD_SPAN,
+                           steps=THRESHOLD_STEPS)
     if thr.bracket:
         raise LeakageError(f"the threshold at code {code} is not bracketed: {thr.bracket}")
     return thr.fc

@@ -444,7 +444,7 @@ class Session:
         out = self.transient(q_fc, code, ["meas tran hmax max v(hit)", "print hmax"], stop=self.LONG_STOP)
         return self.value(out, "hmax") > 0.5 * self.vdd
 
-    def tot_ns(self, q_fc: float, code: int) -> float:
+    def tot_ns(self, q_fc: float, code: int, settings: tuple[str, ...] = TRAN) -> float:
         """HIT's pulse width for q_fc at CODE, from v(hit) written by wrdata. The transient runs
         300 ns + q/(30 nA) past the charge at 20 ns, because a sample with a weak discharge
         outlasts 100 ns + q/(30 nA) at 10 fC."""
@@ -453,7 +453,7 @@ class Session:
         record.unlink(missing_ok=True)
         stop = 20e-9 + 300e-9 + q_fc * 1e-15 / 30e-9
         self.transient(q_fc, code, ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(hit)"],
-                       stop=f"{stop * 1e9:.0f}n")
+                       stop=f"{stop * 1e9:.0f}n", settings=settings)
         cols = waves.read_wrdata(record)
         t = cols[next(iter(cols))]
         hit = waves.column_any(cols, "v(hit)", "hit")

@@ -38,27 +38,45 @@ hold is armed once OUT has stayed near its rest for ~250 ns with HIT low, so a s
 current that M1 cannot carry gives one held pulse and then a held HIT, never a pulse train.
 Always-on twins of the switch sit in every Mrep and MT unit, so OUT's rest stays on VTOP.
 
+LCOMP selects the mode for a DC-coupled strip. With LCOMP high a slow loop holds OUT's rest on
+VTOP: its amplifier compares OUTS (OUT, joined outside the core) with VTOP and integrates on M2's
+gate, so M2 takes ID plus the strip's leakage, M1 keeps ID at rest and a pulse still discharges
+Cf at ID. The loop's crossover is ~70 kHz, far under M1's rest pole, and LHOLD holds it while the
+discriminator's rest timer runs, through a pulse and OUT's overshoot after it, for at most
+~2.6 us. With LCOMP low M2's gate is back on its filter from IDIS and the channel is the one
+without the loop, whose ToT gain grows as ID/(ID - IL) and whose HIT holds from ~12 nA of
+leakage. LCOMP is a static pin, tied like D0..D5; switching it at rest fires nothing. The sign-off
+judges the locked rows in LCOMP high and runs inl, enc, powerup, power and rest_offset again in
+LCOMP low. At power-up, POR bypasses M2's and VBP's filter resistors, makes the CSA a follower so
+that the strip settles at the input's balance with M1 off, and holds the loop's integrator on
+M2's filter; in its first ~2 us the bias boosts IDIS.
+
 | cell (cells/) | ports | what it is |
 |---|---|---|
-| knit_csa | IN INA OUT VBP VBPC VBN VBNC VDDA VSSA | folded-cascode CSA, Cf, CL, bias-gate filters |
-| knit_discharge | IN OUT VREST IDIS VTOP VSH HOLD VDDA VSSA | M2 (the constant discharge), its reference, M1 with its source switch (open while HOLD is high), Mrep, VG filter, the threshold top MT with its shunt (drain VSH) |
-| knit_core | IN INA OUT VREST IDIS VTOP VSH HOLD VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge, the drawn block (layout/knit_core.py) |
-| knit_disc | INP INN HIT HOLD IDISC VDDA VSSA | discriminator with hysteresis, and the hold: HOLD follows HIT when the hold is armed |
+| knit_csa | IN INA OUT VBP VBPC VBN VBNC POR PORB VDDA VSSA | folded-cascode CSA, Cf, CL, bias-gate filters; POR bypasses VBP's filter and makes the CSA a follower (OUT to IN) |
+| knit_discharge | IN OUT OUTS VREST IDIS VTOP VSH HOLD LCOMP LHOLD POR PORB VDDA VSSA | M2 (the constant discharge) on its gate VGM, its reference, M1 with its source switch (open while HOLD is high), Mrep, VG filter, the threshold top MT with its shunt (drain VSH), and the leakage loop: its sense amplifier (OUTS against VTOP), VGM's cap as its integrator, its control |
+| knit_core | IN INA OUT OUTS VREST IDIS VTOP VSH HOLD LCOMP LHOLD POR VBP VBPC VBN VBNC VDDA VSSA | knit_csa + knit_discharge, the drawn block (layout/knit_core.py) |
+| knit_disc | INP INN HIT HOLD LHOLD POR IDISC VDDA VSSA | discriminator with hysteresis, and the hold: HOLD follows HIT when the hold is armed; LHOLD holds the leakage loop while the rest timer runs, for at most ~2.6 us |
 | knit_trimdac | D0..D5 VTOP VTHR IDAC VDDA VSSA | R_TH, C_TH, binary-weighted mirror steered to VTHR or VTOP |
-| knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR VDDA VSSA | mirrors of IREF, cascode gates, VREST, the threshold top's feed ITOP, and ITHR, a standing 0.4 uA into VTHR |
-| knit_frontend | IN INA IREF D0..D5 OUT HIT VDDA VSSA | the analog blocks joined, with estimated wire loads between them |
-| knit_channel | IN IREF D0..D5 CLK RST_N HIT TOT0..TOT7 VALID VDDA VSSA VDDD VSSD | the top: knit_frontend (INA joined to IN) and knit_counter |
+| knit_bias | IREF VBP VBPC VBN VBNC VREST IDIS IDISC IDAC ITOP ITHR POR VDDA VSSA | mirrors of IREF, cascode gates, VREST, the threshold top's feed ITOP, ITHR, a standing 0.4 uA into VTHR, and the power-on assist: POR for ~5 us from the supply's rise, and a boost of IDIS in its first ~2 us |
+| knit_frontend | IN INA IREF D0..D5 LCOMP OUT HIT VDDA VSSA | the analog blocks joined (OUTS to OUT), with estimated wire loads between them |
+| knit_channel | IN IREF D0..D5 LCOMP CLK RST_N HIT TOT0..TOT7 VALID VDDA VSSA VDDD VSSD | the top: knit_frontend (INA joined to IN) and knit_counter |
 | knit_counter (rtl/knit_counter.sv) | clk rst_n hit tot[7:0] valid | 2-flop synchroniser, saturating 8-bit ToT counter |
 
 The plan's port table ("KNIT architecture: blocks, ports and budgets", section 2) changed in
-three places. knit_csa and knit_core have the extra port INA, so that the loop bench can measure
+four places. knit_csa and knit_core have the extra port INA, so that the loop bench can measure
 the whole CSA loop (doc/design_review.rst, R2-1). knit_discharge, knit_core, knit_trimdac and
 knit_bias have VTOP, ITOP or ITHR, the threshold top of FC-1 and FC-2 and its offset current. knit_frontend is a new level
 that holds the analog blocks once, for the benches that need the channel without its counter.
+The leakage mode (the plan's section 9.2) added LCOMP, LHOLD, POR and OUTS: the plan's bias input
+for the loop is POR, and the loop's hold comes from the discriminator's rest timer.
 
-The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 152 x
-156 um, the discharge sinks in one common-centroid array with dummies, M1 in the middle of one
-PMOS row with Mrep's and MT's units and each unit's series switch in the row above it, MI and MIC interdigitated, the caps above the devices.
+The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 164.5 x
+154.7 um, the discharge sinks in one common-centroid array with dummies, M1 in the middle of one
+PMOS row with Mrep's and MT's units and each unit's series switch in the row above it, MI and MIC
+interdigitated, the leakage loop's pair in common centroid (AABBBBAA, dummies on its common
+source) with its mirrors side by side right of the sink array, its control logic ~40 um from the
+pair, the power-on switches beside the resistors they short, the caps above the devices.
 
 ![knit_core layout](doc/knit_core_layout.png)
 
@@ -86,9 +104,13 @@ every corner.
 | enc | knit_frontend; .noise of OUT, of OUT - VTHR and of M2's gate node over 1 kHz to 1 GHz, ac transfers from IN, M2's gate node and IDIS, transients at 10 and 40 fC | enc_e; jitter_ns and jitter_40_ns (the noise of OUT - VTHR over OUT's slope where stage 1 balances as HIT releases, and in quadrature the discharge's current noise over the ToT), jitter_e, jitter_40_e; discharge_e and discharge_40_e beside the floor sqrt(Q/q); release_slope_ratio (that slope over ID/Cf_eff), the top noise contributors |
 | baseline | knit_frontend; 50 fC | residual_pct (OUT 2 us after the charge, in % of the peak), peak_mv, vthr_move_mv |
 | power | knit_channel with the synthesised counter at 100 MHz; 7 fC, mean over 0.05 to 0.5 us | total_mw, analog_mw, digital_mw, idle and hit currents |
-| loop | knit_frontend with Tian's probe in the IN-INA joint; replicas of four core devices at rest and at the lowest OUT of 50 fC | pm_deg, ugf_mhz, gain_db, loop_gain_lf_db, margin_min_mv |
+| loop | knit_frontend with Tian's probe in the IN-INA joint, LCOMP low (the leakage loop would sit inside this probe's loop); replicas of four core devices at rest and at the lowest OUT of 50 fC | pm_deg, ugf_mhz, gain_db, loop_gain_lf_db, margin_min_mv |
 | shunt | the four blocks at rest with Tian's probe in the VSH-VTOP joint (the threshold top's shunt loop); 20 nA into VTOP for 10 us | pm_deg (the least over every unity crossing), ugf_mhz, loop_gain_lf_db; the shunt current's step_fallback_pct, step_overshoot_pct, step_settle_us (to 1 %) |
-| powerup | knit_frontend; supply and IREF ramped from 0 over 1 us, no charge | settle_us (from the supply at 90% until OUT stays within 1 mV of its final value and HIT stays low) |
+| powerup | knit_frontend; supply, IREF and a strip leakage ILEAK ramped from 0 over TR (1 us, and 100 ns in own rows), no charge | settle_us (from the supply at 90% of its final value until OUT stays within 1 mV of its final value and HIT stays low) |
+| leakage (knit.leakage) | knit_frontend, LCOMP high; 10 and 40 fC and the threshold at TRIM_TT with 0 and 20 nA into the strip; the injected current that puts OUT's rest on VTOP with LCOMP low | tot_shift_pct (in % of ToT(50 fC) on the 10-40 fC line), threshold_shift_fc, sink_trim_na (the loop's sink at 0 nA against ID) |
+| leaksteady | knit_frontend, LCOMP high; steps to 30 and 60 nA into the strip, and a 2 nA/us ramp to 30 nA | lcomp_steps_unsettled (steps that do not end with HIT low and OUT within 1 mV of VTOP), lcomp_step_pulses_max, lcomp_ramp_pulses |
+| lcompswitch | knit_frontend at rest; LCOMP switched up and down through its pin's 1 kOhm, with 0 and 10 nA into the strip | switch_hit_max_v |
+| leakloop | the four blocks at rest, LCOMP high, Tian's probe in the OUT-OUTS joint (the leakage loop, the CSA loop inside it) | pm_deg, ugf_khz, lf_phase_deg |
 | disc | knit_frontend; a slow, large charge (70 nA for 1.2 us) into the strip takes OUT through VTHR down and back on the held ramp | edges, hys_ramp_mv, hys_static_mv, the edges' delays and OUT's slopes |
 | hold | knit_frontend; charges from 2 to 4 fC in 0.25 fC steps; 10 fC alone, and 1.5 us after 50 fC and after 56 fC | near_pulses_max, near_fired, pileup_err_pct, pileup56_err_pct |
 | deadtime (knit.deadtime) | knit_frontend; 10 fC at delays after the release of a 50 fC pulse, on a 10 ns grid, one ngspice process in its pipe | dead_time_ns (the earliest delay whose ToT is within 1% of the ToT alone), inside_err_pct (10 fC 50 ns after the release) |
@@ -97,7 +119,7 @@ every corner.
 | supply | knit_frontend; VDDA steps of +/-20 mV with 10 ns edges, and an ac sweep from VDDA | false_hits, margin_min_mv, psr_max |
 | trim (knit.trim) | knit_frontend, 20 mismatch samples at tt; bisection on charge from an estimate, then a search over the code from the one that the DAC's voltages predict; the DAC's voltages at codes 0 and 63 once the pins have stepped there from TRIM_TT | dev_fc, untrimmed_fc, half_span_fc, chosen_code, code_from_nominal, tot_gain_ns, vth_code0_mv |
 | threshold (knit.threshold) | knit_frontend at TRIM_TT, no mismatch | threshold_fc, rest_offset_mv |
-| core (knit_core.toml) | knit_frontend without the strip, an ac drive in the IN-INA joint | gain_db, rest_offset_mv |
+| core (knit_core.toml) | knit_frontend without the strip, an ac drive in the IN-INA joint, LCOMP low | gain_db, rest_offset_mv |
 | trimcodes | knit_frontend at rest; every trim code from 63 down to 0 | dac_lsb_mv, dac_nonmonotonic_steps, and VTOP - VTHR at each code (codes.txt) |
 | model (knit.model) | knit_frontend on the extracted core; a DC sweep, 100 fC and 25 fC fit the model, then the channel with the model in the core's place at 10 and 40 fC | tot_err_pct, model_tot_gain_ns_per_fc and the fitted parameters (model_id_na, model_cf_ff, model_eta, model_knee_mv, model_rise_ns) |
 | counter_tb | rtl/knit_counter.sv in Icarus against a reference model written apart: random, short, back-to-back and saturating hits, reset during a hit | failures, checks |

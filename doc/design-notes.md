@@ -462,6 +462,89 @@ core, extracted, at ss_cold (2026-12-23), unless a note names another run. A sec
     per-frequency device spectra add up, so the discharge's density (note 48) is built from
     those; the contributor lines, and note 5's shares, are not corrected.
 
+## The leakage-compensated mode (pin LCOMP, PR-3 and R3-3)
+
+With LCOMP high the leakage loop moves M2's gate, VGM, until OUT's rest sits on VTOP: M2 then
+takes ID plus the strip's leakage, and a pulse still discharges Cf at ID. VGM is the integrator's
+cap (XCGM, 2.2 pF); with LCOMP low XSGM puts it on VGN2, and M2 is back on its 120 kHz filter from
+IDIS. The loop starts from the fixed share that the plan describes ("KNIT architecture: blocks,
+ports and budgets", section 9.2), but here the share is all of M2: the loop trims M2 both ways around ID, so no share has to move between two devices and
+LCOMP switches without a step in M2's current. Its sense amplifier is held while the
+discriminator's rest timer runs (LHOLD, from WAIT), so a pulse and OUT's overshoot after it never
+reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never freezes the loop.
+
+58. **The loop left OUT 1.8 mV under VTOP** (op at tt, schematic, first cut). Cause: the sense
+    amplifier's NMOS output mirror drives VGM at ~0.2 V while its diode sits at ~0.3 V, a 5%
+    ratio error; with the ToT gain set by M1's rest current this is a 6% gain error, and the
+    rest_offset row (0.5 mV) would fail. Fix: both NMOS mirror devices self-cascoded like M2:
+    OUT - VTOP -0.11 mV, as with LCOMP low.
+59. **Cutting the amplifier's tail during a pulse let VGM drift 2.5 mV/us** (40 fC at tt: M2 down
+    5% by the end of the pulse, 2 nA). Cause: with no tail current the mirrors' diode nodes decay
+    slowly, and their output devices keep pushing unequal currents into VGM. Fix: the amplifier
+    runs on, and its second gate (SB) moves from OUTS to VTOP while held, so it sees no input:
+    VGM moves under 10 uV over the pulse, and ToT at 10 and 40 fC with LCOMP high matches LCOMP
+    low to 0.1 ns.
+60. **Power-up with a bypass of the VBP, VG and VGN2 filters alone took 15-19 us** (scratch decks
+    on the schematic, 100 ns ramps at tt and ff_hot). Causes, one after the other: (1) IDIS's
+    0.5 uA must charge ~6 pF (its gates and, bypassed, the VGN2 and VGM caps), ~3.3 us at
+    ss_cold; (2) with VG's filter bypassed, VG follows VGR, which starts high and only the Mrep
+    sinks pull down, and M1 pumped the strip from an OUT at the top (IN 77 mV over its rest at
+    ff_hot, removed by ID alone in ~15 us); (3) at POR's end the loop integrated that start-up
+    error and overshot. Fixes: a first phase in which the bias adds ~1 uA to IDIS (BST), so IDIS
+    and the bypassed caps are up in ~1 us and relax to IDIS's own level before POR ends; the CSA
+    a follower while POR is high (XAFB, OUT to IN), so the strip settles at the input's own
+    balance and M1 stays off; the VG and VGT bypass taken out again, because VREST's precharge
+    of VG (note 18) keeps M1 off better; and the rest timer held at its start by POR, so the loop
+    waits out the first pulse-like ramp after POR. 5.8-7.2 us at tt, ss_cold, ff_hot and ss,
+    1.08 V, 85 C, 100 ns and 1 us ramps, both modes (scratch decks, schematic); 7.7 us at tt with
+    20 nA of leakage rising with the supply (powerup bench, schematic). The VG filter keeps its
+    resistor, so the filters did not grow toward the ENC aim in this step.
+61. **The sense amplifier took several us to bias itself at power-up** (32 um2 devices at 15 nA a
+    side: DA, DB and the NMOS mirror's gate still moving 3 us after POR). Fix: 8 um2 devices at
+    ~25 nA a side; the offset's share of the ToT gain spread grows accordingly (reported by the
+    trim bench).
+62. **The operating point stopped converging** (the transient's own op, 'timestep too small', in
+    the threshold, leaksteady and core benches on the schematic; gmin stepping failed in every
+    op and source stepping only sometimes held). Cause: POR's timer node, charged up from VSSA,
+    was held at the rail at DC only by ~0.14 uA; gmin stepping pulls it low, where BST and POR
+    flip and the bias jumps. A latch on the node, 500 iterations and a source-stepping start
+    did not cure it. Fix: the timer runs the other way, its cap to VDDA and a ~0.17 uA sink from
+    VBN pulling it down, so at DC it rests at VSSA, where gmin pulls too, and a switch holds it
+    there once POR has fallen. Every op then converges by gmin stepping at the three corners.
+63. **Switching LCOMP with 10 nA of leakage read a HIT that was never fired.** With LCOMP low
+    and 10 nA, OUT rests 7 mV low, inside the hysteresis band over VTHR, where HIT has two DC
+    states, and the operating point took HIT high. The channel reaches this rest with HIT low, so
+    the bench sets that state as its starting guess.
+64. **With 20 nA of leakage the ToT at ff_hot was 1.35% of ToT(50 fC) long** (leakage bench at
+    ff_hot, schematic; 0.14% at tt, 0.15% at ss_cold). The loop held OUT 0.5 mV under VTOP at
+    20 nA, so M1, and the discharge in a pulse, carried 1.4% less. Cause: M2's gate sits at
+    ~0.12 V at ff_hot and moves +14 mV for 20 nA; the amplifier's NMOS output device there has
+    less than the ~0.15 V that a saturated self-cascode needs at 85 C, and its output
+    conductance asks for that input offset. Scaling the amplifier's currents or mirror ratio does
+    not help (the offset is nUt times the gate's move over the output's Early voltage). Open in
+    signoff/pending with this one attempt; the next step is a follower after the integrator, so
+    the amplifier's output sits at ~0.6 V, with a preset for LCOMP's edges.
+65. **The steady bench stopped on 'timestep too small' at 0.81 us** (LCOMP low, the 15 nA step,
+    tt, schematic), as the rest timer's and LHOLD's timer's slow edges ran together. A rerun of
+    the same deck stopped at the same point. Fix: 0.5 ns steps, as in the hold bench (note 54).
+66. **The CSA's loop bench and the core bench read nonsense with LCOMP high** (the loop's gain
+    started at -180 deg; the core bench's gain fell to 39 dB at ss_cold). Cause: the leakage
+    loop's integrator sits inside both probes' loops and holds OUT at their low frequencies.
+    Fix: both benches run with LCOMP low; the leakage loop has its own bench (leakloop, Tian's
+    probe in the OUT-OUTS joint), with the CSA loop inside it. Their crossovers are ~60 kHz and
+    ~4 MHz apart by a factor of ~60.
+67. **The leakage bench's sweep of its leakage source failed in ngspice's pipe** ('named IL is not
+    in the circuit' after some alterparam and reset steps, whatever the source's name; the same
+    sweep ran in a fresh batch deck). Fix: the loop's sink at zero leakage is found on operating
+    points by regula falsi on the injected current.
+70. **LVS kept the sense pair's dummies** (88 devices against 87). LVS drops a dummy only when
+    its source, drain and gate share one net, and in an ABBA pattern the outer strips are drains.
+    Fix: the pair drawn AABBBBAA with 1 um fingers, so TL is on the outer strips and the dummies
+    are off devices on TL; XLT moved to the mirror row to make room.
+71. **The tail's drain cleared the pair's wiring only by chance** (a larger size trial put XLT's
+    TL strip 0.03 um from a DB strip, DRC M1.b). Fix: it rises to its own short TL segment and
+    joins the pair's TL through Metal3.
+
 ## Model (model/knit_core.va, knit/model.py)
 
 The model is the core's equation on paper, Cf dV/dt = -eta i_in + ID k(x), k(x) = 1 - exp(-x/a)
@@ -519,6 +602,17 @@ straight ramp while HOLD is high, eta and qhold from the charge balances of 25 a
     10 and 40 fC and one white source in the IN-INA joint sized from .noise; its first run gave
     a false HIT before the charge, because the PWL's first point entered the operating point and
     its step reached OUT ~80 times larger; the first point is now 0. Record: doc/jitter/.
+
+68. **The knee's DC sweep saw no knee with LCOMP high** ("the DC sweep to 1e-07 A does not take
+    OUT 0.3 V under its rest"): the leakage loop takes the sweep's current as leakage and holds
+    OUT on VTOP. Fix: the knee deck ties the core's LCOMP low with HOLD, takes the knee from that
+    deck's rest, and moves ID to the running loop's rest on the same knee
+    (model_loop_shift_mv 0.079 / 0.218 / 0.158 mV at tt / ss_cold / ff_hot, schematic).
+69. **The model bench's operating points fell back to ngspice's pseudo-transient** on the first
+    cut of the leakage mode and ended with HIT high at rest. Fix in the bench: one op with a
+    10 ns pseudo-transient step, then a .nodeset of every node from it; a later op that falls
+    back fails the bench. The far-end fine sweep drops its first point, whose op starts 0.15 V
+    away, and requires OUT to fall steadily only up to the 0.3 V crossing.
 
 ## Corner crossings
 
