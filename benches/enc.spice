@@ -89,7 +89,7 @@ alter IPIDIS acmag=0
 
 * TRANSIENTS AT 10 AND 40 FC
 save hit out vdda xfe.xdisc.da xfe.xdisc.db
-tran 0.5n 1.5u 0 1n
+tran 0.5n 1.5u 0 0.5n
 let vsup = v(vdda)[0]
 echo "vdd $&vsup" > manifest.txt
 echo "noise noise2.txt" >> manifest.txt
@@ -102,7 +102,7 @@ wrdata shot_10.dat v(hit) v(out) v(xfe.xdisc.da) v(xfe.xdisc.db)
 echo "shot enc 10 100e-9 shot_10.dat" >> manifest.txt
 alterparam qin = 40
 reset
-tran 0.5n 1.5u 0 1n
+tran 0.5n 1.5u 0 0.5n
 wrdata shot_40.dat v(hit) v(out) v(xfe.xdisc.da) v(xfe.xdisc.db)
 echo "shot enc 40 100e-9 shot_40.dat" >> manifest.txt
 .endc

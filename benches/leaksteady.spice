@@ -26,14 +26,14 @@ echo "vdd $&vsup" > manifest.txt
 foreach i 30 60
   alterparam istep = {$i}n
   reset
-  tran 1n 14u 0 2n
+  tran 1n 14u 0 1n
   wrdata step_{$i}.dat v(hit) v(out) v(xfe.vtop)
   echo "shot step $i 300e-9 step_{$i}.dat" >> manifest.txt
 end
 alterparam istep = 0
 alterparam iramp = 30n
 reset
-tran 1n 16u 0 2n
+tran 1n 16u 0 1n
 wrdata ramp.dat v(hit) v(out) v(xfe.vtop)
 echo "shot ramp 2 300e-9 ramp.dat" >> manifest.txt
 .endc

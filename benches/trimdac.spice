@@ -11,7 +11,9 @@ CS vdda 0 100p
 * STRIP AND IREF
 XS in mid 0 knit_strip
 XI iref 0 knit_iref
-XM lcomp vdda 0 knit_mode lcomp={lcomp}
+* LCOMP low: at code 0 the channel fires at rest, and the leakage loop, released ~2.6 us later,
+* would move OUT and the supply current that the DAC's rows read.
+XM lcomp vdda 0 knit_mode lcomp=0
 
 * FRONT END'S BLOCKS, DISCRIMINATOR ON ITS OWN SUPPLY BRANCH
 * At code 0 the threshold sits on OUT's rest and the discriminator draws its balance current,

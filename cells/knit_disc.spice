@@ -74,7 +74,8 @@ XMPN  PORB POR   VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMPP  PORB POR   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMTN  TMR  WAIT  TMS  VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMTS  TMS  IDISC VSSA VSSA sg13_lv_nmos w=0.3u l=10u       ; ~70 nA, like XMAL
-XCTM  TMR  VSSA cap_cmim w=14u l=14u                     ; ~300 fF
+XCTM  TMR  VSSA cap_cmim w=17u l=17u                     ; ~430 fF: past the counter's 2.55 us
+XMTK  TMR  TOUT  VSSA VSSA sg13_lv_nmos w=0.3u l=1u         ; once timed out, TMR falls at once; weak, so XMTP still resets it
 XMON  TOUT TMR   VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u      ; long, for the slow edge on TMR
 XMOP  TOUT TMR   VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u
 XN7 LHOLD RB  TOUT  VDDA VSSA knit_nor2

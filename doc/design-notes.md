@@ -537,6 +537,19 @@ reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never free
     in the circuit' after some alterparam and reset steps, whatever the source's name; the same
     sweep ran in a fresh batch deck). Fix: the loop's sink at zero leakage is found on operating
     points by regula falsi on the injected current.
+72. **The ToT jitter read 10.5 ns at 10 fC with LCOMP high** (enc bench, tt, clean-clone run of
+    ca2ed1d; 2.5 ns with LCOMP low). The bench's discharge term is M2's own noise through the
+    transimpedance from IN plus the noise on M2's gate through M2's transconductance, both from
+    ac probes and a .noise at rest. With LCOMP high that gate is the leakage loop's integrator:
+    below the loop's ~65 kHz crossover its noise is the loop's correction of OUT, and the
+    probes' transconductance reads 82 uS at 1 kHz against 1.4 uS at 10 MHz, so the term counts
+    the loop, not an independent source. During a pulse the loop is held; a hand estimate of
+    the held integrator's random walk over a 270 ns ToT gives ~40 e-, and the loop's
+    low-frequency noise enters as a per-pulse error of ID. Open: the term with the loop held,
+    as it is during a ToT, and a transient-noise check with LCOMP high.
+73. **LHOLD fell 1.8 us after WAIT rose, not past the counter's 2.55 us** (scratch deck, a
+    30 nA step at tt). Fix: the timer's cap from ~300 to ~430 fF (2.54 us there), and a weak
+    keeper that pulls TMR down once the timer has run out, so its inverter sees one fast edge.
 70. **LVS kept the sense pair's dummies** (88 devices against 87). LVS drops a dummy only when
     its source, drain and gate share one net, and in an ABBA pattern the outer strips are drains.
     Fix: the pair drawn AABBBBAA with 1 um fingers, so TL is on the outer strips and the dummies
