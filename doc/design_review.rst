@@ -216,11 +216,14 @@ bench or log it comes from.
      - Power-up depends on the supply's ramp rate: at ss, 1.08 V, 85 C, wcs, 9.92 us at a 1 us
        ramp, 10.25 us at 300 ns and 10.35 us at 100 ns (limit 10); the bench fixes 1 us.
      - Fails a row at a faster ramp (powerup).
-     - Open, listed in signoff/pending with its figures. The ramp becomes a bench parameter and
-       a power-on assist is planned with the leakage mode, whose loop must start in the same
-       10 us.
-     - The ``powerup`` row at 100 ns and 1 us ramps, and an own row at the hot low-supply
-       crossing, with the leakage mode.
+     - Fixed with the leakage mode. The ramp is a bench parameter and t90 is read from VDDA. A
+       power-on assist (POR, ~5 us) bypasses M2's and VBP's filter resistors, boosts IDIS in its
+       first ~2 us, makes the CSA a follower so the strip settles at the input's balance with M1
+       off, and holds the leakage loop until the first pulse-like ramp after it has passed
+       (design note 60). PU_SUMMARY
+     - Rows ``powerup`` (1 us), ``powerup_ramp`` (100 ns), ``powerup_lcomp_low`` (both ramps,
+       LCOMP low) and ``powerup_hot_low`` (ss, 1.08 V, 85 C, wcs, both ramps and modes); the
+       settling with 20 nA of leakage printed.
    * - R3-4
      - The VTOP shunt (XMSH, XRX, XCX) is a feedback loop with no stability bench; a voltage
        injection at ff_hot showed a peak near 2 MHz and three unity crossings (inconclusive,
@@ -264,10 +267,14 @@ bench or log it comes from.
        sign at zero leakage (sigma ~3.2 nA over mismatch), and a loop started from a discharged
        integrator adds its settling to power-up.
      - Fails rows over mismatch (leakage shifts) and power-up.
-     - Planned for the leakage mode: a fixed share moved out of M2 into the sink, the loop
-       trimming both ways around it.
-     - The leakage rows over 20 mismatch samples with the sink current printed; powerup in
-       both modes.
+     - Fixed, with the share taken as the whole of M2: with LCOMP high the loop drives M2's
+       gate, so M2 itself is the sink and the loop trims it both ways around ID, and LCOMP
+       switches without a step (design notes 58 to 63). The loop starts from M2's filter at
+       power-up and when LCOMP rises. PR3_SUMMARY
+     - Rows ``leak_tot_shift``, ``leak_threshold_shift`` (every corner) and their ``_mc`` rows over
+       20 mismatch samples at tt with ``leak_sink_trim`` printed per sample;
+       ``leak_loop_phase_margin``; ``lcomp_switch``; the powerup rows in both modes; the fault
+       ``lcomp_sense_swapped`` on the leakloop bench.
    * - PR-4
      - The crosstalk aim cannot be met in range (~7 fC reaches B for 50 fC on A), and overload
        on A was not considered (a ghost of tens of fC on B at 200 fC).

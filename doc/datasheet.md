@@ -42,6 +42,7 @@ The IP's top level is knit_channel.
 | IN | analog in | strip input (virtual ground, ~0.2-0.35 V) |
 | IREF | analog | bias reference: 10 uA drawn out of the pin by the chip's reference |
 | D0..D5 | digital in | trim code, static, D0 the LSB |
+| LCOMP | digital in | leakage-compensated mode, static: high for a DC-coupled strip, low for the channel without the leakage loop |
 | CLK | digital in | 100 MHz counter clock |
 | RST_N | digital in | asynchronous active-low reset of the counter |
 | HIT | digital out | discriminator output, high while OUT is below the threshold |
@@ -61,6 +62,9 @@ The IP's top level is knit_channel.
 | charge (holes), linear range | 6 | | 50 | fC |
 | CLK | | 100 | | MHz |
 | trim code | 0 | TRIM_TT = 32 | 63 | |
+| strip leakage into IN, LCOMP high | 0 | | 30 (60 at tt) | nA |
+| strip leakage into IN, LCOMP low | 0 | | ~5 | nA |
+| supply ramp to 90% | 0.1 | | 1 | us |
 
 The process corners that every row holds at are tt (1.2 V, 27 C), ss_cold (ss devices, wcs
 passives, 1.08 V, 0 C) and ff_hot (ff devices, bcs passives, 1.32 V, 85 C).
@@ -144,6 +148,52 @@ current that M1 cannot carry gives one HIT pulse and then a held HIT.
 A 56 fC pulse at ss_cold releases only ~150 ns before a charge 1.5 us behind it, inside the dead
 time, so that row is missed there and at the slow crossings at 1.08 V; it is listed in
 signoff/pending with design note 52's attempts.
+
+### Leakage-compensated mode
+
+A DC-coupled strip's leakage flows into IN. With LCOMP low it is taken from M1's rest current:
+the ToT gain grows as ID/(ID - IL), OUT's rest moves toward the threshold, and from ~12 nA HIT
+holds high. With LCOMP high a slow loop holds OUT's rest on VTOP by moving M2's gate, so M2 takes
+ID plus the leakage and a pulse still discharges Cf at ID. The loop is held while a pulse is
+processed (from OUT leaving its rest until the rest timer runs out) and for at most ~2.6 us,
+so a held HIT never freezes it. Its own offset moves M1's rest current, so the ToT gain spreads
+more over mismatch in LCOMP high than in LCOMP low (11% of the mean, 20 samples at tt, against
+5.6% before the mode), and the trim takes a wider untrimmed spread (0.72 fC sigma). The figures
+are from RUNID, core extracted, others schematic.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ToT at 10 or 40 fC with 20 nA against 0 nA, % of ToT(50 fC) (row leak_tot_shift, <= 1%) | LTS_TT | LTS_SS | LTS_FF (missed) |
+| the same over 20 mismatch samples (row leak_tot_shift_mc) | LTSMC | | |
+| threshold with 20 nA against 0 nA (row leak_threshold_shift, <= 0.25 fC) | LTH_TT | LTH_SS | LTH_FF |
+| the loop's phase margin (row leak_loop_phase_margin, >= 60 deg) | LPM_TT | LPM_SS | LPM_FF |
+| the loop's crossover | LUG_TT | LUG_SS | LUG_FF |
+| steps of 30 and 60 nA that end with HIT low and OUT on VTOP (row leak_steps_settled) | all | all | all |
+| HIT pulses as a current ramps to 30 nA at 2 nA/us (row leak_ramp_pulses, 0) | 0 | 0 | 0 |
+| HIT's highest level as LCOMP switches at rest with 0 and 10 nA (row lcomp_switch) | LSW_TT | LSW_SS | LSW_FF |
+| ENC with 20 nA of leakage and its shot noise | ENCL | | |
+
+A step of current into the strip is a charge that the slow loop cannot catch: HIT rises and
+holds until the rest timer releases the loop, which then takes the current (two HIT pulses at
+most for 30 and 60 nA). The loop's sink at zero leakage spreads SINKSPREAD over the 20 samples,
+well inside M2's range both ways. ToT and threshold against leakage at tt in both modes (knit/leakcurve.py, schematic):
+
+![ToT and threshold against leakage](figures/leakage.png)
+
+### Power-up
+
+From the supply's 90% point until OUT stays within 1 mV of its rest and HIT stays low. A
+power-on assist holds POR high for ~5 us from the supply's rise: it bypasses M2's and VBP's
+filter resistors, makes the CSA a follower so the strip settles at the input's own balance with
+M1 off, and holds the leakage loop on M2's filter; in POR's first ~2 us the bias boosts IDIS.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 us ramp, LCOMP high (row powerup, <= 10 us) | PU_TT | PU_SS | PU_FF |
+| 100 ns ramp, LCOMP high (row powerup_ramp) | PR_TT | PR_SS | PR_FF |
+| 100 ns and 1 us ramps, LCOMP low (row powerup_lcomp_low) | | PL_SS | PL_FF |
+| ss, 1.08 V, 85 C, wcs, both ramps and both modes (row powerup_hot_low) | | PH_SS | |
+| with 20 nA of leakage rising with the supply, LCOMP high (reported) | PLK | | |
 
 ### Threshold and trim
 

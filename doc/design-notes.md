@@ -537,6 +537,13 @@ reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never free
     in the circuit' after some alterparam and reset steps, whatever the source's name; the same
     sweep ran in a fresh batch deck). Fix: the loop's sink at zero leakage is found on operating
     points by regula falsi on the injected current.
+70. **LVS kept the sense pair's dummies** (88 devices against 87). LVS drops a dummy only when
+    its source, drain and gate share one net, and in an ABBA pattern the outer strips are drains.
+    Fix: the pair drawn AABBBBAA with 1 um fingers, so TL is on the outer strips and the dummies
+    are off devices on TL; XLT moved to the mirror row to make room.
+71. **The tail's drain cleared the pair's wiring only by chance** (a larger size trial put XLT's
+    TL strip 0.03 um from a DB strip, DRC M1.b). Fix: it rises to its own short TL segment and
+    joins the pair's TL through Metal3.
 72. **The ToT jitter read 10.5 ns at 10 fC with LCOMP high** (enc bench, tt, clean-clone run of
     ca2ed1d; 2.5 ns with LCOMP low). The bench's discharge term is M2's own noise through the
     transimpedance from IN plus the noise on M2's gate through M2's transconductance, both from
@@ -547,16 +554,17 @@ reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never free
     the held integrator's random walk over a 270 ns ToT gives ~40 e-, and the loop's
     low-frequency noise enters as a per-pulse error of ID. Open: the term with the loop held,
     as it is during a ToT, and a transient-noise check with LCOMP high.
+74. **The trim's reach fell under its goal** (trim_span_sigmas 2.99 against 3, clean-clone run of
+    4dc7284; 3.04 in the run before it). With LCOMP high OUT rests at VTOP plus the loop
+    amplifier's offset, which with 8 um2 devices (note 61) was ~4.5 mV sigma and widened the
+    untrimmed spread from 0.50 to 0.71 fC. Fix: every device of the amplifier at twice its length
+    (16 um2 for the pair and the PMOS mirrors, the NMOS mirrors' lower devices at l = 16 um), the
+    most the core's loop block takes without moving the VGM level (four times the area did not
+    fit): the leakage loop's margin 80-84 deg, power-up 5.8-7.5 us (scratch decks), the core
+    28542 um2 (SIGNOFF PASS on knit_core.toml).
 73. **LHOLD fell 1.8 us after WAIT rose, not past the counter's 2.55 us** (scratch deck, a
     30 nA step at tt). Fix: the timer's cap from ~300 to ~430 fF (2.54 us there), and a weak
     keeper that pulls TMR down once the timer has run out, so its inverter sees one fast edge.
-70. **LVS kept the sense pair's dummies** (88 devices against 87). LVS drops a dummy only when
-    its source, drain and gate share one net, and in an ABBA pattern the outer strips are drains.
-    Fix: the pair drawn AABBBBAA with 1 um fingers, so TL is on the outer strips and the dummies
-    are off devices on TL; XLT moved to the mirror row to make room.
-71. **The tail's drain cleared the pair's wiring only by chance** (a larger size trial put XLT's
-    TL strip 0.03 um from a DB strip, DRC M1.b). Fix: it rises to its own short TL segment and
-    joins the pair's TL through Metal3.
 
 ## Model (model/knit_core.va, knit/model.py)
 
@@ -705,10 +713,9 @@ names another run.
 
 - **Open-loop gain ~61.1 dB at ss_cold** (limit 60). Lifting VREST for the hot low-supply
   crossings (note 22) left the PMOS cascode ~25 mV of margin at rest at 0 C.
-- **Power-up ~9.4 us at ss_cold** (limit 10), and 9.93 us at the crossing ss, 1.08 V, 85 C, wcs.
-  The VBP filter and VBR's precharge (note 18) set it.
-- **The rest's offset from VTOP ~0.31 mV at ss_cold** (limit 0.5). X sits ~56 mV above IN there,
-  and the sink moves 1% per 100 mV of drain.
+- **The rest's offset from VTOP ~0.37 mV at ff_hot with LCOMP high** (limit 0.5), the loop
+  amplifier's own offset with its NMOS output at M2's low gate (note 64); ~0.30 mV at ss_cold with
+  LCOMP low, where X sits ~56 mV above IN and the sink moves 1% per 100 mV of drain.
 - **The threshold at TRIM_TT 1.51 fC at the crossing ss, 1.08 V, 0 C, bcs** (limit 1.5; the
   crossing table with the hold).
 - **The NMOS cascode and load at the lowest OUT of 50 fC, 4.7 and 6.4 mV at ff, 1.08 V, 85 C,
@@ -716,10 +723,15 @@ names another run.
 - **M2's self-cascode at ff_hot:** IN sits at 0.21 V, and the pair's cascode is ~26 mV under its
   vdsat there (a scratch deck of the threshold top's review). MT's sink is in the same state, so
   the two still match, but ToT gain would move if IN fell further.
-- **ToT-gain spread ~5.6% sigma over mean** between channels (trim bench, 20 samples; 7.3% before
-  the hold), mostly M2's
-  one unit (4 um2) against its ten-unit reference. Per-channel gain calibration needs it; M2 at
-  four times its area would halve it.
+- **ToT-gain spread ~11% sigma over mean** between channels with LCOMP high (trim bench, 20
+  samples; 5.6% with the landed channel, which had no loop). With the loop, the discharge is M1's
+  rest current at OUT = VTOP plus the loop amplifier's offset, so M1's and MT's mismatch and that
+  offset (16 um2 a side, note 74) set it. Per-channel gain calibration needs it; four times the
+  area again would halve the offset's part, but does not fit the core's loop block as drawn.
+- **The trim's reach over the untrimmed spread** (goal trim_span_sigmas 3; 4.2 with the landed
+  channel): the loop amplifier's offset widens the untrimmed spread (note 74).
+- **Pile-up ~0.7% at ff_hot with LCOMP high** (rows pileup and pileup_56, limit 1%; 0.36% with
+  the landed channel).
 - **The 50 fC step is ~0.3 V, not Q/Cf = 0.40 V:** part is shared with the strip at this loop
   gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it turns
   off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
