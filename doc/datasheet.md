@@ -157,8 +157,8 @@ holds high. With LCOMP high a slow loop holds OUT's rest on VTOP by moving M2's 
 ID plus the leakage and a pulse still discharges Cf at ID. The loop is held while a pulse is
 processed (from OUT leaving its rest until the rest timer runs out) and for at most ~2.6 us,
 so a held HIT never freezes it. Its own offset moves M1's rest current, so the ToT gain spreads
-more over mismatch in LCOMP high than in LCOMP low (11% of the mean, 20 samples at tt, against
-5.6% before the mode), and the trim takes a wider untrimmed spread (0.72 fC sigma). The figures
+more over mismatch in LCOMP high than in LCOMP low (GAINSPREAD of the mean, 20 samples at tt, against
+5.6% before the mode), and the trim takes a wider untrimmed spread (UNTRIMSIG sigma). The figures
 are from RUNID, core extracted, others schematic.
 
 | figure | tt | ss_cold | ff_hot |

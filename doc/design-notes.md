@@ -554,6 +554,9 @@ reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never free
     the held integrator's random walk over a 270 ns ToT gives ~40 e-, and the loop's
     low-frequency noise enters as a per-pulse error of ID. Open: the term with the loop held,
     as it is during a ToT, and a transient-noise check with LCOMP high.
+73. **LHOLD fell 1.8 us after WAIT rose, not past the counter's 2.55 us** (scratch deck, a
+    30 nA step at tt). Fix: the timer's cap from ~300 to ~430 fF (2.54 us there), and a weak
+    keeper that pulls TMR down once the timer has run out, so its inverter sees one fast edge.
 74. **The trim's reach fell under its goal** (trim_span_sigmas 2.99 against 3, clean-clone run of
     4dc7284; 3.04 in the run before it). With LCOMP high OUT rests at VTOP plus the loop
     amplifier's offset, which with 8 um2 devices (note 61) was ~4.5 mV sigma and widened the
@@ -562,9 +565,6 @@ reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never free
     most the core's loop block takes without moving the VGM level (four times the area did not
     fit): the leakage loop's margin 80-84 deg, power-up 5.8-7.5 us (scratch decks), the core
     28542 um2 (SIGNOFF PASS on knit_core.toml).
-73. **LHOLD fell 1.8 us after WAIT rose, not past the counter's 2.55 us** (scratch deck, a
-    30 nA step at tt). Fix: the timer's cap from ~300 to ~430 fF (2.54 us there), and a weak
-    keeper that pulls TMR down once the timer has run out, so its inverter sees one fast edge.
 
 ## Model (model/knit_core.va, knit/model.py)
 
