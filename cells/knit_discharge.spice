@@ -39,16 +39,16 @@ XCGM  VGM VSSA cap_cmim w=38u l=38u
 * VGM rises while OUT sits under VTOP. Held, the pair's second gate SB sits on VTOP, so the
 * integrator stops with every current of the amplifier still flowing. OUTS is OUT, joined outside
 * the core, so a probe can break the loop there.
-XLA   DA VTOP TL VSSA sg13_lv_nmos w=4u l=4u        ; 16 um2 a side: the offset is a gain error of Vos / 31 mV, and the trim takes it
-XLB   DB SB TL VSSA sg13_lv_nmos w=4u l=4u
+XLA   DA VTOP TL VSSA sg13_lv_nmos w=4u l=2u        ; 8 um2 a side: the offset is a gain error of Vos / 31 mV
+XLB   DB SB TL VSSA sg13_lv_nmos w=4u l=2u
 XLT   TL VGN2 VSSA VSSA sg13_lv_nmos w=1u l=4u       ; ~50 nA: ~45 kHz crossover at ID
-XLPA  DA DA VDDA VDDA sg13_lv_pmos w=2u l=8u
-XLPO  VGM DA VDDA VDDA sg13_lv_pmos w=2u l=8u
-XLPB  DB DB VDDA VDDA sg13_lv_pmos w=2u l=8u
-XLPC  DN DB VDDA VDDA sg13_lv_pmos w=2u l=8u
-XLNM  NM DN VSSA VSSA sg13_lv_nmos w=1u l=16u
+XLPA  DA DA VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLPO  VGM DA VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLPB  DB DB VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLPC  DN DB VDDA VDDA sg13_lv_pmos w=2u l=4u
+XLNM  NM DN VSSA VSSA sg13_lv_nmos w=1u l=8u
 XLNMC DN DN NM VSSA sg13_lv_nmos w=5u l=1u
-XLNO  NO DN VSSA VSSA sg13_lv_nmos w=1u l=16u
+XLNO  NO DN VSSA VSSA sg13_lv_nmos w=1u l=8u
 XLNOC VGM DN NO VSSA sg13_lv_nmos w=5u l=1u       ; self-cascodes, so VGM's low drain leaves no offset
 XSBO  SB ENB OUTS VDDA sg13_lv_pmos w=0.6u l=0.13u
 XSBT  SB EN VTOP VDDA sg13_lv_pmos w=0.6u l=0.13u

@@ -41,9 +41,9 @@ TAB_W = 1.64
 # LEAKAGE LOOP, ITS CONTROL AND THE POWER-ON ASSIST: (w, l) IN UM, AS IN THE SCHEMATIC
 # Devices drawn as fingers of one PCell must keep one size; the script stops otherwise.
 LOOP_SIZES = {
-    'XLA': (4, 4), 'XLB': (4, 4), 'XLT': (1, 4),
-    'XLPA': (2, 8), 'XLPO': (2, 8), 'XLPB': (2, 8), 'XLPC': (2, 8),
-    'XLNM': (1, 16), 'XLNO': (1, 16), 'XLNMC': (5, 1), 'XLNOC': (5, 1),
+    'XLA': (4, 2), 'XLB': (4, 2), 'XLT': (1, 4),
+    'XLPA': (2, 4), 'XLPO': (2, 4), 'XLPB': (2, 4), 'XLPC': (2, 4),
+    'XLNM': (1, 8), 'XLNO': (1, 8), 'XLNMC': (5, 1), 'XLNOC': (5, 1),
     'XSBO': (0.6, 0.13), 'XSBT': (0.6, 0.13), 'XSGM': (0.3, 0.13),
     'XIPN': (0.3, 0.13), 'XIPP': (0.6, 0.13),
     'XRSN1': (0.3, 0.13), 'XRSN2': (0.3, 0.13), 'XRSP1': (0.6, 0.13), 'XRSP2': (0.6, 0.13),
