@@ -220,7 +220,7 @@ bench or log it comes from.
        power-on assist (POR, ~5 us) bypasses M2's and VBP's filter resistors, boosts IDIS in its
        first ~2 us, makes the CSA a follower so the strip settles at the input's balance with M1
        off, and holds the leakage loop until the first pulse-like ramp after it has passed
-       (design note 60). PU_SUMMARY
+       (design note 60). Power-up 5.91 to 6.9 us over the corners, both ramps and both modes, and at the hot low-supply crossing (the clean-clone run of 4dc7284).
      - Rows ``powerup`` (1 us), ``powerup_ramp`` (100 ns), ``powerup_lcomp_low`` (both ramps,
        LCOMP low) and ``powerup_hot_low`` (ss, 1.08 V, 85 C, wcs, both ramps and modes); the
        settling with 20 nA of leakage printed.
@@ -270,7 +270,7 @@ bench or log it comes from.
      - Fixed, with the share taken as the whole of M2: with LCOMP high the loop drives M2's
        gate, so M2 itself is the sink and the loop trims it both ways around ID, and LCOMP
        switches without a step (design notes 58 to 63). The loop starts from M2's filter at
-       power-up and when LCOMP rises. PR3_SUMMARY
+       power-up and when LCOMP rises. ToT with 20 nA against 0 nA 0.267% / 0.332% / 1.39% of ToT(50 fC), the threshold 0 fC / 0.031 fC / 0.12 fC, over 20 samples at tt 0.041 to 1.4% (1 of 20 over 1%), the loop's sink at 0 nA from -5.1 to 6.7 nA, its margin 84.4 deg / 84.9 deg / 87.2 deg (the clean-clone run of 4dc7284); the ff_hot and one-sample misses are open in signoff/pending (design note 64).
      - Rows ``leak_tot_shift``, ``leak_threshold_shift`` (every corner) and their ``_mc`` rows over
        20 mismatch samples at tt with ``leak_sink_trim`` printed per sample;
        ``leak_loop_phase_margin``; ``lcomp_switch``; the powerup rows in both modes; the fault

@@ -132,67 +132,77 @@ mismatch sample holds for the whole search.
 
 ## Results
 
-Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit ff1322d
-(2026-12-23, an empty HOME, 20.5 minutes on 8 cores with nothing else running), whose `make test`
-runs `signoff run` on every configuration. signoff/knit.toml ended in SIGNOFF OPEN: every row
-was met but pileup_56 at ss_cold, which stands in signoff/pending, and the three planted faults
-were caught; signoff/knit_core.toml ended in SIGNOFF PASS (zero DRC errors, an LVS match,
-core_gain met at every corner, its layout fault caught). The drawn core is simulated as extracted
-in every bench (knit_core, from build/layout/knit_core.gds); the discriminator, DAC, bias and the
-counter's cells are schematics with estimated wire loads; the model rows come from
-model/knit_core.va fitted to the extracted core. The jitter rows are estimates from .noise.
+Every figure below comes from one whole run, `bash .ci/run` on a clean clone of commit 4dc7284
+(2026-12-23, an empty HOME, 34.3 minutes on 8 cores with nothing else running), whose `make test`
+runs `signoff run` on every configuration. signoff/knit.toml ended in SIGNOFF FAIL, on the lock's goal trim_span_sigmas alone (2.99
+against 3), which now stands in signoff/pending with the rows that failed there (pileup_56 at
+ss_cold; leak_tot_shift at ff_hot and one of its 20 mismatch samples; the two jitter rows, whose
+discharge term is not valid with the leakage loop running), and the four planted faults were caught; signoff/knit_core.toml ended in SIGNOFF PASS
+(zero DRC errors, an LVS match, core_gain met at every corner, its layout fault caught). Rows run
+with LCOMP high unless they name LCOMP low. The drawn core is simulated as extracted in every bench
+(knit_core, from build/layout/knit_core.gds); the discriminator, DAC, bias and the counter's cells
+are schematics with estimated wire loads; the model rows come from model/knit_core.va fitted to the
+extracted core. The jitter rows are estimates from .noise.
 `signoff sim signoff/knit.toml BENCH --corner C` repeats one bench.
 
 | row (limit) | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.833 | 0.456 | 0.677 |
-| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.338 | 0.273 | 0.462 |
-| inl_10_40, stretch (<= 0.5 %) | inl | 0.114 | 0.0922 | 0.171 |
+| function_tt, function: code against analog ToT at 6, 25, 50 fC (<= 1 LSB) | chain | 0.403 | 0.356 | 0.544 |
+| inl: ToT INL 6-50 fC (<= 1.5 %) | inl | 0.311 | 0.276 | 0.475 |
+| inl_10_40, stretch (<= 0.5 %) | inl | 0.101 | 0.0918 | 0.174 |
 | fire_unsaturated: top slope ratio (>= 0.9) | fire | 1.08 | 1.07 | 1.09 |
-| enc (<= 1200 e-) | enc | 922.5 | 835 | 1117 |
-| baseline: residual at 2 us (<= 1 %) | baseline | 0.0326 | 0.039 | 0.027 |
-| loop_phase_margin (>= 60 deg) | loop | 70 | 72.5 | 66.7 |
-| loop_gain (>= 60 dB) | loop | 62 | 61.1 | 62.6 |
-| powerup (<= 10 us) | powerup | 8.02 | 9.41 | 6.9 |
-| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 12 | 8.82 | 15.8 |
-| loop_margin_hot_low (own, DR-1): the same at 1.08 V, 85 C (> 0 mV) | loop | - | 10.1 | 4.7 |
-| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 106.6 | 105.2 | 104.9 |
+| enc (<= 1200 e-) | enc | 944.4 | 855.6 | 1143 |
+| baseline: residual at 2 us (<= 1 %) | baseline | 0.0598 | 0.0602 | 0.0958 |
+| loop_phase_margin (>= 60 deg), LCOMP low | loop | 70.3 | 72.8 | 66.9 |
+| loop_gain (>= 60 dB), LCOMP low | loop | 62 | 61.1 | 62.7 |
+| powerup (<= 10 us), 1 us ramp | powerup | 5.98 | 5.91 | 5.99 |
+| loop_margin (own, DR-1): least Vds - Vdsat (> 0 mV) | loop | 12 | 8.88 | 15.9 |
+| loop_whole (own, R2-1): loop gain at 10 Hz (>= 60 dB) | loop | 106.6 | 105.2 | 104.8 |
 | disc_edges (own, DR-7, FC-5): a slow, large charge (= 2) | disc | 2 | 2 | 2 |
 | false_hits (own, FC-1): no charge, VDDA +/-20 mV steps (0) | supply | 0 | 0 | 0 |
-| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.167 | 0.127 | 0.232 |
-| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.0963 | 0.299 | 0.126 |
-| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 1.96 | 2.07 | 1.77 |
-| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.522 | 0.424 | 0.608 |
-| tot_jitter (own, R3-1, R4-3): ToT jitter at 10 fC, an estimate from .noise (<= 4 ns; aim 3 ns at tt) | enc | 2.35 | 2.49 | 2.38 |
-| tot_jitter_40 (own, R4-3): the same at 40 fC (<= 4 ns) | enc | 2.79 | 3.03 | 2.67 |
-| tot_jitter_charge (reported), at 10 fC in e- | enc | 731.1 | 689.5 | 833.1 |
-| discharge_charge (reported): the discharge's own noise over the ToT at 10 fC, e- (floor 250) | enc | 281.3 | 276.7 | 290.6 |
-| discharge_charge_40 (reported): the same at 40 fC, e- (floor 500) | enc | 567.7 | 570 | 564.5 |
+| supply_transfer (reported, FC-1; aim 0.2 V/V) | supply | 0.167 | 0.126 | 0.233 |
+| rest_offset (own, FC-2): OUT's rest from VTOP (<= 0.5 mV) | threshold | 0.011 | 0.0217 | 0.369 |
+| rest_offset_lcomp_low (own): the same with LCOMP low | threshold | 0.0962 | 0.299 | 0.125 |
+| threshold_held (own, FC-2): threshold at TRIM_TT (1.5-2.5 fC; aim 1.7-2.3) | threshold | 2.02 | 2.2 | 1.88 |
+| vthr_move (own, FC-4): VTHR during a 50 fC pulse (<= 1 mV) | baseline | 0.818 | 0.708 | 0.898 |
+| tot_jitter (own, R3-1, R4-3): ToT jitter at 10 fC, an estimate from .noise (<= 4 ns; aim 3 ns at tt) | enc | 10.5 | 10.7 | 5.18 |
+| tot_jitter_40 (own, R4-3): the same at 40 fC (<= 4 ns) | enc | 33.8 | 35.2 | 14.5 |
 | near_threshold (own, R3-1): HIT pulses for 2 to 4 fC in 0.25 fC steps (<= 1) | hold | 1 | 1 | 1 |
-| pileup (own, PR-1, R4-1): 10 fC 1.5 us after 50 fC, ToT against alone (<= 1 %) | hold | 0.306 | 0.204 | 0.36 |
-| pileup_56 (own, R4-1): the same after 56 fC (<= 1 %) | hold | 0.0453 | 30.3 | 0.253 |
-| pileup_hot_low (own, R4-2): pileup at ss, 1.08 V, 85 C, wcs (<= 1 %) | hold | - | 0.26 | - |
-| dead_time (reported, R4-1; aim 150 ns) | deadtime | 190 | 220 | 170 |
-| dead_time_hit (reported, R4-1): 10 fC 50 ns after the release, ToT error (%) | deadtime | 22.3 | 21.8 | 26.9 |
-| steady_current (own, PR-1): complete HIT pulses before HIT holds (<= 1) | steady | 1 | 1 | 1 |
-| hold_current (reported, R3-1): DC current at which HIT first holds (nA) | steady | 12.3 | 12 | 11.5 |
-| shunt_phase_margin (own, R3-4): VTOP shunt loop (>= 60 deg) | shunt | 83.2 | 80.8 | 83.7 |
-| shunt_ringing (own, R3-4): fall back after a 20 nA step (<= 10 %) | shunt | 0.00271 | 0.00259 | 0.00157 |
-| shunt_crossover (reported, MHz) | shunt | 1.08 | 1.32 | 0.815 |
-| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.22 | 0.803 | 2.11 |
+| pileup (own, PR-1, R4-1): 10 fC 1.5 us after 50 fC, ToT against alone (<= 1 %) | hold | 0.0156 | 0.0484 | 0.715 |
+| pileup_56 (own, R4-1): the same after 56 fC (<= 1 %) | hold | 0.258 | 30.5 | 0.689 |
+| dead_time (reported, R4-1; aim 150 ns) | deadtime | 190.0 | 220.0 | 170.0 |
+| steady_current (own, PR-1), LCOMP low: complete HIT pulses before HIT holds (<= 1) | steady | 1 | 1 | 1 |
+| hold_current (reported, R3-1), LCOMP low: DC current at which HIT first holds (nA) | steady | 12.3 | 12 | 11.6 |
+| shunt_phase_margin (own, R3-4): VTOP shunt loop (>= 60 deg) | shunt | 83 | 80.7 | 83.5 |
+| model: the model's ToT at 10 and 40 fC against the transistors (<= 3 %) | model | 1.88 | 1.49 | 2.72 |
 | power, tt (<= 1.2 mW) | power | 0.553 | - | - |
-| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 20 | - | - |
+| tot_gain (own, with the circuit fault): the model's ToT gain at tt (19-21 ns/fC) | model | 19.9 | - | - |
+| leak_tot_shift (own, PR-3): ToT at 10/40 fC, 20 nA against 0 nA, % of ToT(50 fC) (<= 1 %) | leakage | 0.267 | 0.332 | 1.39 |
+| leak_threshold_shift (own, PR-3): threshold, 20 nA against 0 nA (<= 0.25 fC) | leakage | 0 | 0.0312 | 0.125 |
+| leak_loop_phase_margin (own, PR-3): the leakage loop (>= 60 deg) | leakloop | 84.4 | 84.9 | 87.2 |
+| leak_loop_crossover (reported, kHz) | leakloop | 67.8 | 59.6 | 68.1 |
+| leak_steps_settled (own, PR-1): 30 and 60 nA steps not ending on VTOP (0) | leaksteady | 0 | 0 | 0 |
+| leak_ramp_pulses (own, PR-1): HIT pulses on a 2 nA/us ramp to 30 nA (0) | leaksteady | 0 | 0 | 0 |
+| lcomp_switch (own, PR-3): HIT's highest level as LCOMP switches at rest (<= 0.1 V) | lcompswitch | 0.0017 | 0.00125 | 0.00214 |
+| powerup_ramp (own, R3-3): 100 ns ramp (<= 10 us) | powerup | 6.34 | 6.23 | 6.43 |
+| inl_lcomp_low (own): inl with LCOMP low (<= 1.5 %) | inl | 0.329 | - | 0.457 |
+| enc_lcomp_low (own): enc with LCOMP low (<= 1200 e-) | enc | 926.7 | - | 1122 |
 
-The trim over 20 fixed-seed mismatch samples at tt: every sample trimmed to 1.961-2.039 fC (row
-trim, within 0.25 fC), untrimmed 0.91-2.65 fC (sigma 0.50 fC), the least reach 2.09 fC (goal
-trim_span_sigmas 4.2), the DAC's VTOP - VTHR at code 0 -2.84 to -2.36 mV, the ToT-gain spread
-5.6%. The rows the table does not print, each met at every corner: fire_missed and
-fire_monotonic (0), trimdac_vtop, trimdac_supply, trim_monotonic, trim_tt_mid and
-trim_tt_current, and the counter's bench, reset and flow rows.
+The trim over 20 fixed-seed mismatch samples at tt, LCOMP high: every sample trimmed to within
+0.039 fC (row trim, within 0.25 fC), untrimmed sigma 0.71 fC, the least reach 2.13 fC (goal
+trim_span_sigmas 2.99, missed), the ToT-gain spread 10.1% (5.6% with the landed channel; design
+note 74). The leakage rows over the same 20 samples: the ToT shift 0.04-1.40% (one over 1%), the
+threshold shift at most 0.031 fC, the loop's sink at 0 nA from -5.1 to 6.7 nA. Power-up with the
+second mode and at the hot low-supply crossing: 5.91-6.90 us at 100 ns and 1 us ramps; 10.9 us at
+tt with 20 nA of leakage rising with the supply (reported). ENC with 20 nA of leakage 963 e- at tt
+(reported). The rows the table does not print, each met at every corner it runs at:
+fire_missed and fire_monotonic (0), trimdac_vtop, trimdac_supply, trim_monotonic, trim_tt_mid and
+trim_tt_current, inl_10_40_lcomp_low, power_lcomp_low (0.554 mW), loop_margin_hot_low, and the
+counter's bench, reset and flow rows.
 The model over 1 to 130 fC (`make sweep` on commit 8bbbbd1, doc/sweep/) reaches code 255 at
 124 fC at tt and 111 fC at ss_cold, and not by 130 fC at ff_hot. The hold's rows at the twelve
 corner crossings are in doc/design-notes.md. The aims that were missed, which gate nothing, and
-the one open own row stand in signoff/pending with their figures.
+the open own rows stand in signoff/pending with their figures.
 
 ## Commands
 

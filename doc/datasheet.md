@@ -89,8 +89,13 @@ sampled low at least once between them. Reset sets tot and valid to 0.
 
 ## Performance
 
-Every figure in this section comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit ff1322d (2026-12-23, an empty HOME), which ends in
-`signoff run` on every configuration in signoff/, unless a line names another run. The core is
+The tables of this section that describe the channel before its leakage mode (transfer, hold
+and pile-up, threshold and trim, noise) come from one whole sign-off run, `bash .ci/run` on a
+clean clone of commit ff1322d (2026-12-23, an empty HOME), which ends in `signoff run` on every
+configuration in signoff/, unless a line names another run. The leakage-compensated mode, the
+power-up and the every-row table come from the clean-clone run of 4dc7284, with LCOMP high unless
+a row names LCOMP low; it differs from the first run's figures where the mode does (the every-row
+table shows each row as it stands now). The core is
 simulated as extracted from its drawn layout; the discriminator, the DAC and the bias are
 schematics with estimated wire loads; the counter is its RTL in Icarus (chain bench) or the kit's
 cells (power bench). Rows marked "model" come from model/knit_core.va in the core's place, with
@@ -157,25 +162,25 @@ holds high. With LCOMP high a slow loop holds OUT's rest on VTOP by moving M2's 
 ID plus the leakage and a pulse still discharges Cf at ID. The loop is held while a pulse is
 processed (from OUT leaving its rest until the rest timer runs out) and for at most ~2.6 us,
 so a held HIT never freezes it. Its own offset moves M1's rest current, so the ToT gain spreads
-more over mismatch in LCOMP high than in LCOMP low (GAINSPREAD of the mean, 20 samples at tt, against
-5.6% before the mode), and the trim takes a wider untrimmed spread (UNTRIMSIG sigma). The figures
-are from RUNID, core extracted, others schematic.
+more over mismatch in LCOMP high than in LCOMP low (10.1% of the mean, 20 samples at tt, against
+5.6% before the mode), and the trim takes a wider untrimmed spread (0.71 fC sigma). The figures
+are from the clean-clone run of 4dc7284, core extracted, others schematic.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ToT at 10 or 40 fC with 20 nA against 0 nA, % of ToT(50 fC) (row leak_tot_shift, <= 1%) | LTS_TT | LTS_SS | LTS_FF (missed) |
-| the same over 20 mismatch samples (row leak_tot_shift_mc) | LTSMC | | |
-| threshold with 20 nA against 0 nA (row leak_threshold_shift, <= 0.25 fC) | LTH_TT | LTH_SS | LTH_FF |
-| the loop's phase margin (row leak_loop_phase_margin, >= 60 deg) | LPM_TT | LPM_SS | LPM_FF |
-| the loop's crossover | LUG_TT | LUG_SS | LUG_FF |
+| ToT at 10 or 40 fC with 20 nA against 0 nA, % of ToT(50 fC) (row leak_tot_shift, <= 1%) | 0.267% | 0.332% | 1.39% (missed) |
+| the same over 20 mismatch samples (row leak_tot_shift_mc) | 0.041 to 1.4% (1 of 20 over 1%) | | |
+| threshold with 20 nA against 0 nA (row leak_threshold_shift, <= 0.25 fC) | 0 fC | 0.031 fC | 0.12 fC |
+| the loop's phase margin (row leak_loop_phase_margin, >= 60 deg) | 84.4 deg | 84.9 deg | 87.2 deg |
+| the loop's crossover | 67.8 kHz | 59.6 kHz | 68.1 kHz |
 | steps of 30 and 60 nA that end with HIT low and OUT on VTOP (row leak_steps_settled) | all | all | all |
 | HIT pulses as a current ramps to 30 nA at 2 nA/us (row leak_ramp_pulses, 0) | 0 | 0 | 0 |
-| HIT's highest level as LCOMP switches at rest with 0 and 10 nA (row lcomp_switch) | LSW_TT | LSW_SS | LSW_FF |
-| ENC with 20 nA of leakage and its shot noise | ENCL | | |
+| HIT's highest level as LCOMP switches at rest with 0 and 10 nA (row lcomp_switch) | 1.7 mV | 1.3 mV | 2.1 mV |
+| ENC with 20 nA of leakage and its shot noise | 963 e- | | |
 
 A step of current into the strip is a charge that the slow loop cannot catch: HIT rises and
 holds until the rest timer releases the loop, which then takes the current (two HIT pulses at
-most for 30 and 60 nA). The loop's sink at zero leakage spreads SINKSPREAD over the 20 samples,
+most for 30 and 60 nA). The loop's sink at zero leakage spreads from -5.1 to 6.7 nA over the 20 samples,
 well inside M2's range both ways. ToT and threshold against leakage at tt in both modes (knit/leakcurve.py, schematic):
 
 ![ToT and threshold against leakage](figures/leakage.png)
@@ -189,11 +194,11 @@ M1 off, and holds the leakage loop on M2's filter; in POR's first ~2 us the bias
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 us ramp, LCOMP high (row powerup, <= 10 us) | PU_TT | PU_SS | PU_FF |
-| 100 ns ramp, LCOMP high (row powerup_ramp) | PR_TT | PR_SS | PR_FF |
-| 100 ns and 1 us ramps, LCOMP low (row powerup_lcomp_low) | | PL_SS | PL_FF |
-| ss, 1.08 V, 85 C, wcs, both ramps and both modes (row powerup_hot_low) | | PH_SS | |
-| with 20 nA of leakage rising with the supply, LCOMP high (reported) | PLK | | |
+| 1 us ramp, LCOMP high (row powerup, <= 10 us) | 5.98 us | 5.91 us | 5.99 us |
+| 100 ns ramp, LCOMP high (row powerup_ramp) | 6.34 us | 6.23 us | 6.43 us |
+| 100 ns and 1 us ramps, LCOMP low (row powerup_lcomp_low) | | 5.91-6.23 us | 5.98-6.41 us |
+| ss, 1.08 V, 85 C, wcs, both ramps and both modes (row powerup_hot_low) | | 6.55-6.9 us | |
+| with 20 nA of leakage rising with the supply, LCOMP high (reported) | 10.9 us | | |
 
 ### Threshold and trim
 
@@ -235,36 +240,36 @@ spread read 2.10 ns at 10 fC and 2.69 ns at 40 fC against the estimate's 2.36 an
 
 ### Every row
 
-The table lists every row of signoff/knit.toml in that run at each corner, with the least and
+The table lists every row of signoff/knit.toml in the clean-clone run of 4dc7284 at each corner, with the least and
 largest value over the corners, samples and crossings; typical is the tt column. It is
 generated by doc/plots.py from the run's spec/values.csv. "core extracted, others schematic"
 stands for what values.csv calls schematic: signoff names a row so where any block in it is a
 schematic, and in signoff/knit.toml only the core has a layout, which every bench simulates
 extracted. The counter's rows come from its RTL in Icarus and from the stock flow. The drawn
 core's own row in signoff/knit_core.toml, core_gain (open-loop gain of the extracted core alone,
-at least 60 dB), read 61.98 / 61.07 / 62.64 dB at tt / ss_cold / ff_hot in the same run, with
-1463 fF of extracted wiring.
+with LCOMP low, at least 60 dB), met at every corner in a run of signoff/knit_core.toml on the
+same layout outside CI, which stopped at signoff/knit.toml's verdict in the run named here.
 
 | row | unit | min | tt | ss_cold | ff_hot | max | from |
 |---|---|---|---|---|---|---|---|
-| function_tt | LSB | 0.8327 | 0.8327 |  |  | 0.8327 | core extracted, others schematic |
-| function | LSB | 0.4564 | 0.8327 | 0.4564 | 0.6768 | 0.8327 | core extracted, others schematic |
-| inl | % | 0.273 | 0.3381 | 0.273 | 0.4615 | 0.4615 | core extracted, others schematic |
-| inl_10_40 | % | 0.09222 | 0.1144 | 0.09222 | 0.1714 | 0.1714 | core extracted, others schematic |
+| function_tt | LSB | 0.4033 | 0.4033 |  |  | 0.4033 | core extracted, others schematic |
+| function | LSB | 0.3557 | 0.4033 | 0.3557 | 0.5437 | 0.5437 | core extracted, others schematic |
+| inl | % | 0.2761 | 0.311 | 0.2761 | 0.4752 | 0.4752 | core extracted, others schematic |
+| inl_10_40 | % | 0.09177 | 0.1014 | 0.09177 | 0.174 | 0.174 | core extracted, others schematic |
 | fire_missed | charges | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
 | fire_monotonic | steps | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
-| fire_unsaturated |  | 1.073 | 1.082 | 1.073 | 1.092 | 1.092 | core extracted, others schematic |
-| enc | e- | 835 | 922.5 | 835 | 1117 | 1117 | core extracted, others schematic |
+| fire_unsaturated |  | 1.073 | 1.079 | 1.073 | 1.094 | 1.094 | core extracted, others schematic |
+| enc | e- | 855.6 | 944.4 | 855.6 | 1143 | 1143 | core extracted, others schematic |
 | trim | fC | 0.007812 | 20 samples |  |  | 0.03906 | core extracted, others schematic |
-| trim_untrimmed | fC | 0.9141 | 20 samples |  |  | 2.648 | core extracted, others schematic |
-| trim_untrimmed_sigma | fC | 0.4951 | 0.4951 (sigma of 20 samples) |  |  | 0.4951 | core extracted, others schematic |
-| trim_half_span | fC | 2.093 | 20 samples |  |  | 2.448 | core extracted, others schematic |
-| baseline | % | 0.02704 | 0.03263 | 0.03902 | 0.02704 | 0.03902 | core extracted, others schematic |
-| power | mW | 0.5533 | 0.5533 |  |  | 0.5533 | core extracted, others schematic |
-| loop_phase_margin | deg | 66.73 | 69.96 | 72.51 | 66.73 | 72.51 | core extracted, others schematic |
-| loop_gain | dB | 61.05 | 61.96 | 61.05 | 62.63 | 62.63 | core extracted, others schematic |
-| powerup | us | 6.9 | 8.019 | 9.405 | 6.9 | 9.405 | core extracted, others schematic |
-| model | % | 0.8027 | 1.22 | 0.8027 | 2.107 | 2.107 | model |
+| trim_untrimmed | fC | 0.9766 | 20 samples |  |  | 3.836 | core extracted, others schematic |
+| trim_untrimmed_sigma | fC | 0.7142 | 0.7142 (sigma of 20 samples) |  |  | 0.7142 | core extracted, others schematic |
+| trim_half_span | fC | 2.133 | 20 samples |  |  | 2.596 | core extracted, others schematic |
+| baseline | % | 0.05983 | 0.05983 | 0.06016 | 0.09582 | 0.09582 | core extracted, others schematic |
+| power | mW | 0.5534 | 0.5534 |  |  | 0.5534 | core extracted, others schematic |
+| loop_phase_margin | deg | 66.95 | 70.25 | 72.76 | 66.95 | 72.76 | core extracted, others schematic |
+| loop_gain | dB | 61.05 | 61.96 | 61.05 | 62.67 | 62.67 | core extracted, others schematic |
+| powerup | us | 5.907 | 5.979 | 5.907 | 5.993 | 5.993 | core extracted, others schematic |
+| model | % | 1.494 | 1.877 | 1.494 | 2.717 | 2.717 | model |
 | counter_bench |  | 0 | 0 |  |  | 0 | RTL or stock flow |
 | counter_bench_checks |  | 2.315e+04 | 2.315e+04 |  |  | 2.315e+04 | RTL or stock flow |
 | counter_reset |  | 0 | 0 |  |  | 0 | RTL or stock flow |
@@ -272,42 +277,63 @@ at least 60 dB), read 61.98 / 61.07 / 62.64 dB at tt / ss_cold / ff_hot in the s
 | counter_route |  | 0 | 0 |  |  | 0 | RTL or stock flow |
 | counter_setup | ns | 4.092 | 4.092 |  |  | 4.092 | RTL or stock flow |
 | counter_hold | ns | 0.128 | 0.128 |  |  | 0.128 | RTL or stock flow |
-| loop_margin | mV | 8.818 | 11.97 | 8.818 | 15.78 | 15.78 | core extracted, others schematic |
-| loop_whole | dB | 104.9 | 106.6 | 105.2 | 104.9 | 106.6 | core extracted, others schematic |
+| loop_margin | mV | 8.88 | 12.04 | 8.88 | 15.89 | 15.89 | core extracted, others schematic |
+| loop_whole | dB | 104.8 | 106.6 | 105.2 | 104.8 | 106.6 | core extracted, others schematic |
 | disc_edges | edges | 2 | 2 | 2 | 2 | 2 | core extracted, others schematic |
-| trimdac_vtop | mV | 0.0028 | 0.0035 | 0.0028 | 0.0092 | 0.0092 | core extracted, others schematic |
-| trimdac_supply | % | 2.398e-05 | 0.0002108 | 0.0003233 | 2.398e-05 | 0.0003233 | core extracted, others schematic |
+| trimdac_vtop | mV | 0.003 | 0.0038 | 0.003 | 0.0099 | 0.0099 | core extracted, others schematic |
+| trimdac_supply | % | 9.588e-05 | 0.0002107 | 0.0003232 | 9.588e-05 | 0.0003232 | core extracted, others schematic |
 | trim_tt_mid |  | 32 | 32 |  |  | 32 | core extracted, others schematic |
 | trim_tt_current | codes | 0 | 0 |  |  | 0 | core extracted, others schematic |
 | false_hits | hits | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
-| supply_transfer | V/V | 0.1271 | 0.1673 | 0.1271 | 0.2325 | 0.2325 | core extracted, others schematic |
-| rest_offset | mV | 0.09629 | 0.09629 | 0.2991 | 0.126 | 0.2991 | core extracted, others schematic |
-| threshold_held | fC | 1.773 | 1.961 | 2.07 | 1.773 | 2.07 | core extracted, others schematic |
-| vthr_move | mV | 0.4239 | 0.5219 | 0.4239 | 0.6077 | 0.6077 | core extracted, others schematic |
-| tot_jitter | ns | 2.352 | 2.352 | 2.486 | 2.384 | 2.486 | core extracted, others schematic |
-| tot_jitter_aim | ns | 2.352 | 2.352 |  |  | 2.352 | core extracted, others schematic |
-| tot_jitter_charge | e- | 689.5 | 731.1 | 689.5 | 833.1 | 833.1 | core extracted, others schematic |
-| tot_jitter_40 | ns | 2.672 | 2.787 | 3.027 | 2.672 | 3.027 | core extracted, others schematic |
-| tot_jitter_40_charge | e- | 839.6 | 866.2 | 839.6 | 933.7 | 933.7 | core extracted, others schematic |
-| discharge_charge | e- | 276.7 | 281.3 | 276.7 | 290.6 | 290.6 | core extracted, others schematic |
-| discharge_charge_40 | e- | 564.5 | 567.7 | 570 | 564.5 | 570 | core extracted, others schematic |
-| loop_margin_hot_low | mV | 4.697 |  | 10.07 (temp=85 vdd=1.08) | 4.697 (temp=85 vdd=1.08) | 10.07 | core extracted, others schematic |
-| trim_gain_spread |  | 0.05625 | 0.05625 (sigma/mean of 20 samples) |  |  | 0.05625 | core extracted, others schematic |
+| supply_transfer | V/V | 0.1261 | 0.1668 | 0.1261 | 0.2328 | 0.2328 | core extracted, others schematic |
+| rest_offset | mV | 0.01096 | 0.01096 | 0.02166 | 0.3689 | 0.3689 | core extracted, others schematic |
+| threshold_held | fC | 1.883 | 2.023 | 2.195 | 1.883 | 2.195 | core extracted, others schematic |
+| vthr_move | mV | 0.7077 | 0.8176 | 0.7077 | 0.8983 | 0.8983 | core extracted, others schematic |
+| tot_jitter | ns | 5.175 | 10.53 | 10.68 | 5.175 | 10.68 | core extracted, others schematic |
+| tot_jitter_aim | ns | 10.53 | 10.53 |  |  | 10.53 | core extracted, others schematic |
+| tot_jitter_charge | e- | 1822 | 3268 | 2977 | 1822 | 3268 | core extracted, others schematic |
+| tot_jitter_40 | ns | 14.55 | 33.76 | 35.19 | 14.55 | 35.19 | core extracted, others schematic |
+| tot_jitter_40_charge | e- | 5122 | 1.048e+04 | 9810 | 5122 | 1.048e+04 | core extracted, others schematic |
+| discharge_charge | e- | 1639 | 3195 | 2906 | 1639 | 3195 | core extracted, others schematic |
+| discharge_charge_40 | e- | 5066 | 1.046e+04 | 9789 | 5066 | 1.046e+04 | core extracted, others schematic |
+| loop_margin_hot_low | mV | 6.554 |  | 10.16 (temp=85 vdd=1.08) | 6.554 (temp=85 vdd=1.08) | 10.16 | core extracted, others schematic |
+| trim_gain_spread |  | 0.1012 | 0.1012 (sigma/mean of 20 samples) |  |  | 0.1012 | core extracted, others schematic |
 | trim_monotonic | steps | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
-| tot_gain | ns/fC | 20 | 20 |  |  | 20 | model |
+| tot_gain | ns/fC | 19.95 | 19.95 |  |  | 19.95 | model |
 | near_threshold | pulses | 1 | 1 | 1 | 1 | 1 | core extracted, others schematic |
-| pileup | % | 0.2042 | 0.3062 | 0.2042 | 0.3596 | 0.3596 | core extracted, others schematic |
-| pileup_56 | % | 0.04529 | 0.04529 | 30.34 | 0.2529 | 30.34 | core extracted, others schematic |
-| pileup_hot_low | % | 0.2596 |  | 0.2596 (temp=85) |  | 0.2596 | core extracted, others schematic |
+| pileup | % | 0.01555 | 0.01555 | 0.04836 | 0.715 | 0.715 | core extracted, others schematic |
+| pileup_56 | % | 0.2583 | 0.2583 | 30.52 | 0.6885 | 30.52 | core extracted, others schematic |
+| pileup_hot_low | % | 0.01875 |  | 0.01875 (temp=85) |  | 0.01875 | core extracted, others schematic |
 | dead_time | ns | 170 | 190 | 220 | 170 | 220 | core extracted, others schematic |
-| dead_time_hit | % | 21.84 | 22.33 | 21.84 | 26.86 | 26.86 | core extracted, others schematic |
-| steady_current | pulses | 1 | 1 | 1 | 1 | 1 | core extracted, others schematic |
-| hold_current | nA | 11.54 | 12.28 | 12 | 11.54 | 12.28 | core extracted, others schematic |
-| shunt_phase_margin | deg | 80.76 | 83.17 | 80.76 | 83.65 | 83.65 | core extracted, others schematic |
-| shunt_ringing | % | 0.001567 | 0.002706 | 0.002592 | 0.001567 | 0.002706 | core extracted, others schematic |
-| shunt_overshoot | % | 4.566e-05 | 5.02e-05 | 7.521e-05 | 4.566e-05 | 7.521e-05 | core extracted, others schematic |
-| shunt_crossover | MHz | 0.815 | 1.084 | 1.315 | 0.815 | 1.315 | core extracted, others schematic |
-| shunt_settle | us | 0.7796 | 0.9442 | 1.056 | 0.7796 | 1.056 | core extracted, others schematic |
+| dead_time_hit | % | 21.52 | 22.37 | 21.52 | 25.07 | 25.07 | core extracted, others schematic |
+| steady_current | pulses | 1 | 1 (lcomp=0) | 1 (lcomp=0) | 1 (lcomp=0) | 1 | core extracted, others schematic |
+| hold_current | nA | 11.61 | 12.28 (lcomp=0) | 12 (lcomp=0) | 11.61 (lcomp=0) | 12.28 | core extracted, others schematic |
+| shunt_phase_margin | deg | 80.68 | 83.03 | 80.68 | 83.52 | 83.52 | core extracted, others schematic |
+| shunt_ringing | % | 0.001327 | 0.00213 | 0.001959 | 0.001327 | 0.00213 | core extracted, others schematic |
+| shunt_overshoot | % | 7.392e-05 | 0.0001058 | 0.0001005 | 7.392e-05 | 0.0001058 | core extracted, others schematic |
+| shunt_crossover | MHz | 0.81 | 1.076 | 1.306 | 0.81 | 1.306 | core extracted, others schematic |
+| shunt_settle | us | 0.769 | 0.9227 | 1.043 | 0.769 | 1.043 | core extracted, others schematic |
+| rest_offset_lcomp_low | mV | 0.09622 | 0.09622 (lcomp=0) | 0.2993 (lcomp=0) | 0.1249 (lcomp=0) | 0.2993 | core extracted, others schematic |
+| inl_lcomp_low | % | 0.3288 | 0.3288 (lcomp=0) |  | 0.4573 (lcomp=0) | 0.4573 | core extracted, others schematic |
+| inl_10_40_lcomp_low | % | 0.09789 | 0.09789 (lcomp=0) |  | 0.1698 (lcomp=0) | 0.1698 | core extracted, others schematic |
+| enc_lcomp_low | e- | 926.7 | 926.7 (lcomp=0) |  | 1122 (lcomp=0) | 1122 | core extracted, others schematic |
+| enc_leak_20na | e- | 962.7 | 962.7 (ileak=20n) |  |  | 962.7 | core extracted, others schematic |
+| power_lcomp_low | mW | 0.5536 | 0.5536 (lcomp=0) |  |  | 0.5536 | core extracted, others schematic |
+| powerup_ramp | us | 6.234 | 6.338 (tr=100n) | 6.234 (tr=100n) | 6.429 (tr=100n) | 6.429 | core extracted, others schematic |
+| powerup_lcomp_low | us | 5.912 |  | 6.231 (lcomp=0 tr=100n); 5.912 (lcomp=0 tr=1u) | 6.414 (lcomp=0 tr=100n); 5.983 (lcomp=0 tr=1u) | 6.414 | core extracted, others schematic |
+| powerup_hot_low | us | 6.549 |  | 6.902 (lcomp=0 temp=85 tr=100n); 6.557 (lcomp=0 temp=85 tr=1u); 6.894 (lcomp=1 temp=85 tr=100n); 6.549 (lcomp=1 temp=85 tr=1u) |  | 6.902 | core extracted, others schematic |
+| powerup_leak_20na | us | 10.91 | 10.91 (ileak=20n) |  |  | 10.91 | core extracted, others schematic |
+| leak_tot_shift | % | 0.267 | 0.267 | 0.3322 | 1.39 | 1.39 | core extracted, others schematic |
+| leak_threshold_shift | fC | 0 | 0 | 0.03125 | 0.125 | 0.125 | core extracted, others schematic |
+| leak_tot_shift_mc | % | 0.04086 | 20 samples |  |  | 1.4 | core extracted, others schematic |
+| leak_threshold_shift_mc | fC | 0 | 20 samples |  |  | 0.03125 | core extracted, others schematic |
+| leak_sink_trim | nA | -5.077 | 20 samples |  |  | 6.653 | core extracted, others schematic |
+| leak_steps_settled | steps | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
+| leak_ramp_pulses | pulses | 0 | 0 | 0 | 0 | 0 | core extracted, others schematic |
+| leak_step_pulses | pulses | 2 | 2 | 2 | 2 | 2 | core extracted, others schematic |
+| lcomp_switch | V | 0.001253 | 0.001705 | 0.001253 | 0.002142 | 0.002142 | core extracted, others schematic |
+| leak_loop_phase_margin | deg | 84.45 | 84.45 | 84.94 | 87.17 | 87.17 | core extracted, others schematic |
+| leak_loop_crossover | kHz | 59.57 | 67.78 | 59.57 | 68.06 | 68.06 | core extracted, others schematic |
 
 ## Curves
 
