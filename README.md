@@ -71,7 +71,7 @@ that holds the analog blocks once, for the benches that need the channel without
 The leakage mode (the plan's section 9.2) added LCOMP, LHOLD, POR and OUTS: the plan's bias input
 for the loop is POR, and the loop's hold comes from the discriminator's rest timer.
 
-The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 184.5 x
+The core is drawn by layout/knit_core.py (gdstk, with the kit's PCells one at a time): 164.5 x
 154.7 um, the discharge sinks in one common-centroid array with dummies, M1 in the middle of one
 PMOS row with Mrep's and MT's units and each unit's series switch in the row above it, MI and MIC
 interdigitated, the leakage loop's pair in common centroid (AABBBBAA, dummies on its common

@@ -559,12 +559,15 @@ reach VGM; LHOLD falls once WAIT has been high ~2.6 us, so a held HIT never free
     keeper that pulls TMR down once the timer has run out, so its inverter sees one fast edge.
 74. **The trim's reach fell under its goal** (trim_span_sigmas 2.99 against 3, clean-clone run of
     4dc7284; 3.04 in the run before it). With LCOMP high OUT rests at VTOP plus the loop
-    amplifier's offset, which with 8 um2 devices (note 61) was ~4.5 mV sigma and widened the
-    untrimmed spread from 0.50 to 0.71 fC. Fix: every device of the amplifier at twice its length
-    (16 um2 for the pair and the PMOS mirrors, the NMOS mirrors' lower devices at l = 16 um), the
-    most the core's loop block takes without moving the VGM level (four times the area did not
-    fit): the leakage loop's margin 80-84 deg, power-up 5.8-7.5 us (scratch decks), the core
-    28542 um2 (SIGNOFF PASS on knit_core.toml).
+    amplifier's offset, which with 8 um2 devices (note 61) is ~4.5 mV sigma and widens the
+    untrimmed spread from 0.50 to 0.71 fC. Tried: every device of the amplifier at twice its
+    length (16 um2, the most the core's loop block takes without moving the VGM level). It met
+    the goal (3.4, sigma 0.62 fC, clean-clone run of b13fb0a), but the longer NMOS output at
+    M2's low gate raised the amplifier's own offset at ff_hot to 1.2 mV; held through a pulse,
+    the integrator then drifts by gm times that offset, and the model (3.44%), rest_offset
+    (1.20 mV), pileup (2.0%) and trim_tt_current rows failed there. Taken back; the goal stands
+    in signoff/pending. Next: more area in the sense pair and mirrors with the output's drain
+    voltage unchanged, which needs the loop block redrawn.
 
 ## Model (model/knit_core.va, knit/model.py)
 
@@ -726,8 +729,7 @@ names another run.
 - **ToT-gain spread ~11% sigma over mean** between channels with LCOMP high (trim bench, 20
   samples; 5.6% with the landed channel, which had no loop). With the loop, the discharge is M1's
   rest current at OUT = VTOP plus the loop amplifier's offset, so M1's and MT's mismatch and that
-  offset (16 um2 a side, note 74) set it. Per-channel gain calibration needs it; four times the
-  area again would halve the offset's part, but does not fit the core's loop block as drawn.
+  offset (8 um2 a side, notes 61 and 74) set it. Per-channel gain calibration needs it.
 - **The trim's reach over the untrimmed spread** (goal trim_span_sigmas 3; 4.2 with the landed
   channel): the loop amplifier's offset widens the untrimmed spread (note 74).
 - **Pile-up ~0.7% at ff_hot with LCOMP high** (rows pileup and pileup_56, limit 1%; 0.36% with
