@@ -397,8 +397,10 @@ summary beside it):
 ## Layout
 
 The core (knit_csa and knit_discharge) is drawn by layout/knit_core.py with the kit's PCells:
-152 x 156 um, the discharge sinks and their reference in one common-centroid array with dummies,
-M1 in the middle of one PMOS row with Mrep's and MT's units and each unit's series switch in the row above it, MI and MIC interdigitated, the
-capacitors above the devices. signoff/knit_core.toml finds zero DRC errors and an LVS match on it.
+164.5 x 154.7 um (25448 um2), the discharge sinks and their reference in one common-centroid array
+with dummies, M1 in the middle of one PMOS row with Mrep's and MT's units and each unit's series
+switch in the row above it, MI and MIC interdigitated, the leakage loop's pair in common centroid
+with its mirrors beside the sink array, its control away from the pair, the power-on switches
+beside the resistors they short, the capacitors above the devices. signoff/knit_core.toml finds zero DRC errors and an LVS match on it.
 
 ![knit_core layout](knit_core_layout.png)
