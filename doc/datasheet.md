@@ -90,8 +90,8 @@ sampled low at least once between them. Reset sets tot and valid to 0.
 ## Performance
 
 The tables of this section that describe the channel before its leakage mode (transfer, hold
-and pile-up, threshold and trim, noise) come from one whole sign-off run, `bash .ci/run` on a
-clean clone of commit ff1322d (2026-12-23, an empty HOME), which ends in `signoff run` on every
+and pile-up, threshold and trim but for its rows that name the run of 4dc7284, noise) come from
+one whole sign-off run, `bash .ci/run` on a clean clone of commit ff1322d (2026-12-23, an empty HOME), which ends in `signoff run` on every
 configuration in signoff/, unless a line names another run. The leakage-compensated mode, the
 power-up and the every-row table come from the clean-clone run of 4dc7284, with LCOMP high unless
 a row names LCOMP low; it differs from the first run's figures where the mode does (the every-row
@@ -209,11 +209,11 @@ Each channel is trimmed by its own code, chosen by a search at typical.
 |---|---|---|---|---|
 | threshold at TRIM_TT, no mismatch (row threshold_held, 1.5 to 2.5 fC) | 1.96 fC | 2.07 fC | 1.77 fC | core extracted |
 | OUT's rest from VTOP (row rest_offset, <= 0.5 mV) | 0.096 mV | 0.299 mV | 0.126 mV | core extracted |
-| threshold after trim, 20 mismatch samples (row trim, within 0.25 fC of 2 fC) | 1.961 to 2.039 fC (spread 0.078 fC) | | | core extracted |
-| threshold before trim, 20 samples at TRIM_TT | 0.91 to 2.65 fC, sigma 0.50 fC | | | core extracted |
-| least reach of the trim about TRIM_TT | 2.09 fC (4.2 sigma) | | | core extracted |
-| DAC's VTOP - VTHR at code 0, 20 samples | -2.84 to -2.36 mV | | | core extracted |
-| ToT-gain spread, 20 samples (sigma over mean) | 5.6% | | | core extracted |
+| threshold after trim, 20 mismatch samples (row trim, within 0.25 fC of 2 fC) | within 0.039 fC of 2 fC | | | core extracted, LCOMP high, run of 4dc7284 |
+| threshold before trim, 20 samples at TRIM_TT | 0.98 to 3.84 fC, sigma 0.71 fC | | | core extracted, LCOMP high, run of 4dc7284 |
+| least reach of the trim about TRIM_TT | 2.13 fC (2.99 sigma, under the 3 sigma that the specification asks; open) | | | core extracted, LCOMP high, run of 4dc7284 |
+| DAC's VTOP - VTHR at code 0, 20 samples | -2.84 to -2.36 mV | | | core extracted, run of ff1322d |
+| ToT-gain spread, 20 samples (sigma over mean) | 10.1% | | | core extracted, LCOMP high, run of 4dc7284 |
 | DAC step (trimcodes bench) | 0.343 mV | 0.351 mV | 0.327 mV | core extracted |
 | static hysteresis (disc bench) | 5.12 mV | 4.53 mV | 6.07 mV | core extracted |
 | VTHR's largest move during a 50 fC pulse (row vthr_move, <= 1 mV) | 0.52 mV | 0.42 mV | 0.61 mV | core extracted |
@@ -362,26 +362,29 @@ extracted core: an operating point, DC sweeps of a bench current into the strip 
 closed (ID, M2's current, where OUT stands 300 mV under its rest, and a with ID held), a 100 fC
 charge for the floor, the charge balances of 15 and 25 fC pulses for eta and qhold, and the
 25 fC pulse, driven by the transistors' own HOLD, for Cf_eff and the rise. It then runs the
-channel with the model in the core's place, HOLD from the discriminator.
+channel with the model in the core's place, HOLD from the discriminator. The figures come from
+the model bench at each corner on commit 10d6b65 (cells, layout, benches and model as in 4dc7284,
+core extracted, LCOMP high); its model row equals that of the clean-clone run of 4dc7284, which
+the every-row table names, to the last digit (1.877 / 1.494 / 2.717%).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ID | 50.24 nA | 44.81 nA | 56.63 nA |
-| Cf_eff | 145.9 fF | 158.3 fF | 134.1 fF |
-| eta | 1.0022 | 1.0039 | 1.0037 |
+| ID | 50.42 nA | 45.26 nA | 57.32 nA |
+| Cf_eff | 146.8 fF | 159.9 fF | 134.4 fF |
+| eta | 1.0028 | 1.0046 | 0.9982 |
 | knee a | 29.87 mV | 27.19 mV | 35.33 mV |
-| rise | 43.1 ns | 43.0 ns | 46.9 ns |
-| hold charge qhold | 1.40 fC | 1.25 fC | 1.65 fC |
-| OUT at rest | 0.8217 V | 0.7424 V | 0.8752 V |
-| VTOP | 0.8218 V | 0.7427 V | 0.8751 V |
+| rise | 43.5 ns | 43.0 ns | 47.7 ns |
+| hold charge qhold | 1.38 fC | 1.25 fC | 1.69 fC |
+| OUT at rest | 0.8218 V | 0.7427 V | 0.8754 V |
+| VTOP | 0.8218 V | 0.7427 V | 0.8750 V |
 | virtual ground | 0.2852 V | 0.3423 V | 0.2101 V |
-| floor | 0.180 V | 0.151 V | 0.191 V |
-| ToT at 10 fC, transistors / model | 267.1 / 270.3 ns | 287.7 / 290.0 ns | 254.2 / 259.5 ns |
-| ToT at 40 fC, transistors / model | 869.5 / 870.4 ns | 962.9 / 963.4 ns | 789.9 / 793.5 ns |
-| model against transistors (row model, <= 3%) | 1.22% | 0.80% | 2.11% |
+| floor | 0.185 V | 0.156 V | 0.197 V |
+| ToT at 10 fC, transistors / model | 264.2 / 269.1 ns | 282.4 / 286.6 ns | 250.1 / 256.9 ns |
+| ToT at 40 fC, transistors / model | 867.8 / 867.5 ns | 954.1 / 954.0 ns | 781.8 / 781.6 ns |
+| model against transistors (row model, <= 3%) | 1.88% | 1.49% | 2.72% |
 
-The model's HIT falls 2 to 5 ns late at 10 fC, the largest share of the model row, so ff_hot is
-its thin corner.
+The model's HIT falls 4 to 7 ns late at 10 fC, the whole of the model row (at 40 fC the two
+agree within 0.3 ns), so ff_hot is its thin corner.
 
 Over 1 to 130 fC in 0.5 fC steps (doc/sweep/model_sweep.csv, written by `make sweep` with its
 summary beside it):

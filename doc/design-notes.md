@@ -738,7 +738,8 @@ names another run.
   gain, ~3 fC leaves through M2 during the 60 ns collection, and some through M1 before it turns
   off. ToT is set by the ramp, so INL is unaffected (inl bench), but the transient gain that
   divides the ENC is ~0.5 q/Cf at 10 fC.
-- **The model's ToT ~2.1% from the extracted core's at ff_hot** (limit 3%, model bench).
+- **The model's ToT 2.7% from the extracted core's at ff_hot** (limit 3%, model bench, run of
+  4dc7284).
 - **Discriminator offset against walk:** its ~1.9 mV sigma of offset is second to the rest's own
   offset in the untrimmed spread (note 23), against a leading-edge delay that falls from ~50 ns at
   6 fC to ~20 ns at 50 fC (inl log at tt).
