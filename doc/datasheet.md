@@ -91,8 +91,9 @@ sampled low at least once between them. Reset sets tot and valid to 0.
 
 The tables of this section that describe the channel before its leakage mode (transfer, hold
 and pile-up, threshold and trim but for its rows that name the run of 4dc7284, noise) come from
-one whole sign-off run, `bash .ci/run` on a clean clone of commit ff1322d (2026-12-23, an empty HOME), which ends in `signoff run` on every
-configuration in signoff/, unless a line names another run. The leakage-compensated mode, the
+one whole sign-off run, `bash .ci/run` on a clean clone of commit ff1322d (2026-12-23, an empty
+HOME), which ends in `signoff run` on every configuration in signoff/, unless a line names
+another run. The leakage-compensated mode, the
 power-up and the every-row table come from the clean-clone run of 4dc7284, with LCOMP high unless
 a row names LCOMP low; it differs from the first run's figures where the mode does (the every-row
 table shows each row as it stands now). The core is
